@@ -1,0 +1,40 @@
+# Design failures
+
+Each note gives the symptom, the cause and the fix, in the order the failures were met.
+
+## Sense amplifier reset Q during writes
+- Symptom: in the datapath bench, Q flipped on a write cycle.
+- Cause: a write pulls one bitline to ground, and the sense nodes follow it through the isolation pfets
+  while SE is low, so a plain output inverter raised SAO or SAOB.
+- Fix: SAO and SAOB are NOR gates of a sense node and inverted SE, so both stay low until SE rises.
+
+## Pull-up leakage at ff and 85 C
+- Symptom: the leakage bench read 937 nA at ff and 85 C.
+- Cause: the 0.42/0.15 pull-up leaks about 3.6 nA a cell there.
+- Fix: pull-up lengthened to 0.25 um, which gives 31.6 nA and keeps writes at fs within about 200 ps
+  (datapath bench, 20 mismatch samples). The replica cells follow the same length.
+
+## Bitcells metastable at the operating point
+- Symptom: cells sat at q = qb = 0.69 V through a whole transient at ss.
+- Cause: the operating point of a symmetric latch with no drive is its metastable point.
+- Fix: every bench gives each cell and latch an initial condition.
+
+## io miswired in ngspice
+- Symptom: every high output of io sat near 1.2 V, with no error printed.
+- Cause: ngspice 45 miswires a subcircuit of more than 100 ports when the deck has a `.param`, which signoff
+  always adds. io had 103 ports, and its VDD port was replaced by the parameter.
+- Fix: the output latch became its own cell, out_latch, instanced once a bit; io now has 55 ports.
+
+## Macro operating point never converged
+- Symptom: the macro bench spent over ten minutes in gmin stepping and never reached the transient.
+- Cause: the bench starts with the cycle latch set, and a set latch has no DC solution because the replica
+  event clears it. The self-timed loop is an oscillator at DC.
+- Fix: the macro bench starts from initial conditions with `uic` (every cell, latch and the cycle latch are
+  given), which is also a true power-up.
+
+## Measures run twice
+- Symptom: figures printed as none, with "insertnumber: fails" in the log.
+- Cause: a `.control` block with `run` beside `.meas` lines runs the analysis twice under signoff's
+  compatibility mode, and the second pass fails.
+- Fix: benches with `.meas` have no `.control` run; the macro bench, which writes a table from `.control`,
+  has no `.meas`.
