@@ -159,13 +159,18 @@ cw_tms0b tms0b 0 4.5f
 cw_tms1 tms1 0 4.5f
 cw_tms1b tms1b 0 4.5f
 
-* offset of one more sense amplifier: the split ramps from -60 to +60 mV while SE fires every 0.75 ns
+* offset of one more sense amplifier: its split ramps from -60 to +60 mV while SE fires once a ns
+* SE is low for only 0.65 ns between firings here, against a whole precharge phase in the macro, so
+* the latch still leans towards its last decision: with SE high 0.4 ns of each ns, a rising and a
+* falling ramp flipped at +11 and -11 mV at ss with no mismatch. The figure carries that lean.
 vramp ramp 0 pwl(0 -0.06 2n -0.06 20n 0.06)
 bbl_offset bl_offset_src 0 v={vdd-0.05}+v(ramp)/2
 bblb_offset blb_offset_src 0 v={vdd-0.05}-v(ramp)/2
 rbl_offset bl_offset_src bl_offset 1k
 rblb_offset blb_offset_src blb_offset 1k
-vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.35n 0.75n)
+cbl_offset bl_offset 0 25f
+cblb_offset blb_offset 0 25f
+vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.35n 1n)
 xdrive_se_offset se_offset_src 0 0 vio vio se_offset sky130_fd_sc_hd__buf_2
 xoffset bl_offset blb_offset se_offset sao_offset saob_offset vdd 0 sense_amp
 cload_sao_offset sao_offset 0 2f
@@ -213,9 +218,10 @@ cload_saob_offset saob_offset 0 2f
 .meas tran q_read1 find v(q15) at=20.4n
 .meas tran failures param='(cell_write0 > 0.2*vdd ? 1 : 0) + (q_read0 > 0.2*vdd ? 1 : 0) + (cell_write1 < 0.8*vdd ? 1 : 0) + (q_read1 < 0.8*vdd ? 1 : 0)'
 
-* offset: the first firing must read 0 and some later one 1; the split at the firing that first reads 1
-.meas tran first_zero when v(saob_offset)={vdd/2} rise=1 from=2n to=2.7n
+* offset: the first firing must read 0 and some later one 1; the split at the firing that first reads 1.
+* An offset beyond the ramp leaves these four unmeasured and the rest of the run stands.
+.meas tran first_zero when v(saob_offset)={vdd/2} rise=1 from=2n to=2.9n
 .meas tran first_one when v(sao_offset)={vdd/2} rise=1 td=2n
-.meas tran firing param='floor((first_one-2n)/0.75n)'
-.meas tran sa_offset_mv param='1000*(-0.06 + 0.12*firing*0.75n/18n) + 0*first_zero'
+.meas tran firing param='floor((first_one-2n)/1n)'
+.meas tran sa_offset_mv param='1000*(-0.06 + 0.12*firing*1n/18n) + 0*first_zero'
 .end

@@ -68,3 +68,42 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - low
      - Both corrected in the budget.
      - macro bench (access_ns); mismatch bench (sa_offset_mv).
+
+A second reading of the plan raised three more cases. Each was checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - 10
+     - TM = 00 cannot reach its 80 mV stress point. A cell discharges a 25 fF bitline at about 5.7 V/ns at
+       typical, so 80 mV is about 15 ps of word line before SE, while the detector and SE buffer alone take
+       about 100 ps. A die with little margin then passes at every setting.
+     - high
+     - Still open. At TM = 00 SE follows the far-end word line by about 65 ps at typical (tm and addressing
+       benches), which is about 0.37 V of split. Reaching 80 mV needs a longer replica-row lead or a weaker
+       replica current per unit of RBL load, and it is listed as pending.
+     - tm bench (se_ps_tm00); addressing bench (far-end word line)
+   * - 11
+     - The macro bench addresses only rows 0, 5, 10 and 15, so a decoder wiring error at any of the other
+       twelve rows (two NOR gates on the same predecode lines, say) loses a word and still passes.
+     - high
+     - Fixed. The macro bench checks all 16 word lines in every cycle, and a second decoder beside the macro
+       is stepped through all 16 addresses. Every missing, wrong or extra word line is counted in
+       macro.errors. A copy of the decoder with the NOR gates of rows 3 and 4 swapped counts 4 errors in the
+       decoder bench at tt, and the decoder itself 0.
+     - macro bench (errors, with wordline_errors and decoder_errors printed beside it)
+   * - 12
+     - A cell with a small fraction of the normal read current fails two or three reads at one address and
+       bit at TM = 00 and 01 and none at 10 and 11. It fits neither the cell rule nor the timing rule, and a
+       tester that follows the fall to zero blames timing.
+     - medium
+     - Not built yet. The diagnosis rule must say that a few failures at one address and bit mark a weak
+       cell even where they vanish at later settings, and the sequencer's bench must inject such a cell.
+       Both are listed as pending with the sequencer.
+     - none yet

@@ -38,3 +38,17 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   compatibility mode, and the second pass fails.
 - Fix: benches with `.meas` have no `.control` run; the macro bench, which writes a table from `.control`,
   has no `.meas`.
+
+## Read energy over the limit
+- Symptom: the macro bench reads 5.30 pJ a read at tt against the 3.5 pJ limit. The split at SE is 1.7 V
+  (mismatch bench at tt, nominal), so the bitlines are almost fully discharged when SE fires.
+- Cause: a cell sinks 142 uA at tt, so a 25 fF bitline falls at about 5.7 V/ns. At TM = 01 SE fires about
+  260 ps after the far-end word line (tm and addressing benches), and the word line closes about 400 ps after
+  DET. Per supply branch at tt, one toggling read takes 1.36 pJ in the columns, 0.89 in control, 0.73 in the
+  sense amplifiers, 0.66 in the replica, 0.56 in the output latches, 0.54 in the SE driver, 0.32 in the
+  decoder and 0.23 in io (a copy of the macro run with one ammeter a block, 33 to 39 ns).
+- Attempt 1: SE closed the open word line through a NAND2 in each word-line driver, and DET closed RWL in the
+  replica row. The macro read 5.56 pJ at tt, higher, because the bitlines were already discharged when SE
+  rose and the kill net added 16 gate inputs that switch every read. Reverted.
+- Open: the bitline swing must fall before SE, which needs SE much closer to the word line at TM = 01 (a longer
+  replica-row lead, less replica load for each step) or a weaker cell; listed as pending.

@@ -1,0 +1,126 @@
+# blanktrack
+
+blanktrack is a self-timed 16-word by 16-bit single-port SRAM macro for SKY130, built from the kit's 1.8 V
+devices (sky130_fd_pr__nfet_01v8 and pfet_01v8) under logic design rules. It buffers sensor samples in a
+battery-powered wearable, so it works from 1.6 to 1.95 V and from -20 to 85 C. A rising clock edge starts a
+self-timed cycle. Sense enable comes from a replica bitline whose cells track the array's cells over process,
+supply and temperature, and the test-mode pins TM[1:0] add or remove replica load so that a production tester
+can step sense enable and measure each die's timing margin.
+
+```
+ A[3:0] -> io latches -> decoder (NAND3 predecode, NOR2, WL driver) -> WL[15:0] -> 16 x 16 6T array <-> BL/BLB[15:0]
+                            |                                                                       |
+ CLK, CEN, WEN -> control --+-- WLEN, PREB, WE                      column (precharge, write driver) x16 <- D[15:0]
+                   ^        |                                                                       |
+                   |        +-> replica row (leads the WL drivers) -> replica column (8 cells, TM loads) -> RBL
+                   |                                                            |                   |
+                   +--- DET: WLEN off, RWL off <--- se_driver (RBL detector) -> SE ---> sense_amp x16 -> out_latch -> Q[15:0]
+ TM[1:0] -> io latches -> load select (reads only) -> replica column               SE kills the open WL
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and was printed by the run named in the
+last column. Rows that are not met stand in signoff/pending with their reason.
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs the machine's EDA tools on the PATH: ngspice 45, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges every figure against the locked limits. Only a last line of
+`SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list. Python 3 with pytest runs the tests.
+
+```
+make macro     # the whole macro at the typical corner (signoff sim, about 10 minutes)
+make check     # tests, then signoff run on every configuration in signoff/
+```
+
+`make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | rising edge starts a cycle |
+| CEN | input | low enables the cycle, sampled at the CLK edge |
+| WEN | input | low writes D, high reads into Q |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| TM[1:0] | input | sense-enable step on reads: 00 earliest, 01 default, 10 and 11 later |
+| VDD | supply | periphery |
+| VDDA | supply | array, replica and dummy cells |
+| VSS | ground | every nfet body |
+
+Address, data, WEN and TM must be held until the input latches close, about 0.3 ns after CLK at typical and
+longer at ss. A CLK edge that arrives before the previous cycle has ended is ignored.
+
+## Cycle
+
+In idle the bitlines and the replica bitline are precharged (PREB low), every word line is low and the input
+latches are transparent. CLK rising with CEN low sets the cycle latch in control. The input latches close,
+PREB rises, and only then WLEN rises, so precharge and word line never overlap. The replica row copies the
+predecode NAND3 and row NOR2 but skips the two-stage word-line driver, so the replica word line RWL leads the
+far-end word line. Eight replica cells, each storing 0, discharge RBL. When RBL falls through the detector's
+trip point in se_driver, DET rises and does three things at once: on a read it raises SE through the SE buffer,
+it closes RWL in the decoder, and it drops WLEN in control. SE in turn drops the open word line through the
+first stage of its driver, without waiting for WLEN to ripple through the predecoders. The sense amplifiers
+resolve, and each out_latch takes SAO or SAOB, so Q changes only on a read.
+
+A read ends from DET, a write a write extension after DET. The end clears the cycle latch, PREB falls, RBL
+recovers and SE falls. The cycle latch clears itself from either power-up state within one replica delay, so
+the macro has no reset pin; the macro bench starts with the latch set.
+
+TM acts on reads only. TMS0 = TM0 or a write, TMS1 = TM1 and a read, so a write always sees the default
+TM = 01 load and a TM setting never shortens a write.
+
+## Blocks
+
+Each leaf is one SPICE subcircuit of transistors under cells/, with every device given its junction areas and
+perimeters. The array and the top level are typed out by the scripts beside them, and signoff's rebuilt check
+holds the committed netlists equal to fresh ones. Wire loads between blocks sit in the top level at 0.15 fF per
+um of route.
+
+| Cell | File | Contents | Transistors |
+|---|---|---|---|
+| bitcell | cells/bitcell.sp | 6T cell: pull-down 1.26/0.15, access 0.42/0.20, pull-up 0.42/0.25 | 6 |
+| array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
+| column | cells/column.sp | precharge and equalize, write driver | 9 |
+| sense_amp | cells/sense_amp.sp | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
+| decoder | cells/decoder.sp | NAND3 predecode, NOR2 rows, WL drivers with the SE kill, replica row | 220 |
+| control | cells/control.sp | clock buffer, cycle latch, PREB, WLEN, WE, RD, LEN, write extension | 86 |
+| io | cells/io.sp | input latches for A, WEN, TM and D, TM select | 208 |
+| out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
+| replica | cells/replica.sp | 8 replica and 8 dummy cells, RBL precharge, TM load units | 122 |
+| se_driver | cells/se_driver.sp | RBL detector, RD gate, SE buffer | 10 |
+| blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2812 |
+
+## Benches
+
+The benches are plain ngspice decks under benches/. signoff runs the row benches at every corner of
+signoff/blanktrack.limits.toml; the others are design benches run with `signoff sim`.
+
+BENCH_TABLE
+
+The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
+sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. Its cycle list lives in
+benches/sequence.py, which also types out the stimulus, and benches/macro_post.py reads the run's waveform table
+and prints the errors, the access time and the read energy. errors adds three counts: wrong Q bits at the end of
+each read, word lines that rose when they should not have or did not rise when they should (every cycle of the
+macro), and the same for a second decoder stepped through all 16 addresses beside the macro. The mismatch bench
+holds the critical row and column (row 15 and column 15, which sit at the far end of the predecode, word-line and
+SE routes) with the rest of the array as loads, and prints the split at SE, the failures and the offset of one
+more sense amplifier swept by a ramp.
+
+## Sign-off
+
+signoff/blanktrack.toml includes signoff/blanktrack.limits.toml, a copy of the locked limits, and lists the leaf
+cells, the benches and the rebuilt views. `.ci/run` installs pytest and runs `make check`.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the runs that cover each finding.
+- doc/failures.md: the design failures met so far, with cause and fix.
+- doc/corners.md: the bitcell's device thresholds at each corner.
