@@ -1,6 +1,8 @@
 blanktrack mismatch bench, critical row and column
-* column 15 and row 15 are the critical pair: both sit at the far end of the word-line and SE routes
-* from their drivers, and row 15 ends the predecode lines; the rest of the array is a load
+* Column 15 and row 15 are the critical pair. The schematic carries wire capacitance but no wire
+* resistance, so no column is electrically farther than another in it; column 15 sits at the far end
+* of the word line and the SE line from their drivers, and row 15 at the far end of the predecode
+* lines, which makes them the latest once resistance is extracted. The rest of the array is a load.
 
 * supplies
 vvdd vdd 0 {vdd}

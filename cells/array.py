@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write cells/array.sp, the 16 x 16 bitcell array with its estimated wire loads."""
+"""Types out cells/array.sp, the 16 x 16 bitcell array with its estimated wire loads."""
 
+import sys
 from pathlib import Path
 
 ROWS = 16
@@ -34,5 +35,5 @@ def netlist():
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent / "array.sp"
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent / "array.sp"
     target.write_text(netlist())

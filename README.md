@@ -102,7 +102,18 @@ um of route.
 The benches are plain ngspice decks under benches/. signoff runs the row benches at every corner of
 signoff/blanktrack.limits.toml; the others are design benches run with `signoff sim`.
 
-BENCH_TABLE
+| Bench | Holds | Figures | Runs in CI | CPU a run |
+|---|---|---|---|---|
+| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors, access_ns, read_energy_pj and its VDD and VDDA shares | 6 (5 corners, and 1.45 V at tt) | about 9 min |
+| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset (20.9 ns) | split_mv, failures, sa_offset_mv | 200 (40 samples at 5 corners) | about 50 s |
+| tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
+| snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
+| leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
+| vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
+| datapath, addressing, decoder, replica | one block group each, on its own stimulus | block timings and error counts | none | under 2 min |
+
+The CPU times come from `signoff sim` runs of the schematic on this 8-core machine. CI runs the row benches
+in parallel, about 230 CPU minutes in all, most of it in the mismatch samples.
 
 The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
 sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. Its cycle list lives in
