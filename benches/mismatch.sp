@@ -203,7 +203,7 @@ cload_saob_offset saob_offset 0 2f
 .ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
 
 .option klu
-.tran 10p 20.9n
+.tran 50p 20.9n
 .save v(clk) v(se) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao_offset) v(saob_offset) v(se_offset)
 
 * split at SE rising: BL falls when 0 is read, BLB when 1 is read

@@ -140,7 +140,7 @@ def stimulus():
     lines.append(source("swlen", sweep_enable_points()))
     lines += array_state()
     lines += latch_state()
-    lines.append(f".tran 10p {stop_ns():g}n uic")
+    lines.append(f".tran 50p {stop_ns():g}n uic")
     return "\n".join(lines) + "\n"
 
 

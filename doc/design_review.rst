@@ -69,7 +69,8 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - Both corrected in the budget.
      - macro bench (access_ns); mismatch bench (sa_offset_mv).
 
-A second reading of the plan raised three more cases. Each was checked against the circuit as built.
+A second reading of the plan raised three more cases. The two that bear on built parts were checked
+against the circuit as built.
 
 .. list-table::
    :header-rows: 1

@@ -14,8 +14,8 @@ can step sense enable and measure each die's timing margin.
                    ^        |                                                                       |
                    |        +-> replica row (leads the WL drivers) -> replica column (8 cells, TM loads) -> RBL
                    |                                                            |                   |
-                   +--- DET: WLEN off, RWL off <--- se_driver (RBL detector) -> SE ---> sense_amp x16 -> out_latch -> Q[15:0]
- TM[1:0] -> io latches -> load select (reads only) -> replica column               SE kills the open WL
+                   +--- DET: WLEN off <--- se_driver (RBL detector) -> SE ---> sense_amp x16 -> out_latch -> Q[15:0]
+ TM[1:0] -> io latches -> load select (reads only) -> replica column
 ```
 
 ## Results
@@ -54,8 +54,8 @@ make check     # tests, then signoff run on every configuration in signoff/
 | VDDA | supply | array, replica and dummy cells |
 | VSS | ground | every nfet body |
 
-Address, data, WEN and TM must be held until the input latches close, about 0.3 ns after CLK at typical and
-longer at ss. A CLK edge that arrives before the previous cycle has ended is ignored.
+Address, data, WEN and TM must be held until the input latches close, which LEN does shortly after the cycle
+latch sets. The clock period must exceed the cycle time below.
 
 ## Cycle
 
@@ -64,14 +64,23 @@ latches are transparent. CLK rising with CEN low sets the cycle latch in control
 PREB rises, and only then WLEN rises, so precharge and word line never overlap. The replica row copies the
 predecode NAND3 and row NOR2 but skips the two-stage word-line driver, so the replica word line RWL leads the
 far-end word line. Eight replica cells, each storing 0, discharge RBL. When RBL falls through the detector's
-trip point in se_driver, DET rises and does three things at once: on a read it raises SE through the SE buffer,
-it closes RWL in the decoder, and it drops WLEN in control. SE in turn drops the open word line through the
-first stage of its driver, without waiting for WLEN to ripple through the predecoders. The sense amplifiers
-resolve, and each out_latch takes SAO or SAOB, so Q changes only on a read.
+trip point in se_driver, DET rises and drives two paths at once: on a read it raises SE through the SE buffer,
+and a direct gate in control drops WLEN, which closes the word line and RWL through the decoder. The sense
+amplifiers resolve, and each out_latch takes SAO or SAOB, so Q changes only on a read.
 
 A read ends from DET, a write a write extension after DET. The end clears the cycle latch, PREB falls, RBL
-recovers and SE falls. The cycle latch clears itself from either power-up state within one replica delay, so
-the macro has no reset pin; the macro bench starts with the latch set.
+recovers and SE falls. The cycle latch clears itself from either power-up state, so the macro has no reset
+pin. Started set, it cleared in 0.88 ns at tt and 1.42 ns at ss in the addressing bench, and the macro bench
+starts with it set.
+
+| Timing, addressing bench, schematic | tt (ns) | ss (ns) |
+|---|---|---|
+| CLK to WLEN | 0.58 | 0.93 |
+| WLEN to far-end word line | 0.28 | 0.43 |
+| RWL ahead of the far-end word line | 0.13 | 0.18 |
+| DET to WLEN falling | 0.15 | 0.21 |
+| read cycle | 2.42 | 3.88 |
+| write cycle | 2.68 | 4.26 |
 
 TM acts on reads only. TMS0 = TM0 or a write, TMS1 = TM1 and a read, so a write always sees the default
 TM = 01 load and a TM setting never shortens a write.
@@ -89,13 +98,13 @@ um of route.
 | array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
 | column | cells/column.sp | precharge and equalize, write driver | 9 |
 | sense_amp | cells/sense_amp.sp | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
-| decoder | cells/decoder.sp | NAND3 predecode, NOR2 rows, WL drivers with the SE kill, replica row | 220 |
+| decoder | cells/decoder.sp | NAND3 predecode, NOR2 rows, two-stage WL drivers, replica row | 186 |
 | control | cells/control.sp | clock buffer, cycle latch, PREB, WLEN, WE, RD, LEN, write extension | 86 |
 | io | cells/io.sp | input latches for A, WEN, TM and D, TM select | 208 |
 | out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
 | replica | cells/replica.sp | 8 replica and 8 dummy cells, RBL precharge, TM load units | 122 |
 | se_driver | cells/se_driver.sp | RBL detector, RD gate, SE buffer | 10 |
-| blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2812 |
+| blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2724 |
 
 ## Benches
 
@@ -104,8 +113,8 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors, access_ns, read_energy_pj and its VDD and VDDA shares | 6 (5 corners, and 1.45 V at tt) | about 9 min |
-| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset (20.9 ns) | split_mv, failures, sa_offset_mv | 200 (40 samples at 5 corners) | about 50 s |
+| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors, access_ns, read_energy_pj and its VDD and VDDA shares | 6 (5 corners, and 1.45 V at tt) | about 3.5 min |
+| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset (20.9 ns) | split_mv, failures, sa_offset_mv | 200 (40 samples at 5 corners) | about 25 s |
 | tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
@@ -113,7 +122,11 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | datapath, addressing, decoder, replica | one block group each, on its own stimulus | block timings and error counts | none | under 2 min |
 
 The CPU times come from `signoff sim` runs of the schematic on this 8-core machine. CI runs the row benches
-in parallel, about 230 CPU minutes in all, most of it in the mismatch samples.
+in parallel, about 110 CPU minutes in all, most of it in the mismatch samples.
+
+The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times
+as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same errors and read energy
+(5.302 and 5.304 pJ), and the mismatch bench at ss without mismatch split 1587.8 mV against 1586.3 mV.
 
 The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
 sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. Its cycle list lives in
