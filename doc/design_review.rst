@@ -20,7 +20,7 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - high
      - Corner table corrected. Read SNM is designed at sf (85 C) and writes at fs (-20 C).
      - ``make corners`` (doc/corners.md): at 27 C the sf access device is 92 mV below typical and the pull-up
-       169 mV above it.
+       116 mV above it.
    * - 2
      - With the word line held open after sense enable, the bitlines swing close to ground and the read energy
        passes 3.5 pJ.
