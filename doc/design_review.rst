@@ -27,19 +27,20 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - high
      - The replica detector drops WLEN directly, beside the SE buffer, and the replica row leads the word-line
        drivers. Data-in latches open only on writes.
-     - macro bench at tt, read_energy_pj with the VDD and VDDA shares printed beside it.
+     - macro bench at tt: 5.30 pJ, still over the limit and pending; the VDD and VDDA shares are printed beside
+       it, and doc/failures.md breaks it down by block.
    * - 3
      - A TM load unit and its switch lose the 80 ps step at ff on the cap-low corner.
      - high
      - Load units sized for about 110 ps at ff with the switch included, TM1's gate twice TM0's.
-     - tm bench at every corner (step_min_ps).
+     - tm bench at every corner: the least step is 133 ps, at ff.
    * - 4
      - TM = 00 never reached a sense failure, and TM also shortened writes, so a hard-to-write cell read as a
        timing failure.
      - high
      - TM acts on reads only, through the latched WEN, so writes keep the TM = 01 load.
-     - tm bench: a write made with the TM pins at 00 shows the replica event of a TM = 01 read
-       (det_ps_write_tm00 against det_ps_read_tm01).
+     - tm bench: a write made with the TM pins at 00 fires the replica 350 ps after RWL at tt against 358 ps
+       for a TM = 01 read, and within 10 ps of it at every corner (det_ps_write_tm00, det_ps_read_tm01).
    * - 5
      - FAIL and the first failing address cannot tell one bad cell from a timing failure.
      - high
@@ -50,7 +51,8 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - The CI time did not add up and the planted faults were not counted.
      - high
      - Benches shortened and faults aimed at short benches.
-     - .ci/run prints its own wall time; the README gives the cost of each bench.
+     - .ci/run prints its own wall time: 1044 s on 8 cores for a clean clone. The README gives the cost of
+       each bench; the mismatch samples take most of it.
    * - 7
      - The tm and mismatch benches lacked the replica row and the TM latches, so the replica word line would
        have come from an ideal source.
@@ -62,7 +64,7 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - Leakage through the access devices into the precharged bitlines was missed.
      - low
      - array_na adds the precharge devices' current to the VDDA current.
-     - leakage bench at ff, 85 C.
+     - leakage bench at ff, 85 C: 31.6 nA, of which 2.5 nA enters through the bitlines.
    * - 9
      - The typical access budget was misadded, and the offset sigma of a 0.3 um2 latch was understated.
      - low

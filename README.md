@@ -20,10 +20,42 @@ can step sense enable and measure each die's timing margin.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by the run named in the
-last column. Rows that are not met stand in signoff/pending with their reason.
+Every figure below comes from the schematic, since no block is drawn yet. Rows that are not met stand in
+signoff/pending with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Netlist and bench |
+|---|---|---|---|---|
+| read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | schematic, macro bench |
+| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.51 ns | tt | schematic, macro bench |
+| read access at every corner | 6.0 ns | 2.35 ns worst (ff 1.09, sf 1.86, fs 1.91) | ss | schematic (core not yet extracted), macro bench |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 1282 mV worst (tt 1556, ss 1486, ff 1735, sf 1450) | fs | schematic, mismatch bench |
+| read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | schematic, mismatch bench |
+| read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | schematic, snm bench |
+| least TM step of SE | 80 ps | 133 ps worst (tt 185, ss 280, sf 213, fs 235) | ff | schematic, tm bench |
+| energy per 16-bit read | 3.5 pJ | 5.30 pJ, not met | tt | schematic, macro bench |
+| model access against transistors | 15 % | not built | | |
+| sequencer bench, reset test, flow | 0 errors, 0 unknowns, 0 violations, slack 0 | not built | | |
+| reads at 1.45 V (stretch) | 0 errors | 0 | tt | schematic, macro bench at 1.45 V |
+| standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | schematic, leakage bench |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.5 mV (ss 14.4, ff 14.7, sf 15.7, fs 14.7) | tt | schematic, mismatch bench |
+
+All figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree (commit "Corner
+thresholds of the bitcell with its 0.25 um pull-up"), which ended SIGNOFF OPEN in 1044 s on 8 cores. The
+read energy splits into 5.304 pJ from VDD and under 0.0001 pJ from VDDA, since no cell flips on a read. The
+offset sweep leans towards the latch's last decision, as doc/failures.md describes.
+
+Sense enable from the CLK pin for each TM setting, tm bench of the same run (ps):
+
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
+|---|---|---|---|---|
+| tt | 907 | 1100 | 1285 | 1475 |
+| ss | 1428 | 1717 | 2000 | 2280 |
+| ff | 674 | 807 | 941 | 1082 |
+| sf | 1142 | 1371 | 1584 | 1801 |
+| fs | 1143 | 1386 | 1621 | 1855 |
+
+A write made with the TM pins at 00 fires the replica 350 ps after RWL at tt, against 358 ps for a TM = 01
+read, so TM never shortens a write (within 10 ps at every corner in the same run).
 
 ## Setting up and running
 

@@ -52,3 +52,13 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   rose and the kill net added 16 gate inputs that switch every read. Reverted.
 - Open: the bitline swing must fall before SE, which needs SE much closer to the word line at TM = 01 (a longer
   replica-row lead, less replica load for each step) or a weaker cell; listed as pending.
+
+## Offset sweep voided every sample at ss
+- Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
+  ramp, and the failed measure voided the split and failure figures of each run with it.
+- Cause: SE was low for only about 0.25 ns between firings at ss, so the sense nodes had not recovered from
+  the last decision (0.29 V against 1.55 V) and the latch kept deciding 0.
+- Fix: one firing a ns, 25 fF on each input as a bitline would give, and the offset measures listed as
+  allowed to fail, so an offset beyond the ramp costs only its own figure. With SE high 0.4 ns of each ns, a
+  rising and a falling ramp still flipped at +11 and -11 mV at ss without mismatch, and the offset figure
+  carries that lean.
