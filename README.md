@@ -65,7 +65,7 @@ The project needs the machine's EDA tools on the PATH: ngspice 45, the SKY130 ki
 pending list. Python 3 with pytest runs the tests.
 
 ```
-make macro     # the whole macro at the typical corner (signoff sim, about 10 minutes)
+make macro     # the whole macro at the typical corner (signoff sim, about 4 minutes)
 make check     # tests, then signoff run on every configuration in signoff/
 ```
 
