@@ -83,8 +83,8 @@ xbsb14 ssecond 0 0 vdd vdd saob14 sky130_fd_sc_hd__buf_2
 xbsb15 sfirst 0 0 vdd vdd saob15 sky130_fd_sc_hd__buf_2
 
 * blocks
-xcontrol clk cen wenl det preb wlen we rd len vdd 0 control
-xio len a0 a1 a2 a3 wen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
+xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
 xout0 sao0 saob0 q0 vdd 0 out_latch
@@ -103,7 +103,7 @@ xout12 sao12 saob12 q12 vdd 0 out_latch
 xout13 sao13 saob13 q13 vdd 0 out_latch
 xout14 sao14 saob14 q14 vdd 0 out_latch
 xout15 sao15 saob15 q15 vdd 0 out_latch
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 
 * stand-in replica: RBL precharged by PREB, discharged by RWL, detected by an inverter
 xrpre rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

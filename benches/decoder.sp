@@ -25,7 +25,7 @@ xba3 sa3 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
 xba3b sa3b 0 0 vdd vdd a3b sky130_fd_sc_hd__buf_2
 xbwlen swlen 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_2
 
-xdecoder a0 a0b a1 a1b a2 a2b a3 a3b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xdecoder a0 a0b a1 a1b a2 a2b a3 a3b wlen 0 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 
 * address and WLEN wires
 ca0 a0 0 5f

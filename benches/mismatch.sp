@@ -9,14 +9,17 @@ vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 vio vio 0 {vdd}
 
-* write 0, read, write 1, read at row 15 with TM = 01
+* at row 15: write 0, read at TM = 00, read at TM = 01, write 1, read at TM = 00, read at TM = 01
+* The TM = 00 read follows each write, so Q flips on it and the output latch's set time can be taken.
+* Inputs change about 0.2 ns after each clock edge at the pins.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 2.2n 4.6n)
-vwen wen_src 0 pwl(0 0 4.25n 0 4.35n {vdd} 8.85n {vdd} 8.95n 0 13.45n 0 13.55n {vdd})
-vd d_src 0 pwl(0 0 8.85n 0 8.95n {vdd})
+vwen wen_src 0 pwl(0 0 2.55n 0 2.65n {vdd} 11.75n {vdd} 11.85n 0 16.35n 0 16.45n {vdd})
+vd d_src 0 pwl(0 0 11.75n 0 11.85n {vdd})
+vtm0 tm0_src 0 pwl(0 0 7.15n 0 7.25n {vdd} 16.35n {vdd} 16.45n 0 20.95n 0 21.05n {vdd})
 xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
-xdrive_tm0 vio 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
+xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
 xdrive_tm1 0 0 0 vio vio tm1 sky130_fd_sc_hd__buf_2
 xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
 xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
@@ -25,11 +28,11 @@ xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 xdrive_d d_src 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
 
 * timing and addressing
-xcontrol clk cen wenl det preb wlen we rd len vdd 0 control
-xio len a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
+xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
+xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse rbl rd se det vdd 0 se_driver
+xse rbl wenl preb se wloff det vdd 0 se_driver
 
 * critical cell
 xr15c15 bl15 blb15 wl15 vdda 0 bitcell
@@ -153,7 +156,9 @@ cw_wlen wlen 0 6f
 cw_rbl rbl 0 9.6f
 cw_rwl rwl 0 3f
 cw_det det 0 4.5f
-cw_rd rd 0 4.5f
+cw_wloff wloff 0 6f
+cw_ckb ckb 0 15f
+cw_clk clk 0 15f
 cw_len len 0 15f
 cw_wenl wenl 0 4.5f
 cw_tms0 tms0 0 4.5f
@@ -181,7 +186,7 @@ cload_saob_offset saob_offset 0 2f
 * power-up state: cycle latch set, input latches at the pins' first levels, cells in a checkerboard
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0
 .ic v(xio.a0_store)={vdd} v(xio.a1_store)={vdd} v(xio.a2_store)={vdd} v(xio.a3_store)={vdd}
-.ic v(xio.wen_store)=0 v(xio.tm0_store)={vdd} v(xio.tm1_store)=0
+.ic v(xio.wen_store)=0 v(xio.tm0_store)=0 v(xio.tm1_store)=0
 
 .ic v(xio.d0_store)=0 v(xio.d1_store)=0 v(xio.d2_store)=0 v(xio.d3_store)=0 v(xio.d4_store)=0 v(xio.d5_store)=0 v(xio.d6_store)=0 v(xio.d7_store)=0 v(xio.d8_store)=0 v(xio.d9_store)=0 v(xio.d10_store)=0 v(xio.d11_store)=0 v(xio.d12_store)=0 v(xio.d13_store)=0 v(xio.d14_store)=0 v(xio.d15_store)=0
 .ic v(xout15.qb)=0
@@ -203,22 +208,47 @@ cload_saob_offset saob_offset 0 2f
 .ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
 
 .option klu
-.tran 50p 20.9n
-.save v(clk) v(se) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao_offset) v(saob_offset) v(se_offset)
+.tran 50p 29.8n
+.save v(clk) v(se) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(sao_offset) v(saob_offset) v(se_offset)
 
 * split at SE rising: BL falls when 0 is read, BLB when 1 is read
-.meas tran bl_read0 find v(bl15) when v(se)={vdd/2} rise=1 td=6.6n
-.meas tran blb_read0 find v(blb15) when v(se)={vdd/2} rise=1 td=6.6n
-.meas tran bl_read1 find v(bl15) when v(se)={vdd/2} rise=1 td=15.8n
-.meas tran blb_read1 find v(blb15) when v(se)={vdd/2} rise=1 td=15.8n
+.meas tran bl_read0_tm00 find v(bl15) when v(se)={vdd/2} rise=1
+.meas tran blb_read0_tm00 find v(blb15) when v(se)={vdd/2} rise=1
+.meas tran bl_read0 find v(bl15) when v(se)={vdd/2} rise=2
+.meas tran blb_read0 find v(blb15) when v(se)={vdd/2} rise=2
+.meas tran bl_read1_tm00 find v(bl15) when v(se)={vdd/2} rise=3
+.meas tran blb_read1_tm00 find v(blb15) when v(se)={vdd/2} rise=3
+.meas tran bl_read1 find v(bl15) when v(se)={vdd/2} rise=4
+.meas tran blb_read1 find v(blb15) when v(se)={vdd/2} rise=4
 .meas tran split_mv param='1000*min(blb_read0-bl_read0, bl_read1-blb_read1)'
+.meas tran split_tm00_mv param='1000*min(blb_read0_tm00-bl_read0_tm00, bl_read1_tm00-blb_read1_tm00)'
+
+* SE width and sense time of each read, and the output latch's set time on the TM = 00 reads
+.meas tran se_width_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(se) val={vdd/2} fall=1
+.meas tran se_width_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(se) val={vdd/2} fall=2
+.meas tran se_width_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(se) val={vdd/2} fall=3
+.meas tran se_width_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(se) val={vdd/2} fall=4
+.meas tran se_width_tm00_ps param='1e12*min(se_width_tm00_0, se_width_tm00_1)'
+.meas tran se_width_tm01_ps param='1e12*min(se_width_tm01_0, se_width_tm01_1)'
+.meas tran sense_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(saob15) val={vdd/2} rise=1
+.meas tran sense_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(saob15) val={vdd/2} rise=2
+.meas tran sense_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(sao15) val={vdd/2} rise=1
+.meas tran sense_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(sao15) val={vdd/2} rise=2
+.meas tran sense_tm00_ps param='1e12*max(sense_tm00_0, sense_tm00_1)'
+.meas tran sense_tm01_ps param='1e12*max(sense_tm01_0, sense_tm01_1)'
+.meas tran latch_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(q15) val={vdd/2} fall=1
+.meas tran latch_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(q15) val={vdd/2} rise=1
+.meas tran latch_set_tm00_ps param='1e12*max(latch_tm00_0, latch_tm00_1)'
 
 * cell after each write, Q after each read
 .meas tran cell_write0 find v(xr15c15.q) at=6.6n
-.meas tran q_read0 find v(q15) at=11.2n
-.meas tran cell_write1 find v(xr15c15.q) at=15.8n
-.meas tran q_read1 find v(q15) at=20.4n
+.meas tran q_read0_tm00 find v(q15) at=11.2n
+.meas tran q_read0 find v(q15) at=15.8n
+.meas tran cell_write1 find v(xr15c15.q) at=20.4n
+.meas tran q_read1_tm00 find v(q15) at=25n
+.meas tran q_read1 find v(q15) at=29.6n
 .meas tran failures param='(cell_write0 > 0.2*vdd ? 1 : 0) + (q_read0 > 0.2*vdd ? 1 : 0) + (cell_write1 < 0.8*vdd ? 1 : 0) + (q_read1 < 0.8*vdd ? 1 : 0)'
+.meas tran failures_tm00 param='(q_read0_tm00 > 0.2*vdd ? 1 : 0) + (q_read1_tm00 < 0.8*vdd ? 1 : 0)'
 
 * offset: the first firing must read 0 and some later one 1; the split at the firing that first reads 1.
 * An offset beyond the ramp leaves these four unmeasured and the rest of the run stands.

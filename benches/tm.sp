@@ -25,8 +25,8 @@ xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 xdrive_d 0 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
 
 * timing path
-xcontrol clk cen wenl det preb wlen we rd len vdd 0 control
-xio len a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
+xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
+xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
 xout0 sao0 saob0 q0 vdd 0 out_latch
 xout1 sao1 saob1 q1 vdd 0 out_latch
 xout2 sao2 saob2 q2 vdd 0 out_latch
@@ -43,9 +43,9 @@ xout12 sao12 saob12 q12 vdd 0 out_latch
 xout13 sao13 saob13 q13 vdd 0 out_latch
 xout14 sao14 saob14 q14 vdd 0 out_latch
 xout15 sao15 saob15 q15 vdd 0 out_latch
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse rbl rd se det vdd 0 se_driver
+xse rbl wenl preb se wloff det vdd 0 se_driver
 
 * sense amplifiers on a bench bitline pair
 rblt blt vbl 1k
@@ -157,7 +157,9 @@ cw_wlen wlen 0 6f
 cw_rbl rbl 0 9.6f
 cw_rwl rwl 0 3f
 cw_det det 0 4.5f
-cw_rd rd 0 4.5f
+cw_wloff wloff 0 6f
+cw_ckb ckb 0 15f
+cw_clk clk 0 15f
 cw_len len 0 15f
 cw_wenl wenl 0 4.5f
 cw_tms0 tms0 0 4.5f
