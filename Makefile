@@ -37,3 +37,24 @@ corners:
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/blanktrack.toml vth --corner $$corner --schematic --at temp=27 || exit 1; \
 	done
+
+# sense amplifier layout, drawn by the Magic script
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	rm -f build/layout/sense_amp.gds
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/sense_amp.gds || (tail -20 build/layout/magic.log; exit 1)
+	@tail -1 build/layout/magic.log
+
+signoff: layout
+
+# picture of the drawn layout for the documents
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/sense_amp.gds doc/sense_amp_layout.png
