@@ -50,10 +50,11 @@ layout:
 	@test -s build/layout/sense_amp.gds || (tail -20 build/layout/magic.log; exit 1)
 	@tail -1 build/layout/magic.log
 
+# the sign-off reads this GDS
 signoff: layout
 
 # picture of the drawn layout for the documents
-PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout-plot
 layout-plot: layout

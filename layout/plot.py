@@ -1,7 +1,4 @@
-"""Plot a GDS cell to a PNG with the kit's layer colours.
-
-usage: python layout/plot.py CELL.gds OUT.png [--width PIXELS]
-"""
+"""Plot a GDS cell to a PNG with the kit's layer colours."""
 import argparse
 import os
 import struct
@@ -28,7 +25,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=480)
+    parser.add_argument("--width", type=int, default=400)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
