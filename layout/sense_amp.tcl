@@ -149,7 +149,7 @@ load sense_amp
 mos pfet $iso_w $iso_l 1 [expr {$xc - $iso_dx}] [expr {($iso_bot + $iso_top) / 2}]
 mos pfet $iso_w $iso_l 1 [expr {$xc + $iso_dx}] [expr {($iso_bot + $iso_top) / 2}]
 
-# latch pairs, interdigitated, with a dummy at each end
+# latch pairs, each on one shared-source diffusion, with a dummy at each end
 foreach {type bot w} [list pfet $lp_bot $latch_p_w nfet $ln_bot $latch_n_w] {
     set y [expr {$bot + $w / 2}]
     mos $type $w $latch_l 2 $xc $y
