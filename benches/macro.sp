@@ -106,7 +106,7 @@ cload_srwl srwl 0 15f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xbt.wl0 xbt.wl1 xbt.wl2 xbt.wl3 xbt.wl4 xbt.wl5 xbt.wl6 xbt.wl7 xbt.wl8 xbt.wl9 xbt.wl10 xbt.wl11 xbt.wl12 xbt.wl13 xbt.wl14 xbt.wl15 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 i(vvdd) i(vvdda)
+save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xbt.wl0 xbt.wl1 xbt.wl2 xbt.wl3 xbt.wl4 xbt.wl5 xbt.wl6 xbt.wl7 xbt.wl8 xbt.wl9 xbt.wl10 xbt.wl11 xbt.wl12 xbt.wl13 xbt.wl14 xbt.wl15 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 xbt.bl0 xbt.bl1 xbt.bl2 xbt.bl3 xbt.bl4 xbt.bl5 xbt.bl6 xbt.bl7 xbt.bl8 xbt.bl9 xbt.bl10 xbt.bl11 xbt.bl12 xbt.bl13 xbt.bl14 xbt.bl15 xbt.blb0 xbt.blb1 xbt.blb2 xbt.blb3 xbt.blb4 xbt.blb5 xbt.blb6 xbt.blb7 xbt.blb8 xbt.blb9 xbt.blb10 xbt.blb11 xbt.blb12 xbt.blb13 xbt.blb14 xbt.blb15 xbt.preb i(vvdd) i(vvdda)
 run
 let ivdd = i(vvdd)
 let ivdda = i(vvdda)
@@ -126,6 +126,39 @@ let wl12 = v(xbt.wl12)
 let wl13 = v(xbt.wl13)
 let wl14 = v(xbt.wl14)
 let wl15 = v(xbt.wl15)
-wrdata macro.dat vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 ivdd ivdda
+let bl0 = v(xbt.bl0)
+let bl1 = v(xbt.bl1)
+let bl2 = v(xbt.bl2)
+let bl3 = v(xbt.bl3)
+let bl4 = v(xbt.bl4)
+let bl5 = v(xbt.bl5)
+let bl6 = v(xbt.bl6)
+let bl7 = v(xbt.bl7)
+let bl8 = v(xbt.bl8)
+let bl9 = v(xbt.bl9)
+let bl10 = v(xbt.bl10)
+let bl11 = v(xbt.bl11)
+let bl12 = v(xbt.bl12)
+let bl13 = v(xbt.bl13)
+let bl14 = v(xbt.bl14)
+let bl15 = v(xbt.bl15)
+let blb0 = v(xbt.blb0)
+let blb1 = v(xbt.blb1)
+let blb2 = v(xbt.blb2)
+let blb3 = v(xbt.blb3)
+let blb4 = v(xbt.blb4)
+let blb5 = v(xbt.blb5)
+let blb6 = v(xbt.blb6)
+let blb7 = v(xbt.blb7)
+let blb8 = v(xbt.blb8)
+let blb9 = v(xbt.blb9)
+let blb10 = v(xbt.blb10)
+let blb11 = v(xbt.blb11)
+let blb12 = v(xbt.blb12)
+let blb13 = v(xbt.blb13)
+let blb14 = v(xbt.blb14)
+let blb15 = v(xbt.blb15)
+let preb = v(xbt.preb)
+wrdata macro.dat vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 preb ivdd ivdda
 .endc
 .end

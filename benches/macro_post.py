@@ -1,5 +1,6 @@
-"""Errors, access time and read energy of the macro bench, from its wrdata table."""
+"""Errors, access time, read energy and bitline swing of the macro bench, from its wrdata table."""
 
+import bisect
 import math
 import os
 import sys
@@ -85,11 +86,63 @@ def crossings(time, values, level, start, stop):
     return found
 
 
-def peak(time, values, start, stop):
-    inside = [value for at, value in zip(time, values) if start <= at <= stop]
-    if not inside:
+def rises(time, values, level, start, stop):
+    """Upward crossings of level in the window [start, stop)."""
+    found = []
+    for at in crossings(time, values, level, start, stop):
+        if at < stop and value_at(time, values, min(at + 1e-12, time[-1])) > level:
+            found.append(at)
+    return found
+
+
+def span_above(first, second, level):
+    """Share of a linear step between two samples that lies above level, as (begin, end) in 0..1."""
+    if first > level and second > level:
+        return 0.0, 1.0
+    if first <= level and second <= level:
+        return 0.0, 0.0
+    share = (level - first) / (second - first)
+    return (share, 1.0) if second > level else (0.0, share)
+
+
+def overlap(time, high, low, level, start, stop):
+    """Seconds in [start, stop] during which high is above level while low is below it."""
+    total = 0.0
+    first = max(bisect.bisect_right(time, start), 1)
+    last = min(bisect.bisect_left(time, stop) + 1, len(time))
+    for index in range(first, last):
+        left, right = time[index - 1], time[index]
+        high_left, high_right = high[index - 1], high[index]
+        low_left, low_right = low[index - 1], low[index]
+        if left < start:
+            left = start
+            high_left, low_left = value_at(time, high, left), value_at(time, low, left)
+        if right > stop:
+            right = stop
+            high_right, low_right = value_at(time, high, right), value_at(time, low, right)
+        if right <= left:
+            continue
+        a = span_above(high_left, high_right, level)
+        b = span_above(-low_left, -low_right, -level)
+        share = min(a[1], b[1]) - max(a[0], b[0])
+        if share > 0:
+            total += share * (right - left)
+    return total
+
+
+def inside(time, values, start, stop):
+    found = values[bisect.bisect_left(time, start):bisect.bisect_right(time, stop)]
+    if not found:
         raise BenchError(f"no sample between {start:g} and {stop:g} s")
-    return max(inside)
+    return found
+
+
+def peak(time, values, start, stop):
+    return max(inside(time, values, start, stop))
+
+
+def trough(time, values, start, stop):
+    return min(inside(time, values, start, stop))
 
 
 def integral(time, values, start, stop):
@@ -165,6 +218,47 @@ def wordline_errors(table, vdd, prefix, rows, start_ns, stop_ns):
     return errors
 
 
+def double_rises(table, vdd):
+    """Word lines of the macro that rise more than once in a cycle."""
+    time = column(table, "time")
+    errors = 0
+    for index in range(len(sequence.CYCLES)):
+        start = sequence.edge(index) * 1e-9
+        stop = sequence.edge(index + 1) * 1e-9
+        for line in range(16):
+            if len(rises(time, column(table, f"wl{line}"), vdd / 2, start, stop)) > 1:
+                errors += 1
+    return errors
+
+
+def precharge_overlaps(table, vdd):
+    """Word lines of the macro above VDD/2 while PREB is below VDD/2, one count a line and cycle."""
+    time = column(table, "time")
+    precharge = column(table, "preb")
+    errors = 0
+    for index in range(len(sequence.CYCLES)):
+        start = sequence.edge(index) * 1e-9
+        stop = sequence.edge(index + 1) * 1e-9
+        for line in range(16):
+            if overlap(time, column(table, f"wl{line}"), precharge, vdd / 2, start, stop) > 0:
+                errors += 1
+    return errors
+
+
+def bitline_minimums(table):
+    """Lowest of the 32 bitlines in each read cycle, by cycle index."""
+    time = column(table, "time")
+    lines = [column(table, f"{side}{bit}") for side in ("bl", "blb") for bit in range(16)]
+    lowest = {}
+    for index, (operation, _, _) in enumerate(sequence.CYCLES):
+        if operation != "read":
+            continue
+        start = sequence.edge(index) * 1e-9
+        stop = sequence.edge(index + 1) * 1e-9
+        lowest[index] = min(trough(time, line, start, stop) for line in lines)
+    return lowest
+
+
 def supply_voltage(table):
     values = sorted(column(table, "vdd"))
     vdd = values[len(values) // 2]
@@ -183,6 +277,8 @@ def figures(table, vdd):
         "decoder_errors": wordline_errors(
             table, vdd, "sw", sequence.SWEEP, sequence.STEP_NS + 0.2,
             sequence.STEP_NS + sequence.SWEEP_PULSE_NS + 0.5),
+        "double_rise_errors": double_rises(table, vdd),
+        "precharge_overlap_errors": precharge_overlaps(table, vdd),
     }
     result["errors"] = sum(result.values())
     access = access_ns(table, vdd)
@@ -193,6 +289,10 @@ def figures(table, vdd):
     result["read_energy_vdd_pj"] = vdd_energy
     result["read_energy_vdda_pj"] = vdda_energy
     result["read_energy_pj"] = vdd_energy + vdda_energy
+    lowest = bitline_minimums(table)
+    for index, volts in lowest.items():
+        result[f"bitline_min_v_cycle{index}"] = volts
+    result["bitline_min_v"] = min(lowest.values())
     return result
 
 

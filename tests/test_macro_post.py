@@ -11,66 +11,80 @@ VDD = 1.8
 STEP = 10e-12
 
 
-def ramp(time, at, before, after, width=50e-12):
-    if time <= at:
-        return before
-    if time >= at + width:
-        return after
-    return before + (after - before) * (time - at) / width
+READ_DIP = 1.1
+WORD_LINE_NS = (0.5, 1.5)
+PRECHARGE_OFF_NS = (0.3, 2.0)
+BITLINE_NS = (0.6, 1.6)
+
+
+def sample(at):
+    return int(round(at / STEP))
+
+
+def hold(values, start, stop, level):
+    """Set values to level from start up to stop, both in seconds."""
+    for index in range(sample(start), min(sample(stop), len(values))):
+        values[index] = level
+
+
+def cycle_window(index, window_ns):
+    return [(sequence.edge(index) + at) * 1e-9 for at in window_ns]
 
 
 def synthetic(access_ns=1.0, slow_bits=None, vdd_ma=1.0, vdda_ma=0.25, stuck=None, extra_row=None):
-    """A macro run with ideal edges: Q bit b settles access_ns (+ slow_bits[(cycle, b)]) after the clock."""
+    """A macro run with ideal edges: Q bit b settles access_ns (+ slow_bits[(cycle, b)]) after the clock.
+
+    Each cycle raises its row's word line while PREB is high and pulls one bitline of each pair, to
+    READ_DIP on a read and to ground on a write.
+    """
     slow_bits = slow_bits or {}
-    stop = sequence.stop_ns() * 1e-9
-    count = int(stop / STEP) + 1
+    count = sample(sequence.stop_ns() * 1e-9) + 1
     time = [index * STEP for index in range(count)]
     table = {"time": time, "vdd": [VDD] * count}
 
-    clock = []
-    for at in time:
-        level = 0.0
-        for index in range(len(sequence.CYCLES)):
-            rise = sequence.edge(index) * 1e-9
-            if rise <= at < rise + sequence.PERIOD_NS / 2 * 1e-9:
-                level = VDD
-        clock.append(level)
-    table["clk"] = clock
+    table["clk"] = [0.0] * count
+    for index in range(len(sequence.CYCLES)):
+        rise = sequence.edge(index) * 1e-9
+        hold(table["clk"], rise, rise + sequence.PERIOD_NS / 2 * 1e-9, VDD)
 
     for bit in range(16):
-        events = []
+        values = [0.0] * count
         for index, (operation, _, word) in enumerate(sequence.CYCLES):
             if operation == "read":
                 delay = access_ns + slow_bits.get((index, bit), 0.0)
-                level = VDD * ((word >> bit) & 1)
-                if stuck == bit:
-                    level = 0.0
-                events.append(((sequence.edge(index) + 0.05 + delay) * 1e-9, level))
-        values, level = [], 0.0
-        for at in time:
-            for when, new in events:
-                if abs(at - when) < STEP / 2:
-                    level = new
-            values.append(level)
+                level = 0.0 if stuck == bit else VDD * ((word >> bit) & 1)
+                hold(values, (sequence.edge(index) + 0.05 + delay) * 1e-9, time[-1] + STEP, level)
         table[f"q{bit}"] = values
 
-    def lines(prefix, rows, start_ns, width_ns):
-        for line in range(16):
-            values = []
-            for at in time:
-                level = 0.0
-                for index, row in enumerate(rows):
-                    rise = (sequence.edge(index) + start_ns) * 1e-9
-                    if rise <= at < rise + width_ns * 1e-9 and (line == row or line == extra_row):
-                        level = VDD
-                values.append(level)
-            table[f"{prefix}{line}"] = values
+    for line in range(16):
+        table[f"wl{line}"] = [0.0] * count
+        table[f"sw{line}"] = [0.0] * count
+    for index, (operation, row, word) in enumerate(sequence.CYCLES):
+        for line in {row, extra_row} - {None}:
+            hold(table[f"wl{line}"], *cycle_window(index, WORD_LINE_NS), VDD)
+    for index, row in enumerate(sequence.SWEEP):
+        start = sequence.STEP_NS + 0.1
+        for line in {row, extra_row} - {None}:
+            hold(table[f"sw{line}"], *cycle_window(index, (start, start + sequence.SWEEP_PULSE_NS)), VDD)
 
-    lines("wl", [row for _, row, _ in sequence.CYCLES], 0.5, 1.0)
-    lines("sw", sequence.SWEEP, sequence.STEP_NS + 0.1, sequence.SWEEP_PULSE_NS)
+    table["preb"] = [0.0] * count
+    for bit in range(16):
+        table[f"bl{bit}"] = [VDD] * count
+        table[f"blb{bit}"] = [VDD] * count
+    for index, (operation, _, word) in enumerate(sequence.CYCLES):
+        hold(table["preb"], *cycle_window(index, PRECHARGE_OFF_NS), VDD)
+        for bit in range(16):
+            low = "blb" if (word >> bit) & 1 else "bl"
+            level = READ_DIP if operation == "read" else 0.0
+            hold(table[f"{low}{bit}"], *cycle_window(index, BITLINE_NS), level)
+
     table["ivdd"] = [-vdd_ma * 1e-3] * count
     table["ivdda"] = [-vdda_ma * 1e-3] * count
     return table
+
+
+def reads():
+    return [index for index, (operation, _, _) in enumerate(sequence.CYCLES) if operation == "read"]
 
 
 @pytest.fixture(scope="module")
@@ -87,6 +101,12 @@ def test_known_answer(clean):
     assert result["read_energy_vdd_pj"] == pytest.approx(VDD * 1e-3 * period * 1e12, rel=1e-3)
     assert result["read_energy_vdda_pj"] == pytest.approx(VDD * 0.25e-3 * period * 1e12, rel=1e-3)
     assert result["read_energy_pj"] == pytest.approx(VDD * 1.25e-3 * period * 1e12, rel=1e-3)
+    assert result["double_rise_errors"] == 0
+    assert result["precharge_overlap_errors"] == 0
+    # writes pull a bitline to ground, so this also shows that only reads are searched
+    assert result["bitline_min_v"] == pytest.approx(READ_DIP, abs=1e-9)
+    assert [name for name in result if name.startswith("bitline_min_v_")] == [
+        f"bitline_min_v_cycle{index}" for index in reads()]
 
 
 def test_worst_bit_in_both_orders():
@@ -117,6 +137,64 @@ def test_extra_word_line_counts():
     assert result["errors"] == result["wordline_errors"] + result["decoder_errors"]
 
 
+@pytest.mark.parametrize("first, last", [(0.7, 0.9), (0.9, 0.7)])
+def test_lowest_bitline_in_both_orders(first, last):
+    table = synthetic()
+    order = reads()
+    hold(table["bl3"], *cycle_window(order[0], (0.8, 1.0)), first)
+    hold(table["blb9"], *cycle_window(order[-1], (0.8, 1.0)), last)
+    result = macro_post.figures(table, VDD)
+    assert result[f"bitline_min_v_cycle{order[0]}"] == pytest.approx(first, abs=1e-9)
+    assert result[f"bitline_min_v_cycle{order[-1]}"] == pytest.approx(last, abs=1e-9)
+    for index in order[1:-1]:
+        assert result[f"bitline_min_v_cycle{index}"] == pytest.approx(READ_DIP, abs=1e-9)
+    assert result["bitline_min_v"] == pytest.approx(0.7, abs=1e-9)
+    assert result["errors"] == 0
+
+
+def test_word_line_rising_twice_counts():
+    table = synthetic()
+    index = reads()[1]
+    row = sequence.CYCLES[index][1]
+    hold(table[f"wl{row}"], *cycle_window(index, (0.9, 1.1)), 0.0)
+    result = macro_post.figures(table, VDD)
+    assert result["double_rise_errors"] == 1
+    assert result["wordline_errors"] == 0
+    assert result["errors"] == 1
+
+
+def test_word_line_during_precharge_counts():
+    table = synthetic()
+    late, early = 3, 8
+    # PREB falls 0.2 ns before the word line in one cycle, and rises 0.1 ns after it in another
+    hold(table["preb"], *cycle_window(late, (1.3, 2.0)), 0.0)
+    hold(table["preb"], *cycle_window(early, (0.3, 0.6)), 0.0)
+    result = macro_post.figures(table, VDD)
+    assert result["precharge_overlap_errors"] == 2
+    assert result["double_rise_errors"] == 0
+    assert result["errors"] == 2
+
+    row = sequence.CYCLES[late][1]
+    seconds = macro_post.overlap(
+        table["time"], table[f"wl{row}"], table["preb"], VDD / 2, *cycle_window(late, (0.0, sequence.PERIOD_NS)))
+    assert seconds == pytest.approx(0.2e-9, abs=0.02e-9)
+
+
+def test_overlap_between_samples():
+    # high is above 1 V from 0.5 to 2.5 ns, low below 1 V from 1.667 ns on
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    high = [0.0, 2.0, 2.0, 0.0]
+    low = [2.0, 2.0, 0.5, 0.5]
+    assert macro_post.overlap(time, high, low, 1.0, 0.0, 3e-9) == pytest.approx(0.8333e-9, abs=1e-13)
+    assert macro_post.overlap(time, high, low, 1.0, 1.5e-9, 2.75e-9) == pytest.approx(0.8333e-9, abs=1e-13)
+    assert macro_post.overlap(time, high, low, 1.0, 2e-9, 3e-9) == pytest.approx(0.5e-9, abs=1e-13)
+    assert macro_post.overlap(time, low, high, 1.0, 0.0, 3e-9) == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def rename(rows, name):
+    return [" ".join(field + "x" if field == name else field for field in rows[0].split())] + rows[1:]
+
+
 def write(table, path, mangle=None):
     names = list(table)
     rows = [" ".join(names)]
@@ -138,7 +216,10 @@ def test_file_round_trip(clean, tmp_path):
     lambda rows: rows[: len(rows) // 2],
     lambda rows: rows[:100] + ["1.0e-9 garbage"] + rows[101:],
     lambda rows: rows[:100] + [rows[100].replace("e", "x", 1)] + rows[101:],
-    lambda rows: [rows[0].replace("q5", "q5x")] + rows[1:],
+    lambda rows: rename(rows, "q5"),
+    lambda rows: rename(rows, "preb"),
+    lambda rows: rename(rows, "blb7"),
+    lambda rows: rename(rows, "wl15"),
     lambda rows: [rows[0]] + rows[1:][::-1],
 ])
 def test_garbled_table_fails(clean, tmp_path, mangle):
