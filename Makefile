@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 GENERATED := build/netlists
 
-.PHONY: all netlists test signoff check macro corners
+.PHONY: all netlists test signoff check macro energy setup-hold corners
 
 all: netlists
 
@@ -13,6 +13,7 @@ netlists:
 	mkdir -p $(GENERATED)
 	$(PYTHON) cells/array.py $(GENERATED)/array.sp
 	$(PYTHON) cells/blanktrack.py $(GENERATED)/blanktrack.sp
+	$(PYTHON) cells/blanktrack.py --energy $(GENERATED)/blanktrack_energy.sp
 	$(PYTHON) benches/sequence.py $(GENERATED)/macro_stimulus.inc
 
 test: netlists
@@ -28,6 +29,14 @@ check: test signoff
 
 macro:
 	$(SIGNOFF) sim signoff/blanktrack.toml macro --corner tt
+
+# the macro with an ammeter in each block's supply (typical corner, outside CI)
+energy: netlists
+	$(SIGNOFF) sim signoff/blanktrack.toml energy --corner tt
+
+# bisection over short runs, two at a time (outside CI)
+setup-hold:
+	$(PYTHON) benches/setup_hold.py
 
 # thresholds at each corner's own temperature, then all at 27 C to show the process skew alone
 corners:

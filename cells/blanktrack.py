@@ -1,5 +1,6 @@
 """Types out cells/blanktrack.sp, the macro's top level, with its estimated wire loads."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -74,6 +75,67 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+# block group of each instance, by its name without the bit number, for the energy bench
+ENERGY_BLOCKS = {
+    "xcontrol": "control",
+    "xio": "io",
+    "xdecoder": "decoder",
+    "xarray": "array",
+    "xcolumn": "columns",
+    "xsense": "sense_amps",
+    "xout": "out_latches",
+    "xreplica": "replica",
+    "xse": "se_driver",
+}
+SUPPLIES = ("VDD", "VDDA")
+
+
+def energy_meters():
+    """(block, supply) of every ammeter that energy_netlist() places."""
+    meters = []
+    for line in netlist().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        block = ENERGY_BLOCKS.get(re.sub(r"\d+$", "", fields[0]))
+        if block is None:
+            raise ValueError(f"instance {fields[0]} belongs to no energy block")
+        for supply in SUPPLIES:
+            if supply in fields[1:-1] and (block, supply.lower()) not in meters:
+                meters.append((block, supply.lower()))
+    return meters
+
+
+def energy_netlist():
+    """The top level as blanktrack_energy, each block group fed from its own supply through a 0 V source.
+
+    The source of block b on supply s is vi_s_b, from net s_b to the supply, so that its current has the
+    sign of the bench's own supply current.
+    """
+    meters = energy_meters()
+    lines = []
+    for line in netlist().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "blanktrack"]:
+            fields[1] = "blanktrack_energy"
+            line = " ".join(fields)
+        elif fields and fields[0].startswith("x"):
+            block = ENERGY_BLOCKS[re.sub(r"\d+$", "", fields[0])]
+            ports = [f"{field.lower()}_{block}" if field in SUPPLIES else field for field in fields[1:-1]]
+            line = " ".join([fields[0], *ports, fields[-1]])
+        elif fields and not fields[0].startswith("*") and set(fields[1:]) & set(SUPPLIES):
+            raise ValueError(f"{fields[0]} draws from a supply outside every block")
+        elif fields[:1] == [".ends"]:
+            lines += ["", "* supply ammeters"]
+            lines += [f"vi_{supply}_{block} {supply}_{block} {supply.upper()} 0" for block, supply in meters]
+            line = ".ends blanktrack_energy"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--energy"]:
+        Path(sys.argv[2]).write_text(energy_netlist())
+        sys.exit()
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("blanktrack.sp")
     target.write_text(netlist())

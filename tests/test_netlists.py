@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -78,3 +80,46 @@ def test_toggling_reads_flip_every_bit():
     for index in reads:
         before = order[order.index(index) - 1]
         assert previous[index] ^ previous[before] == 0xFFFF
+
+
+def test_energy_top_level_differs_only_in_its_supplies():
+    plain = blanktrack.netlist().splitlines()
+    metered = blanktrack.energy_netlist().splitlines()
+    marker = metered.index("* supply ammeters")
+    meters = metered[marker + 1:-1]
+    assert len(meters) == len(blanktrack.energy_meters())
+    assert all(line.startswith("vi_") for line in meters)
+    assert metered[marker - 1] == ""
+    body = metered[:marker - 1] + metered[-1:]
+    assert len(body) == len(plain)
+    for before, after in zip(plain, body):
+        old, new = before.split(), after.split()
+        assert len(old) == len(new)
+        for a, b in zip(old, new):
+            if a in ("VDD", "VDDA") and old[0].startswith("x"):
+                block = blanktrack.ENERGY_BLOCKS[re.sub(r"\d+$", "", old[0])]
+                assert b == f"{a.lower()}_{block}"
+            elif a in ("blanktrack", "blanktrack_energy") or old[0] == ".ends":
+                continue
+            else:
+                assert a == b
+
+
+def test_energy_meters_feed_their_own_nets():
+    text = blanktrack.energy_netlist()
+    for block, supply in blanktrack.energy_meters():
+        assert f"\nvi_{supply}_{block} {supply}_{block} {supply.upper()} 0\n" in text
+    columns = instances(text, "column")
+    assert {nodes[5] for nodes in columns.values()} == {"vdd_columns"}
+    assert instances(text, "array")["xarray"][-2] == "vdda_array"
+    assert instances(text, "replica")["xreplica"][-3:-1] == ["vdda_replica", "vdd_replica"]
+
+
+def test_energy_netlist_refuses_unknown_supply_loads(monkeypatch):
+    plain = blanktrack.netlist()
+    monkeypatch.setattr(blanktrack, "netlist", lambda: plain.replace(".ends", "xspare a b VDD VSS spare\n.ends"))
+    with pytest.raises(ValueError):
+        blanktrack.energy_netlist()
+    monkeypatch.setattr(blanktrack, "netlist", lambda: plain.replace(".ends", "cdecap VDD VSS 1p\n.ends"))
+    with pytest.raises(ValueError):
+        blanktrack.energy_netlist()
