@@ -44,6 +44,27 @@ thresholds of the bitcell with its 0.25 um pull-up"), which ended SIGNOFF OPEN i
 read energy splits into 5.304 pJ from VDD and under 0.0001 pJ from VDDA, since no cell flips on a read. The
 offset sweep leans towards the latch's last decision, as doc/failures.md describes.
 
+The macro bench has since moved its inputs to 0.1 ns after each clock edge, which the input latches do not
+hold for (see Ports). Its run at tt on the schematic now reads 126 errors: 96 wrong Q bits and 30 word-line
+errors, because each cycle latches the next cycle's address. No access time comes out, the read energy is
+5.006 pJ and the lowest bitline reaches -0.046 V. The other rows were not rerun with the new stimulus.
+
+The energy bench splits the read energy of that tt run by block group (schematic, pJ per toggling read, over
+reads that latched the wrong row):
+
+| Block group | pJ |
+|---|---|
+| control | 0.934 |
+| io | 0.249 |
+| decoder | 0.318 |
+| array (VDDA) | 0.000 |
+| 16 columns | 1.336 |
+| 16 sense amplifiers | 0.623 |
+| 16 output latches | 0.402 |
+| replica (VDD and VDDA) | 0.661 |
+| se_driver | 0.482 |
+| total | 5.006 |
+
 Sense enable from the CLK pin for each TM setting, tm bench of the same run (ps):
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
@@ -65,8 +86,10 @@ The project needs the machine's EDA tools on the PATH: ngspice 45, the SKY130 ki
 pending list. Python 3 with pytest runs the tests.
 
 ```
-make macro     # the whole macro at the typical corner (signoff sim, about 4 minutes)
-make check     # tests, then signoff run on every configuration in signoff/
+make macro       # the whole macro at the typical corner (signoff sim, about 4 minutes)
+make check       # tests, then signoff run on every configuration in signoff/
+make energy      # read energy of each block group at the typical corner (about 3 minutes)
+make setup-hold  # setup and hold of each input at every corner (about 17 minutes on two cores)
 ```
 
 `make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
@@ -87,7 +110,20 @@ make check     # tests, then signoff run on every configuration in signoff/
 | VSS | ground | every nfet body |
 
 Address, data, WEN and TM must be held until the input latches close, which LEN does shortly after the cycle
-latch sets. The clock period must exceed the cycle time below.
+latch sets. CEN is sampled by the cycle latch itself. The clock period must exceed the cycle time below.
+
+The setup_hold bench measured the input timing below on the schematic, before any repair of the input
+latches (`make setup-hold`). Times are in ns from the clock edge, taken between the source edges of the pin
+drivers, and resolved to 15.6 ps. Setup counts before the edge and hold after it, so a negative setup means
+that the input may still change after the edge.
+
+| Input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A[3:0] | -0.234 | 0.344 | -0.359 | 0.500 | -0.188 | 0.250 | -0.297 | 0.406 | -0.297 | 0.422 |
+| D[15:0] | -0.406 | 0.484 | -0.609 | 0.719 | -0.312 | 0.375 | -0.500 | 0.578 | -0.516 | 0.609 |
+| WEN | -0.234 | 0.328 | -0.344 | 0.484 | -0.172 | 0.250 | -0.281 | 0.406 | -0.297 | 0.422 |
+| CEN | 0.094 | -0.031 | 0.172 | -0.062 | 0.062 | -0.016 | 0.141 | -0.031 | 0.094 | -0.047 |
+| TM[1:0] | -0.281 | 0.344 | -0.422 | 0.516 | -0.219 | 0.266 | -0.359 | 0.422 | -0.359 | 0.438 |
 
 ## Cycle
 
@@ -145,12 +181,14 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors, access_ns, read_energy_pj and its VDD and VDDA shares | 6 (5 corners, and 1.45 V at tt) | about 3.5 min |
+| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 2.5 min |
 | mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset (20.9 ns) | split_mv, failures, sa_offset_mv | 200 (40 samples at 5 corners) | about 25 s |
 | tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
+| energy | the macro bench on a top level with a 0 V source in the supply of each block group | energy per toggling read of each group, total_pj, supply_pj | none (`make energy`) | about 2.5 min |
+| setup_hold | control, io and decoder, with gate and wire loads for the rest, one cycle from a clear cycle latch (4.5 ns) | the levels each input class latched, wordline | none (`make setup-hold`, 385 runs) | about 6 s |
 | datapath, addressing, decoder, replica | one block group each, on its own stimulus | block timings and error counts | none | under 2 min |
 
 The CPU times come from `signoff sim` runs of the schematic on this 8-core machine. CI runs the row benches
@@ -161,11 +199,33 @@ as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same 
 (5.302 and 5.304 pJ), and the mismatch bench at ss without mismatch split 1587.8 mV against 1586.3 mV.
 
 The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
-sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. Its cycle list lives in
-benches/sequence.py, which also types out the stimulus, and benches/macro_post.py reads the run's waveform table
-and prints the errors, the access time and the read energy. errors adds three counts: wrong Q bits at the end of
-each read, word lines that rose when they should not have or did not rise when they should (every cycle of the
-macro), and the same for a second decoder stepped through all 16 addresses beside the macro. The mismatch bench
+sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. The inputs take the next
+cycle's levels 0.1 ns after each clock edge (INPUT_DELAY_NS), so every cycle tests the hold time. Its cycle list
+lives in benches/sequence.py, which also types out the stimulus, and benches/macro_post.py reads the run's
+waveform table and prints the errors, the access time, the read energy and the lowest bitline. errors adds five
+counts: wrong Q bits at the end of each read, word lines that rose when they should not have or did not rise
+when they should (every cycle of the macro), the same for a second decoder stepped through all 16 addresses
+beside the macro, word lines that rose twice in one cycle, and word lines above VDD/2 while PREB was below it.
+bitline_min_v is the lowest of the 32 bitlines over all reads, and bitline_min_v_cycleN the lowest in read
+cycle N.
+
+The energy bench is a copy of the macro bench whose top level comes from energy_netlist() in
+cells/blanktrack.py (built into build/netlists by `make netlists`). There every block group draws from its own
+supply net through a 0 V source, and benches/energy_post.py prints the energy per toggling read of each group.
+It fails if the groups together differ from what the supplies deliver by more than 1%, so a block left out of
+the groups cannot go unnoticed. The tt run above gave 5.00582 pJ in all, against 5.00584 pJ from the macro bench.
+
+The setup_hold bench runs one cycle from a clear cycle latch with DET held low, so the cycle runs on to the
+end of the run. Each input class moves from its old to its new levels at its own time from the clock edge
+(address 3 to 12, data 5555 to AAAA, TM 01 to 10, WEN and CEN both ways), set with `--at`.
+benches/setup_hold_post.py prints, for each class, whether every latch kept the old levels (0), took the new
+ones (1) or neither (-1), and whether exactly the word line of the latched address rose, once, in a cycle that
+the latched CEN allows. CEN is judged by the cycle latch. benches/setup_hold.py bisects the change time of
+each class and direction from -1 to +1 ns in 7 steps at every corner, two runs at a time. A step passes setup
+when the class took its new levels with the right word line, and hold when it kept its old levels with the
+right word line. Of the two directions of WEN and CEN, the worse is reported.
+
+The mismatch bench
 holds the critical row and column (row 15 and column 15, which sit at the far end of the predecode, word-line and
 SE routes) with the rest of the array as loads, and prints the split at SE, the failures and the offset of one
 more sense amplifier swept by a ramp.
