@@ -9,7 +9,8 @@ vvdda vdda 0 {vdd}
 vio vio 0 {vdd}
 
 * pin drivers
-xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+* the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
+xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen cen_src 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
@@ -82,7 +83,7 @@ xdrive_sa2b sa2_src 0 0 vio vio sa2b sky130_fd_sc_hd__inv_2
 xdrive_sa3 sa3_src 0 0 vio vio sa3 sky130_fd_sc_hd__buf_2
 xdrive_sa3b sa3_src 0 0 vio vio sa3b sky130_fd_sc_hd__inv_2
 xdrive_swlen swlen_src 0 0 vio vio swlen sky130_fd_sc_hd__buf_2
-xsweep sa0 sa0b sa1 sa1b sa2 sa2b sa3 sa3b swlen sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 srwl vio 0 decoder
+xsweep sa0 sa0b sa1 sa1b sa2 sa2b sa3 sa3b swlen 0 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 srwl vio 0 decoder
 cload_sw0 sw0 0 35f
 cload_sw1 sw1 0 35f
 cload_sw2 sw2 0 35f

@@ -9,7 +9,8 @@ vvdda vdda 0 {vdd}
 vio vio 0 {vdd}
 
 * pin drivers
-xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+* the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
+xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen cen_src 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2

@@ -16,7 +16,8 @@ vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 2.2n 4.6n)
 vwen wen_src 0 pwl(0 0 2.55n 0 2.65n {vdd} 11.75n {vdd} 11.85n 0 16.35n 0 16.45n {vdd})
 vd d_src 0 pwl(0 0 11.75n 0 11.85n {vdd})
 vtm0 tm0_src 0 pwl(0 0 7.15n 0 7.25n {vdd} 16.35n {vdd} 16.45n 0 20.95n 0 21.05n {vdd})
-xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+* the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
+xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2

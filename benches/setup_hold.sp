@@ -24,7 +24,8 @@ vwen wen_src 0 pwl(0 {wen_from*vdd} {(edge+wen_ns)*1n} {wen_from*vdd} {(edge+wen
 vcen cen_src 0 pwl(0 {cen_from*vdd} {(edge+cen_ns)*1n} {cen_from*vdd} {(edge+cen_ns+0.1)*1n} {(1-cen_from)*vdd})
 
 * pin drivers
-xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+* the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
+xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen cen_src 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
@@ -51,14 +52,13 @@ xdrive_d14 deven_src 0 0 vio vio d14 sky130_fd_sc_hd__buf_2
 xdrive_d15 dodd_src 0 0 vio vio d15 sky130_fd_sc_hd__buf_2
 
 * input path; DET is held low, so the cycle runs on to the end of the run
-xcontrol clk cen wenl 0 preb wlen we rd len vdd 0 control
-xio len a0 a1 a2 a3 wen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xcontrol clk cen wenl 0 preb wlen we len ckb vdd 0 control
+xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
+xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen 0 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 
 * gates of the blocks left out, at 1.6 fF per um of gate width
 cgate_preb preb 0 71f
 cgate_we we 0 102f
-cgate_rd rd 0 9.6f
 cgate_tms0 tms0 0 16f
 cgate_tms0b tms0b 0 16f
 cgate_tms1 tms1 0 32f
@@ -104,7 +104,8 @@ cw_preb preb 0 10.20f
 cw_we we 0 10.20f
 cw_wlen wlen 0 6.00f
 cw_rwl rwl 0 3.00f
-cw_rd rd 0 4.50f
+cw_ckb ckb 0 15.0f
+cw_clk clk 0 15.0f
 cw_len len 0 15.00f
 cw_wenl wenl 0 4.50f
 cw_a0l a0l 0 4.50f

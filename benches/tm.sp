@@ -13,7 +13,8 @@ vclk clk_src 0 pulse(0 {vdd} 3n 100p 100p 2.9n 6n)
 vtm0 tm0_src 0 pwl(0 0 5.95n 0 6.05n {vdd} 11.95n {vdd} 12.05n 0 17.95n 0 18.05n {vdd} 23.95n {vdd} 24.05n 0)
 vtm1 tm1_src 0 pwl(0 0 11.95n 0 12.05n {vdd} 23.95n {vdd} 24.05n 0)
 vwen wen_src 0 pwl(0 {vdd} 23.95n {vdd} 24.05n 0)
-xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+* the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
+xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2

@@ -1,7 +1,7 @@
 * replica
 .subckt replica RBL RWL PREB TMS0 TMS0B TMS1 TMS1B VDDA VDD VSS
 
-* replica cells, storage tied to hold 0
+* four replica cells, storage tied to hold 0
 xpdl0 q0 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr0 VDDA q0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpgl0 RBL RWL q0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -26,32 +26,32 @@ xpgl3 RBL RWL q3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=
 xpgr3 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul3 q3 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur3 VDDA q3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* dummy cells, word line tied low
 xpdl4 q4 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr4 VDDA q4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl4 RBL RWL q4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr4 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl4 RBL VSS q4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr4 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul4 q4 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur4 VDDA q4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpdl5 q5 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr5 VDDA q5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl5 RBL RWL q5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr5 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl5 RBL VSS q5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr5 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul5 q5 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur5 VDDA q5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpdl6 q6 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr6 VDDA q6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl6 RBL RWL q6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr6 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl6 RBL VSS q6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr6 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul6 q6 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur6 VDDA q6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpdl7 q7 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr7 VDDA q7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl7 RBL RWL q7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr7 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl7 RBL VSS q7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr7 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul7 q7 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur7 VDDA q7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.71 ps=1.42
-
-* dummy cells, word line tied low
 xpdl8 q8 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr8 VDDA q8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpgl8 RBL VSS q8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -109,29 +109,17 @@ xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
 xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsn0_1 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsp0_1 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * nfet gates stay inverted from VDD down past the detector trip
 xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap0_2 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap0_3 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TMS1 switch, two load units
 xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsn1_2 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsp1_2 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsn1_3 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xsp1_3 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap1_4 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap1_5 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap1_6 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcap1_7 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends
