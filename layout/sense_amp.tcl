@@ -26,83 +26,7 @@ if {$iso_nf != 1 || $latch_nf != 1 || $inv_nf != 1 || $nor_nf != 1 || $foot_nf !
     error "sense_amp.tcl routes single-finger devices and a two-finger footer only"
 }
 
-# Everything is drawn 10 um up and right of its place, because the generators draw at the origin.
-set off 10.0
-
-proc um {v} {return [format %.3fum [expr {$v + $::off}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc pitch {l nf} {
-    if {$nf > 1} {
-        set half [expr {round(max($l, 0.185) * 100 + 1e-6) * 0.005}]
-    } else {
-        set half [expr {$l / 2.0}]
-    }
-    return [expr {2 * $half + 0.29}]
-}
-proc sd_x {x l nf k} {return [expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}]}
-proc gate_x {x l nf k} {return [expr {$x + ($k + 0.5 - $nf / 2.0) * [pitch $l $nf]}]}
-proc half_width {l nf} {return [expr {($nf * [pitch $l $nf] + 0.29) / 2.0}]}
-
-# one device from the kit's generator, centred on x y
-proc mos {type w l nf x y} {
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc 0
-    dict set p botc 0
-    dict set p min_allc 0
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $p
-    box values -4um -4um 4um 4um
-    select area
-    move e [um $x]
-    move n [um $y]
-    select clear
-}
-
-# contacts, centred on x y
-proc polycon {x y} {
-    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-proc mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-proc via {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc gatecon {x y} {
-    polycon $x $y
-    mcon $x $y
-    via $x $y
-}
-
-# wires: vertical and horizontal, w wide
-proc vwire {layer x y1 y2 {w 0.23}} {rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
-proc hwire {layer y x1 x2 {w 0.2}} {rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]}
-
-# supply rail with its tap row, centred on y
-proc rail {tap contact y} {
-    set w $::cell_w
-    rect $tap 0.25 [expr {$y - 0.205}] [expr {$w - 0.25}] [expr {$y + 0.205}]
-    rect li 0.3 [expr {$y - 0.165}] [expr {$w - 0.3}] [expr {$y + 0.165}]
-    rect $contact 0.38 [expr {$y - 0.085}] [expr {$w - 0.38}] [expr {$y + 0.085}]
-    rect mcon 0.38 [expr {$y - 0.085}] [expr {$w - 0.38}] [expr {$y + 0.085}]
-    rect m1 0 [expr {$y - 0.24}] $w [expr {$y + 0.24}]
-}
+source layout/draw.tcl
 
 # rows, bottom up
 set vdd_low [expr {0.18 + 0.205}]
@@ -171,9 +95,9 @@ foreach x [list $norb_x $nora_x] {
 # wells and rails
 rect nwell 0 0 $cell_w [expr {$p_top + 0.31}]
 rect nwell 0 [expr {$lp_bot - 0.31}] $cell_w [expr {$iso_top + 0.31}]
-rail nsd nsc $vdd_low
-rail psd psc $vss_y
-rail nsd nsc $vdd_high
+rail nsd nsc $vdd_low 0 $cell_w
+rail psd psc $vss_y 0 $cell_w
+rail nsd nsc $vdd_high 0 $cell_w
 
 # bitlines in from the top, isolation gates on SE
 foreach side {-1 1} {
@@ -296,12 +220,6 @@ move s [um 0]
 select clear
 set off 0.0
 
-# ports
-proc port_label {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
 port_label BL m2 [expr {$xc - $iso_dx - [pitch $iso_l 1] / 2}] [expr {$cell_h - 0.1}]
 port_label BLB m2 [expr {$xc + $iso_dx + [pitch $iso_l 1] / 2}] [expr {$cell_h - 0.1}]
 port_label SE m2 $xc $y_foot
