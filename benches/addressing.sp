@@ -2,6 +2,8 @@ addressing and timing: control, decoder and io
 .include cells/control.sp
 .include cells/decoder.sp
 .include cells/io.sp
+.include cells/replica.sp
+.include cells/se_driver.sp
 
 vdd vdd 0 {vdd}
 
@@ -16,15 +18,15 @@ va3 sa3 0 pwl(0 0 5.5n 0 5.6n {vdd})
 vtm stm 0 pwl(0 {vdd} 15.5n {vdd} 15.6n 0)
 
 * data toggles while the WEN pin is high, which the data latches must ignore
-vdeven sdeven 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
-vdodd sdodd 0 pwl(0 0 6n 0 6.1n {vdd})
+vdeven sdeven 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
+vdodd sdodd 0 pwl(0 0 7n 0 7.1n {vdd})
 
 * sense amplifier outputs: row 10 reads even bits 1, row 15 reads odd bits 1
 vsfirst sfirst 0 pwl(0 0 13.9n 0 14n {vdd} 14.4n {vdd} 14.5n 0)
 vssecond ssecond 0 pwl(0 0 18.9n 0 19n {vdd} 19.4n {vdd} 19.5n 0)
 
 * pin drivers
-xbclk sclk 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbclk sclk 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_8
 xbcen scen 0 0 vdd vdd cen sky130_fd_sc_hd__buf_2
 xbwen swen 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2
 xba0 sa0 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
@@ -105,12 +107,12 @@ xout14 sao14 saob14 q14 vdd 0 out_latch
 xout15 sao15 saob15 q15 vdd 0 out_latch
 xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 
-* stand-in replica: RBL precharged by PREB, discharged by RWL, detected by an inverter
-xrpre rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcell rbl rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-crbl rbl 0 60f
-xdet rbl 0 0 vdd vdd det sky130_fd_sc_hd__inv_2
-cdet det 0 10f
+* replica column and SE driver, SE loaded as 16 sense amplifiers and their wire
+xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdd vdd 0 replica
+xse rbl wenl preb se wloff det vdd 0 se_driver
+cse se 0 110f
+cdet det 0 8f
+cwloff wloff 0 6f
 
 * loads: array, columns, replica switches, SE driver and wires
 cwl0 wl0 0 35f
@@ -133,7 +135,6 @@ crwl rwl 0 15f
 cpreb preb 0 120f
 cwe we 0 100f
 cwlen wlen 0 6f
-crd rd 0 10f
 clen len 0 10f
 cwenl wenl 0 7f
 ca0l a0l 0 5f
@@ -200,11 +201,11 @@ cq14 q14 0 5f
 cq15 q15 0 5f
 
 * second control powered up idle, CEN held high, DET held low
-xbidleclk sclk 0 0 vdd vdd idle_clk sky130_fd_sc_hd__buf_2
+xbidleclk sclk 0 0 vdd vdd idle_clk sky130_fd_sc_hd__clkbuf_8
 xbidlecen vdd 0 0 vdd vdd idle_cen sky130_fd_sc_hd__buf_2
 xbidlewenl vdd 0 0 vdd vdd idle_wenl sky130_fd_sc_hd__buf_2
 xbidledet 0 0 0 vdd vdd idle_det sky130_fd_sc_hd__buf_2
-xidle idle_clk idle_cen idle_wenl idle_det idle_preb idle_wlen idle_we idle_rd idle_len vdd 0 control
+xidle idle_clk idle_cen idle_wenl idle_det idle_preb idle_wlen idle_we idle_len idle_ckb vdd 0 control
 cidlepreb idle_preb 0 120f
 cidlewe idle_we 0 100f
 cidlewlen idle_wlen 0 35f
@@ -225,7 +226,8 @@ meas tran wlen_to_wl trig v(wlen) val=$&half rise=1 td=12.5n targ v(wl10) val=$&
 meas tran t_rwl when v(rwl)=$&half rise=1 td=12.5n
 meas tran t_wl when v(wl10)=$&half rise=1 td=12.5n
 meas tran preb_to_wlen trig v(preb) val=$&half rise=1 td=12.5n targ v(wlen) val=$&half rise=1 td=12.5n
-meas tran det_to_rd trig v(det) val=$&half rise=1 td=12.5n targ v(rd) val=$&half fall=1 td=12.5n
+meas tran det_to_se trig v(det) val=$&half rise=1 td=12.5n targ v(se) val=$&half rise=1 td=12.5n
+meas tran det_to_wl_fall trig v(det) val=$&half rise=1 td=12.5n targ v(wl10) val=$&half fall=1 td=12.5n
 meas tran det_to_wlen trig v(det) val=$&half rise=1 td=12.5n targ v(wlen) val=$&half fall=1 td=12.5n
 meas tran read_cycle trig v(clk) val=$&half rise=1 td=12.5n targ v(xcontrol.clear) val=$&half fall=1 td=13.05n
 
@@ -240,7 +242,8 @@ let clk_to_wlen_ps = clk_to_wlen*1e12
 let wlen_to_wl_ps = wlen_to_wl*1e12
 let rwl_lead_ps = (t_wl - t_rwl)*1e12
 let preb_to_wlen_ps = preb_to_wlen*1e12
-let det_to_rd_ps = det_to_rd*1e12
+let det_to_se_ps = det_to_se*1e12
+let det_to_wl_fall_ps = det_to_wl_fall*1e12
 let det_to_wlen_ps = det_to_wlen*1e12
 let det_to_we_ps = det_to_we*1e12
 let read_cycle_ns = read_cycle*1e9
@@ -255,7 +258,8 @@ echo "wlen_to_wl_ps = $&wlen_to_wl_ps"
 echo "rwl_lead_ps = $&rwl_lead_ps"
 echo "preb_to_wlen_ps = $&preb_to_wlen_ps"
 echo "det_to_wlen_ps = $&det_to_wlen_ps"
-echo "det_to_rd_ps = $&det_to_rd_ps"
+echo "det_to_se_ps = $&det_to_se_ps"
+echo "det_to_wl_fall_ps = $&det_to_wl_fall_ps"
 echo "det_to_we_ps = $&det_to_we_ps"
 echo "read_cycle_ns = $&read_cycle_ns"
 echo "write_cycle_ns = $&write_cycle_ns"
@@ -264,15 +268,21 @@ echo "powerup_clear_ps = $&powerup_clear_ps"
 
 * function: every word line, strobe, TM select, data and Q bit against its expected level
 linearize v(vdd) v(clk) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-+ v(rwl) v(preb) v(wlen) v(we) v(rd) v(len) v(xcontrol.cyc) v(xidle.cyc) v(idle_preb) v(idle_wlen) v(tms0) v(tms1)
++ v(rwl) v(preb) v(wlen) v(we) v(se) v(len) v(xcontrol.cyc) v(xidle.cyc) v(idle_preb) v(idle_wlen) v(tms0) v(tms1)
 + v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let vhigh = 0.9*v(vdd)[0]
 let vlow = 0.1*v(vdd)[0]
+let vmid = 0.5*v(vdd)[0]
 let errors = 0
 if length(time) < 2301
   let errors = errors + 1000
 end
+
+* A read at TM = 00 closes its word line from DET before the far end reaches full swing, so that
+* row need only pass VDD/2.
+let wl_tm00_peak = vecmax(v(wl15)[1790,2290])
+echo "wl_tm00_peak_v = $&wl_tm00_peak"
 
 * windows of the four edges, each from 0.1 ns before the edge to 0.1 ns before the next
 let start = 290
@@ -299,7 +309,10 @@ while window < 4
       let errors = errors + 1
     end
     if row = selected
-      if peak < vhigh
+      if (peak < vhigh) & (window < 3)
+        let errors = errors + 1
+      end
+      if (peak < vmid) & (window = 3)
         let errors = errors + 1
       end
     else
@@ -326,7 +339,7 @@ while window < 4
     let errors = errors + 1
   end
   let peak = 1e3
-  let peak = vecmax(v(rd)[start,stop])
+  let peak = vecmax(v(se)[start,stop])
   if (window >= 2) & ((peak < vhigh) | (peak > 100))
     let errors = errors + 1
   end
