@@ -75,6 +75,15 @@ proc rail {tap contact y x1 x2} {
     rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
 
+# the same, as a column centred on x, from y1 to y2
+proc vrail {tap contact x y1 y2} {
+    rect $tap [expr {$x - 0.205}] [expr {$y1 + 0.25}] [expr {$x + 0.205}] [expr {$y2 - 0.25}]
+    rect li [expr {$x - 0.165}] [expr {$y1 + 0.3}] [expr {$x + 0.165}] [expr {$y2 - 0.3}]
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.38}] [expr {$x + 0.085}] [expr {$y2 - 0.38}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.38}] [expr {$x + 0.085}] [expr {$y2 - 0.38}]
+    rect m1 [expr {$x - 0.24}] $y1 [expr {$x + 0.24}] $y2
+}
+
 # pin label, made a port
 proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
