@@ -47,24 +47,29 @@ corners:
 		$(SIGNOFF) sim signoff/blanktrack.toml vth --corner $$corner --schematic --at temp=27 || exit 1; \
 	done
 
-# sense amplifier layout, drawn by the Magic script
+# drawn layouts, one Magic script each
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := sense_amp se_driver
 
 .PHONY: layout
 layout:
-	rm -f build/layout/sense_amp.gds
 	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/sense_amp.gds || (tail -20 build/layout/magic.log; exit 1)
-	@tail -1 build/layout/magic.log
+	@for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		if test ! -s build/layout/$$cell.gds; then tail -20 build/layout/$$cell.log; exit 1; fi; \
+		tail -1 build/layout/$$cell.log; \
+	done
 
-# the sign-off reads this GDS
+# the sign-off reads these GDS files
 signoff: layout
 
-# picture of the drawn layout for the documents
+# pictures of the drawn layouts for the documents
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout-plot
 layout-plot: layout
-	$(PYTHON_KLAYOUT) layout/plot.py build/layout/sense_amp.gds doc/sense_amp_layout.png
+	@for cell in $(LAYOUTS); do \
+		$(PYTHON_KLAYOUT) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
