@@ -47,10 +47,10 @@ corners:
 		$(SIGNOFF) sim signoff/blanktrack.toml vth --corner $$corner --schematic --at temp=27 || exit 1; \
 	done
 
-# block layouts, each drawn by its Magic script
+# drawn layouts, one Magic script each
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := sense_amp replica
+LAYOUTS := sense_amp replica se_driver
 
 .PHONY: layout
 layout:
