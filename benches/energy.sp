@@ -102,7 +102,8 @@ cload_sw14 sw14 0 35f
 cload_sw15 sw15 0 35f
 cload_srwl srwl 0 15f
 
-.option klu
+* Sparse 1.3, not KLU: with a 0 V source in every block supply, KLU took over 30 minutes
+* where the macro bench takes about three.
 
 .control
 set wr_singlescale

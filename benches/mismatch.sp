@@ -154,7 +154,7 @@ cw_se se 0 10.2f
 cw_preb preb 0 10.2f
 cw_we we 0 10.2f
 cw_wlen wlen 0 6f
-cw_rbl rbl 0 9.6f
+cw_rbl rbl 0 1.5f
 cw_rwl rwl 0 3f
 cw_det det 0 4.5f
 cw_wloff wloff 0 6f

@@ -32,7 +32,7 @@ cwl14 wl14 0 35f
 
 * control's DET gates and the DET, RBL, RWL, WLOFF and SE wires of the top level
 cdet det 0 10.5f
-crbl rbl 0 9.6f
+crbl rbl 0 1.5f
 crwl rwl 0 3f
 cwloff wloff 0 6f
 cse se 0 10.2f

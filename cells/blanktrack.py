@@ -13,7 +13,7 @@ WIRES = {
     "preb": 68,     # column row plus the replica precharge
     "we": 68,
     "wlen": 40,
-    "rbl": 64,      # one bitline's length
+    "rbl": 10,      # replica column to the detector; the column's own run is in its layout
     "rwl": 20,
     "det": 50,      # control, decoder's replica row, se_driver
     "wloff": 40,    # every word-line driver

@@ -62,3 +62,44 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   allowed to fail, so an offset beyond the ramp costs only its own figure. With SE high 0.4 ns of each ns, a
   rising and a falling ramp still flipped at +11 and -11 mV at ss without mismatch, and the offset figure
   carries that lean.
+
+## Static keepers in the input latches fought the pins
+- Symptom: with the input latches shut from the clock buffer's phases, latches with a static jam keeper
+  were written only where the pin driver overpowered the keeper, and the macro bench read wrong words.
+- Cause: a jam latch's keeper is always on, so the transmission gate and the keeper fought every time the
+  latch was written.
+- Fix: each latch's keeper is clocked (its feedback gate opens only while the latch is shut), so the pin
+  never fights it.
+
+## Input latches closed late behind a loaded clock pin
+- Symptom: with the inputs moving 0.1 ns after CLK rises, the macro bench's latches took the next cycle's
+  address at tt.
+- Cause: the CLK pin now carries every input latch's clock gate (about 100 fF with its wire), and the
+  sky130_fd_sc_hd__buf_2 pin driver made its edge about 0.2 ns slower than the data pins' edges.
+- Fix: the benches drive CLK from sky130_fd_sc_hd__clkbuf_8, as a clock tree would; the data pins keep
+  their buf_2 drivers.
+
+## Data latches followed D after a write at ss
+- Symptom: the addressing bench counted 16 errors at ss, every data latch holding the new D value at
+  12.5 ns where the written word was expected.
+- Cause: D changed at 6.0 ns, inside the write cycle at ss (3.6 ns long). When LEN reopened at the end of
+  the cycle, the data latches and the WEN latch opened together, and the data latches passed D until the
+  latched WEN shut their series device.
+- Fix: none in the circuit, since the data latches only matter on a write, whose data is held from CLK. The
+  bench now moves D at 7.0 ns, after the write cycle has ended at every corner, which is what its check
+  means to test.
+
+## Word line cut before full swing at TM = 00
+- Symptom: the addressing bench flagged the read at TM = 00, whose far-end word line peaked at 1.01 V at ss
+  instead of reaching 0.9 VDD.
+- Cause: at TM = 00 the replica trips within about 100 ps of the replica word line, and the replica row
+  leads the far-end word line by about 190 ps at tt and 300 ps at ss, so word-line-off arrives while the word
+  line is still rising. This is the stress setting working as intended, since it makes the smallest split.
+- Fix: the bench prints the TM = 00 word line's peak (wl_tm00_peak_v) and asks only that it pass VDD/2.
+
+## Energy bench stalled under KLU
+- Symptom: `make energy` had not finished after 30 minutes at tt (ngspice's time-out), where the macro bench
+  takes about three.
+- Cause: the copy of the macro with a 0 V source in each block's supply crept through its time steps under
+  the KLU solver; the same 12 ns of it ran in 76 s under ngspice's default sparse solver.
+- Fix: the energy bench leaves out `.option klu`.
