@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 GENERATED := build/netlists
 
-.PHONY: all netlists test signoff check macro corners
+.PHONY: all netlists test signoff check macro corners oppoint sizing-point
 
 all: netlists
 
 # committed netlists are compared with these by signoff's rebuilt check
-netlists:
+netlists: oppoint
 	mkdir -p $(GENERATED)
 	$(PYTHON) cells/array.py $(GENERATED)/array.sp
 	$(PYTHON) cells/blanktrack.py $(GENERATED)/blanktrack.sp
@@ -37,3 +37,20 @@ corners:
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/blanktrack.toml vth --corner $$corner --schematic --at temp=27 || exit 1; \
 	done
+
+# operating point of the read path at every corner, read by sizing/replica.py
+# Each signoff sim empties its own folder, so every corner's log is copied out before the next run.
+SIZING := build/sizing
+OPPOINT_RUN := build/signoff/blanktrack.sim.oppoint/spec/oppoint
+
+oppoint:
+	mkdir -p $(SIZING)
+	rm -f $(SIZING)/oppoint.*.log $(SIZING)/oppoint.txt
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/blanktrack.toml oppoint --corner $$corner --schematic > $(SIZING)/sim.$$corner.out || exit 1; \
+		cp $(OPPOINT_RUN)/$$corner/run.log $(SIZING)/oppoint.$$corner.log || exit 1; \
+	done
+	$(PYTHON) sizing/collect.py $(SIZING) $(SIZING)/oppoint.txt
+
+sizing-point: oppoint
+	cp $(SIZING)/oppoint.txt sizing/oppoint.txt
