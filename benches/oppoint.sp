@@ -20,6 +20,72 @@ vqb2 qb2 0 {vdd-0.01}
 xpg2 bl2 wl q2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd2 q2 qb2 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
+* read stack against the word line, and with the bitline at 0.6 of the supply
+vbw35 vdd bw35 0
+vww35 ww35 0 {0.35*vdd}
+xaw35 bw35 ww35 qw35 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw35 qw35 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbw45 vdd bw45 0
+vww45 ww45 0 {0.45*vdd}
+xaw45 bw45 ww45 qw45 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw45 qw45 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbw55 vdd bw55 0
+vww55 ww55 0 {0.55*vdd}
+xaw55 bw55 ww55 qw55 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw55 qw55 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbw65 vdd bw65 0
+vww65 ww65 0 {0.65*vdd}
+xaw65 bw65 ww65 qw65 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw65 qw65 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbw75 vdd bw75 0
+vww75 ww75 0 {0.75*vdd}
+xaw75 bw75 ww75 qw75 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw75 qw75 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbw90 vdd bw90 0
+vww90 ww90 0 {0.9*vdd}
+xaw90 bw90 ww90 qw90 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdw90 qw90 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vbwl60 bwl60 0 {0.6*vdd}
+xawl60 bwl60 vdd qwl60 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwl60 qwl60 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* the decoder with row 15 selected: word line and replica word line held at a fraction of the supply,
+* drivers on (word-line-off low) and then off (word-line-off high)
+vwu10 wu10 0 {0.1*vdd}
+vru10 ru10 0 {0.1*vdd}
+xdu10 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu10 ru10 vdd 0 decoder
+vwu50 wu50 0 {0.5*vdd}
+vru50 ru50 0 {0.5*vdd}
+xdu50 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu50 ru50 vdd 0 decoder
+vwu80 wu80 0 {0.8*vdd}
+vru80 ru80 0 {0.8*vdd}
+xdu80 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu80 ru80 vdd 0 decoder
+vwd20 wd20 0 {0.2*vdd}
+xdd20 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd20 rd20 vdd 0 decoder
+vwd50 wd50 0 {0.5*vdd}
+xdd50 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd50 rd50 vdd 0 decoder
+vwd80 wd80 0 {0.8*vdd}
+xdd80 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd80 rd80 vdd 0 decoder
+
+* capacitance probes on the decoder's nodes, each in its own copy
+vcwu cwu 0 {vdd/2} ac 1
+xpwu vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwu pwur vdd 0 decoder
+vcwd cwd 0 {vdd/2} ac 1
+xpwd vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwd pwdr vdd 0 decoder
+vcrw crw 0 {vdd/2} ac 1
+xprw vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 prww crw vdd 0 decoder
+vcwo cwo 0 0 ac 1
+xpwo vdd 0 vdd 0 vdd 0 vdd 0 vdd cwo 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pwow pwor vdd 0 decoder
+vcdd cdd 0 0 ac 1
+xpdd vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 cdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pddw pddr vdd 0 decoder
+
+* a replica cell's two access gates on the replica word line, and one sense amplifier's SE input
+vcrg crg 0 {vdd/2} ac 1
+xcrg vdd vdd crg vdd 0 bitcell
+.nodeset v(xcrg.q)=0 v(xcrg.qb)={vdd}
+vcse cse 0 0 ac 1
+xcse vdd vdd cse csao csaob vdd 0 sense_amp
+
 * replica cell, storage tied to hold 0, replica bitline at the supply and at the detector's trip
 vrbl0 vdd rbl0 0
 xrpg0 rbl0 wl r0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,6 +123,18 @@ xidn dn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 vidp dp 0 0
 xidp dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* effective switching current of 1 um devices: gate full on with the drain at mid-rail, and gate at
+* mid-rail with the drain at the supply
+vehn ehn 0 {vdd/2}
+xehn ehn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+velg elg 0 {vdd/2}
+veln vdd eln 0
+xeln eln elg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vehp ehp 0 {vdd/2}
+xehp ehp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+velp elp 0 0
+xelp elp elg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * capacitance probes, each node on its own source, read from a 100 MHz ac run
 * MOS capacitor, gate at 0 V, at the trip and at the supply
 vcz cz 0 0 ac 1
@@ -66,6 +144,16 @@ vct ctsrc ct 0 ac 1
 xct 0 ct 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcv cv 0 {vdd} ac 1
 xcv 0 cv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* a 1 um switch pair seen from RBL, off, and on with both its sides on the probe; shared drain on the
+* RBL side as the replica column draws it
+vcso cso 0 {vdd} ac 1
+vcsol csol 0 {vdd}
+xcson cso 0 csol 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xcsop cso vdd csol vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+vcsn csn 0 {vdd} ac 1
+xcsnn csn vdd csn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xcsnp csn 0 csn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * gates of 1 um devices, on
 vcgn cgn 0 {vdd} ac 1
@@ -128,6 +216,38 @@ let slope_pulldown = (i(vbl0) - i(vbl2))/i(vbl0)/0.01
 echo "icell_ua = $&icell"
 echo "icell_slope_access_per_v = $&slope_access"
 echo "icell_slope_pulldown_per_v = $&slope_pulldown"
+let icw35 = i(vbw35)*1e6
+echo "icell_wl35_ua = $&icw35"
+let icw45 = i(vbw45)*1e6
+echo "icell_wl45_ua = $&icw45"
+let icw55 = i(vbw55)*1e6
+echo "icell_wl55_ua = $&icw55"
+let icw65 = i(vbw65)*1e6
+echo "icell_wl65_ua = $&icw65"
+let icw75 = i(vbw75)*1e6
+echo "icell_wl75_ua = $&icw75"
+let icw90 = i(vbw90)*1e6
+echo "icell_wl90_ua = $&icw90"
+let icbl60 = abs(i(vbwl60))*1e6
+echo "icell_bl60_ua = $&icbl60"
+let iwu10 = abs(i(vwu10))*1e6
+echo "wl_up10_ua = $&iwu10"
+let iru10 = abs(i(vru10))*1e6
+echo "rwl_up10_ua = $&iru10"
+let iwu50 = abs(i(vwu50))*1e6
+echo "wl_up50_ua = $&iwu50"
+let iru50 = abs(i(vru50))*1e6
+echo "rwl_up50_ua = $&iru50"
+let iwu80 = abs(i(vwu80))*1e6
+echo "wl_up80_ua = $&iwu80"
+let iru80 = abs(i(vru80))*1e6
+echo "rwl_up80_ua = $&iru80"
+let iwd20 = abs(i(vwd20))*1e6
+echo "wl_down20_ua = $&iwd20"
+let iwd50 = abs(i(vwd50))*1e6
+echo "wl_down50_ua = $&iwd50"
+let iwd80 = abs(i(vwd80))*1e6
+echo "wl_down80_ua = $&iwd80"
 
 let irep = i(vrbl0)*1e6
 let irep_trip = i(vrbl1)*1e6
@@ -182,6 +302,10 @@ let idn = i(vidn)*1e6
 let idp = i(vidp)*1e6
 echo "idsat_n_ua_per_um = $&idn"
 echo "idsat_p_ua_per_um = $&idp"
+let ieffn = (abs(i(vehn)) + abs(i(veln)))/2*1e6
+let ieffp = (abs(i(vehp)) + abs(i(velp)))/2*1e6
+echo "ieff_n_ua_per_um = $&ieffn"
+echo "ieff_p_ua_per_um = $&ieffp"
 
 ac lin 1 100meg 100meg
 let scale = -1e15/(2*pi*100e6)
@@ -202,11 +326,29 @@ echo "cgate_n_ff_per_um = $&cgn"
 echo "cgate_p_ff_per_um = $&cgp"
 echo "cdrain_n_ff_per_um = $&cdn"
 echo "cdrain_p_ff_per_um = $&cdp"
+let cso = imag(i(vcso))*scale
+let csn = imag(i(vcsn))*scale
+echo "cswitch_off_ff_per_um = $&cso"
+echo "cswitch_on_ff_per_um = $&csn"
 let con = imag(i(vcon))*scale
 let coff = imag(i(vcoff))*scale
 let cbl = imag(i(vcbl))*scale
 echo "caccess_on_ff = $&con"
 echo "caccess_off_ff = $&coff"
 echo "cbl_ff = $&cbl"
+let cwl_up = imag(i(vcwu))*scale
+echo "cwl_up_ff = $&cwl_up"
+let cwl_off = imag(i(vcwd))*scale
+echo "cwl_off_ff = $&cwl_off"
+let crwl = imag(i(vcrw))*scale
+echo "crwl_ff = $&crwl"
+let cwloff = imag(i(vcwo))*scale
+echo "cwloff_ff = $&cwloff"
+let cdet = imag(i(vcdd))*scale
+echo "cdet_ff = $&cdet"
+let crow_cell = imag(i(vcrg))*scale
+echo "crow_cell_ff = $&crow_cell"
+let cse_amp = imag(i(vcse))*scale
+echo "cse_amp_ff = $&cse_amp"
 .endc
 .end

@@ -2,41 +2,41 @@
 .subckt se_driver RBL WENL PREB SE WLOFF DET VDD VSS
 
 * detector
-xdn trip RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdn trip RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2.62 l=0.15 ad=0.76 as=0.76 pd=5.82 ps=5.82
+xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
 
 * DET latch: set by the detector, cleared while precharge is on
 * The set and keeper paths share a footer on PREB, so a trip still high when precharge starts cannot
 * fight the clear.
-xsn detb trip setn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xsn detb trip setn VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=1.74 pd=24.58 ps=12.29
 xkn detb DET setn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-xsf setn PREB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.58
+xsf setn PREB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.29 ps=24.58
 xcp detb PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkp detb DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DET, to control and the replica row
-xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reads only
 xrn wenlb WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp wenlb WENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * word-line-off, a nor of detb and wenlb straight from the latch node
-xwp0 wloff_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45 as=2.9 pd=10.29 ps=20.58
-xwp1 WLOFF detb wloff_1 VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xwp0 wloff_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xwp1 WLOFF detb wloff_1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=2.32 pd=32.58 ps=16.29
 xwn0 WLOFF detb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwn1 WLOFF wenlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * SE, the same nor at a small size, then two stages for 16 sense amplifiers
-xep0 se_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xep1 se_a detb se_1 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
-xen0 se_a detb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xen1 se_a wenlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xbn1_0 se_b se_a VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbp1_0 se_b se_a VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbn2_0 SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn2_1 SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbp2_0 SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp2_1 SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xep0 se_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94
+xep1 se_a detb se_1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97
+xen0 se_a detb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xen1 se_a wenlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbn1_0 se_b se_a VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbp1_0 se_b se_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xbn2_0 SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xbn2_1 SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xbp2_0 SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xbp2_1 SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends

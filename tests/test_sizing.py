@@ -21,15 +21,17 @@ def test_square_law_device_known_answer():
     assert pfet.lam == pytest.approx(0.5, rel=1e-9)
     assert not pfet.low_overdrive and not nfet.low_overdrive
 
-    # RBL at 5 V/ns is 0.15 V past the trip halfway through 60 ps. pfet Vov 1.8 - 0.9 + 0.15 - 0.6 = 0.45 V,
-    # 2 x 0.5 x 120u / 0.15 x 0.45^2 = 162 uA per um of nfet; nfet Vov 0.9 - 0.15 - 0.6 = 0.15 V,
-    # 0.5 x 300u / 0.15 x 0.15^2 = 22.5 uA per um
-    current = replica.detector_current_per_um(point, 2.0, 5e9, 60e-12)
-    assert current == pytest.approx(139.5e-6, rel=1e-9)
+    # below 50 mV of overdrive the nfet borrows its type's saturation current at the supply:
+    # 2 x 500 uA x 0.15 / (1.8 - 0.6)^2
+    low = dict(point, det_n_vgs_v=0.62)
+    borrowed, _ = replica.detector_devices(low)
+    assert borrowed.low_overdrive
+    assert borrowed.kprime == pytest.approx(2 * 500e-6 * 0.15 / 1.2**2, rel=1e-9)
 
-    # 2 fF of load and 2 fF per um of its own drains to 0.9 V in 60 ps: 1.8 fC / (8.37 fC - 1.8 fC) um
-    width = replica.detector_width(current, 2e-15, 2e-15, 1.8, 60e-12)
-    assert width == pytest.approx(0.2739726, rel=1e-6)
+    # a node on a flat 100 uA table with an instant gate reaches mid-rail after C V / 2 I
+    figure = replica.corner_figures(replica.read_oppoint(CASES / "oppoint_square_law.txt"))["tt"]
+    flat = ((0.0, 100e-6), (1.8, 100e-6))
+    assert replica.rise_time(figure, flat, 50e-15, 0.0) == pytest.approx(450e-12, abs=2 * replica.STEP_S)
 
 
 def test_worst_pick_both_orders():
@@ -37,16 +39,24 @@ def test_worst_pick_both_orders():
     for candidates in (steps, dict(reversed(list(steps.items())))):
         assert replica.worst(candidates, min) == ("ff", 95.2)
         assert replica.worst(candidates, max) == ("ss", 161.7)
+    ties = {"sf": 80.0, "tt": 80.0}
+    assert replica.worst(ties, min) == replica.worst(dict(reversed(list(ties.items()))), min) == ("tt", 80.0)
 
-    # the same operating point with its lines in the opposite order sizes alike, its least step at ff
-    text = (CASES / "oppoint_square_law.txt").read_text()
+    # the committed operating point read with its lines in the opposite order predicts alike
+    text = (ROOT / "sizing" / "oppoint.txt").read_text()
     forward = replica.parse_oppoint(text)
     backward = replica.parse_oppoint("\n".join(reversed(text.splitlines())))
     assert list(forward) != list(backward)
-    sizes = replica.size(forward)
-    assert replica.size(backward) == sizes
-    assert replica.predict(forward, sizes)["least_step"][0] == "ff"
-    assert replica.predict(backward, sizes)["least_step"] == replica.predict(forward, sizes)["least_step"]
+    sizes = {"k": 4, "dummy_cells": 12, "base_count": 0, "base_w_um": 0.0, "unit_devices": 2, "unit_w_um": 2.5,
+             "unit_l_um": 1.0, "switch_w_um": 10.0, "switch_l_um": 0.15, "detector_n_w_um": 2.0,
+             "detector_p_w_um": 4.0, "latch_n_w_um": 8.0, "det_n_w_um": 3.0, "det_p_w_um": 6.0,
+             "wloff_n_w_um": 1.5, "wloff_p_w_um": 12.0,
+             "se_stages": [{"n_w_um": 0.42, "p_w_um": 1.68}, {"n_w_um": 1.3, "p_w_um": 2.6},
+                           {"n_w_um": 5.2, "p_w_um": 10.4}]}
+    ahead, behind = replica.predict(forward, sizes), replica.predict(backward, sizes)
+    assert ahead["least_step"] == behind["least_step"]
+    assert ahead["least_split_tm01"] == behind["least_split_tm01"]
+    assert ahead["least_step"][0] == "ff"
 
 
 def test_garbled_simulator_output_fails(capsys):

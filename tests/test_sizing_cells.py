@@ -1,6 +1,6 @@
+import functools
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +39,7 @@ def near(value, expected):
     return abs(value - expected) <= TOLERANCE * abs(expected) + 1e-9
 
 
+@functools.lru_cache(maxsize=None)
 def sizes():
     return replica.size(replica.read_oppoint(ROOT / "sizing" / "oppoint.txt"))
 
@@ -75,40 +76,38 @@ def test_replica_column_follows_sizing():
     if len(dummies) != target["dummy_cells"]:
         misses.append(f"dummy cells: {len(dummies)}, sizing gives {target['dummy_cells']}")
 
-    check_bank(found, r"xbase_\d+", target["base_count"], target["base_w_um"], target["base_l_um"],
+    # the base load is the switches' RBL-side junctions; a base capacitor would be named xbase_<i>
+    check_bank(found, r"xbase_\d+", target["base_count"], target["base_w_um"], target["unit_l_um"],
                "base load", misses)
-    check_bank(found, r"xunit0_\d+", target["unit_devices"], target["unit_w_um"], target["unit_l_um"],
+    check_bank(found, r"xcap0_\d+", target["unit_devices"], target["unit_w_um"], target["unit_l_um"],
                "TM[0] unit", misses)
-    check_bank(found, r"xunit1_\d+", 2 * target["unit_devices"], target["unit_w_um"], target["unit_l_um"],
+    check_bank(found, r"xcap1_\d+", 2 * target["unit_devices"], target["unit_w_um"], target["unit_l_um"],
                "TM[1] units", misses)
-    check_sum(found, r"xsn0_\d+", target["switch0_n_w_um"], "TM[0] switch nfet", misses)
-    check_sum(found, r"xsp0_\d+", target["switch0_p_w_um"], "TM[0] switch pfet", misses)
-    check_sum(found, r"xsn1_\d+", target["switch1_n_w_um"], "TM[1] switch nfet", misses)
-    check_sum(found, r"xsp1_\d+", target["switch1_p_w_um"], "TM[1] switch pfet", misses)
+    check_sum(found, r"xsn0_\d+", target["switch_w_um"], "TM[0] switch nfet", misses)
+    check_sum(found, r"xsp0_\d+", target["switch_w_um"], "TM[0] switch pfet", misses)
+    check_sum(found, r"xsn1_\d+", 2 * target["switch_w_um"], "TM[1] switch nfet", misses)
+    check_sum(found, r"xsp1_\d+", 2 * target["switch_w_um"], "TM[1] switch pfet", misses)
     assert not misses, "\n".join(misses)
 
 
 def test_se_driver_follows_sizing():
     target = sizes()
     found = devices(ROOT / "cells" / "se_driver.sp")
+    nor, first, second = target["se_stages"]
+    expected = {
+        r"xdn": target["detector_n_w_um"], r"xdp": target["detector_p_w_um"],
+        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_n_w_um"],
+        r"xon": target["det_n_w_um"], r"xop": target["det_p_w_um"],
+        r"xwp0": target["wloff_p_w_um"], r"xwp1": target["wloff_p_w_um"],
+        r"xwn0": target["wloff_n_w_um"], r"xwn1": target["wloff_n_w_um"],
+        r"xep0": nor["p_w_um"], r"xep1": nor["p_w_um"], r"xen0": nor["n_w_um"], r"xen1": nor["n_w_um"],
+        r"xbn1_\d+": first["n_w_um"], r"xbp1_\d+": first["p_w_um"],
+        r"xbn2_\d+": second["n_w_um"], r"xbp2_\d+": second["p_w_um"],
+    }
     misses = []
-
-    for name, key in (("xdn", "detector_n_w_um"), ("xdp", "detector_p_w_um")):
-        if name not in found:
-            misses.append(f"detector: {name} is missing")
-        elif not near(found[name][1], target[key]):
-            misses.append(f"detector: {name} is {found[name][1]:g} um wide, sizing gives {target[key]:g} um")
-
-    stages = defaultdict(lambda: [0.0, 0.0])
-    for name, (_, w, _) in found.items():
-        match = re.fullmatch(r"xb([np])(\d+)_\d+", name)
-        if match:
-            stages[int(match.group(2))][0 if match.group(1) == "n" else 1] += w
-    if sorted(stages) != list(range(len(target["se_stages"]))):
-        misses.append(f"SE buffer stages {sorted(stages)}, sizing gives {len(target['se_stages'])} stages")
-    for stage, widths in enumerate(target["se_stages"]):
-        n_w, p_w = stages.get(stage, (0.0, 0.0))
-        if not (near(n_w, widths["n_w_um"]) and near(p_w, widths["p_w_um"])):
-            misses.append(f"SE stage {stage}: {n_w:g}/{p_w:g} um (n/p), sizing gives "
-                          f"{widths['n_w_um']:g}/{widths['p_w_um']:g} um")
+    for pattern, width in expected.items():
+        if not matching(found, pattern):
+            misses.append(f"{pattern} is missing")
+        else:
+            check_sum(found, pattern, width, pattern, misses)
     assert not misses, "\n".join(misses)

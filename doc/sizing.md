@@ -1,134 +1,183 @@
 # Replica sizing function
 
-sizing/replica.py sizes the replica column's loads and the SE driver from explicit delay equations. Its device
-figures come from one DC operating point of the read path at each corner, held in sizing/oppoint.txt, and are
+sizing/replica.py sizes the replica column and the SE driver from explicit delay equations of the read path. Its
+device figures come from one operating point of that path at each corner, held in sizing/oppoint.txt and
 calibrated as in "A Self-Calibrating Framework for Analog Circuit Sizing Using LLM-Derived Analytical
-Equations", Section III-B. `python3 sizing/replica.py sizing/oppoint.txt` prints the sizes, the figures that the
-equations predict for them, and every target they miss. It exits with 1 when a target is missed.
+Equations", Section III-B: a device's mu Cox, alpha gm, lambda and Vth are taken at its own bias, and a device
+with too little overdrive to fit borrows its type's saturation figure. What the equations still miss after
+that is corrected by that paper's prediction-error feedback (Section III-C): a few ratios of simulated to
+predicted figures, taken once from schematic runs and held. `python3 sizing/replica.py sizing/oppoint.txt`
+prints the sizes, the figures the equations predict for them at every corner, and the targets they miss; it
+exits with 1 when one is missed.
 
 ## Operating point
 
-benches/oppoint.sp holds the read path at its operating point, on the schematic:
+benches/oppoint.sp holds the read path at its operating point on the schematic. `make sizing-point` runs it at
+the five corners through `signoff sim --schematic` (about 10 s in all) and writes sizing/oppoint.txt through
+sizing/collect.py, which stops on a missing, repeated, unknown or non-numeric figure. `make netlists` builds the
+same file under build/sizing, and signoff's rebuilt check holds the committed copy equal to it. The bench holds:
 
-- the cell's read stack (access 0.42/0.20, pull-down 1.26/0.15) with bitline and word line at the supply, and
-  two copies with one gate 10 mV lower, which give the current's slope against each device's threshold;
-- a replica cell holding 0, with RBL at the supply and at the detector's trip;
-- the detector inverter (1/0.15 and 2/0.15) with its input tied to its output, which sits at the trip point,
-  and a copy of its two devices with the input 0.1 V past the trip and the output at mid-rail;
-- a transmission gate of 1/0.15 devices carrying 5 uA at mid-rail and at the supply, for R_on;
-- 100 MHz ac probes for a 4/1 nfet MOS capacitor at 0 V, at the trip and at the supply, the gate and the
-  drain of 1 um devices, an access drain with the cell read and idle, and one bitline with its 16 cells, column
-  and sense amplifier and 9.6 fF of wire.
+| Part | Figures |
+|---|---|
+| read stack (access 0.42/0.20, pull-down 1.26/0.15) | current with the word line at 35 to 100 % of the supply and with the bitline at 60 %, slopes against each device's threshold |
+| replica cell | current with RBL at the supply and at the detector's trip |
+| detector inverter | its trip (input tied to output), and both devices 0.1 V past it for mu Cox, alpha gm, lambda and Vth |
+| decoder, row 15 selected | word-line and replica word-line pull-up current at 10, 50 and 80 % of the supply, word-line pull-down with word-line-off high at 20, 50 and 80 % |
+| transmission gate, 1/0.15 pair | R_on at mid-rail and at the supply; capacitance seen from RBL when off, and with both sides when on |
+| 1 um devices | saturation and effective current (mean of the high and low points), gate and drain capacitance |
+| capacitance probes at 100 MHz | 4/1 nfet MOS capacitor at 0 V, at the trip and at the supply; access drains; a bitline with its 16 cells, column and sense amplifier; the decoder's word line (driver on and off), replica word line, word-line-off and DET pins; a cell's word-line gates; a sense amplifier's SE input |
 
-`make sizing-point` runs the bench at each corner through `signoff sim --schematic` and writes
-sizing/oppoint.txt through sizing/collect.py, which stops on any missing, repeated, unknown or non-numeric
-figure. `make netlists` builds the same file under build/sizing, and signoff's rebuilt check holds the
-committed copy equal to it. The five runs took 8 s in all on this machine. The figures below are from the
-committed file.
-
-| Figure | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| supply (V) | 1.80 | 1.60 | 1.95 | 1.60 | 1.60 |
-| cell read current (uA) | 142.2 | 95.9 | 217.9 | 113.6 | 98.7 |
-| replica cell current at the trip (uA) | 129.9 | 87.2 | 199.4 | 101.9 | 91.1 |
-| detector trip (V) | 0.872 | 0.748 | 0.915 | 0.752 | 0.826 |
-| gate R_on x W at mid-rail (kOhm um) | 8.75 | 31.5 | 3.59 | 9.66 | 33.7 |
-| gate R_on x W at the supply (kOhm um) | 3.64 | 4.90 | 3.02 | 4.59 | 3.81 |
-| MOS capacitor at the supply and at the trip (fF/um2) | 8.17, 7.64 | 8.13, 7.24 | 8.24, 7.83 | 8.10, 7.34 | 8.15, 7.52 |
-| drain of a 1 um nfet and pfet (fF) | 0.63, 0.72 | 0.69, 0.71 | 0.57, 0.64 | 0.56, 0.85 | 0.73, 0.62 |
-| access drain, cell idle (fF) | 0.278 | 0.306 | 0.249 | 0.244 | 0.321 |
-| bitline (fF) | 23.7 | 24.4 | 22.8 | 23.4 | 24.3 |
+The decoder, bitcell, column and sense amplifier are instanced from their cells, so their loads and drive
+follow any change to them. The replica and SE driver are not in the bench, so the operating point does not
+depend on the sizes the function writes.
 
 ## Equations
 
-The replica delay at a TM setting that switches in n units (0 to 3) is
+A read is followed from the predecode edge. Each logic stage takes SELF x C V / 2 I_eff of its own plus INPUT x
+the same figure of the stage driving it, where C is the load from the operating point's capacitances and the
+fixed loads, and I_eff the effective current per um times the width (halved for a series pair). SELF = 0.65
+and INPUT = 0.1 were fitted to the replica bench at tt and ff on the circuit as it stood and on the first sizes
+these equations gave (replica bench, `signoff sim signoff/blanktrack.toml replica --corner tt` and `--corner
+ff`), with an rms error of 3 % over 112 event times.
 
-    t = C_RBL x V_trip / (k x I_rep) - n x C_unit x tau / C_RBL
+Nodes whose current follows their voltage are stepped in time, at 1 ps, on their measured current tables:
 
-where V_trip is the supply less the detector's trip, I_rep the log mean of the replica cell's current at the
-supply and at the trip, and tau = R_on x C_unit. The second term is the charge that a unit behind its switch
-still holds when a ramping RBL reaches the trip. C_RBL adds k read and 16 - k idle access drains, 9.6 fF of
-wire, the precharge drains, the detector's gates, the RBL-side drains of both switches, the base load and the
-units switched in. C_unit is the unit's MOS capacitor at the mean of its capacitance per area at the supply and
-at the trip, plus the unit-side drains of its switch. TM[1]'s switch is twice as wide as TM[0]'s and carries
-two units, so both have the same tau. R_on is the larger of the two measured points scaled by width, so the
-limit holds over the whole RBL swing. The capacitance per area at a corner over its typical value is that
-corner's cap factor, and each corner's step uses its own.
+- The replica word line and the far-end word line rise on the decoder's pull-up table, each starting as its
+  driver's gate passes its threshold. The replica word line comes straight from the replica row's NOR, so it
+  leads the word line by the driver inverter and the driver.
+- RBL falls by k replica cells, each carrying the read-stack current at the replica word line's voltage, less
+  its loss with RBL's fall. C_RBL holds k read and 16 - k idle access drains, 9.6 fF of wire, the precharge
+  drains, the detector's gates and the off-state capacitance of all three switch pairs. A switched unit is its
+  MOS capacitors at their voltage-dependent capacitance per area, and the on pair's channel and unit-side
+  junctions, behind R_on of the pair at its own voltage, so a unit's lag shortens its step instead of being
+  forbidden. Each corner's capacitance per area sets its cap factor.
+- The detector's output charges on its square-law devices at their calibrated mu Cox and Vth, into its drains
+  and half the latch's input gate, which has no channel until the trip node passes its threshold.
+- The latch node, DET, word-line-off and the SE chain follow as logic stages. Word-line-off turns the header off
+  and the row's pull-down on over its transition, and the word line falls on the pull-down table into its load
+  and the header's node.
+- The critical cell's bitline falls by the read-stack current at the word line's voltage, less its loss with the
+  bitline's fall, from the word line's rise to SE. At TM = 00 the word line is cut before it reaches the supply,
+  so the split is the integral of a current that is never at its full value.
 
-The split at SE is I_cell x t / C_BL, since the replica row leads the word line by the detector and SE delay.
-The least of 40 mismatch samples is taken as 2.3 sigma below it, with sigma of the ratio of the cell's current
-to the mean of k replica cells, sigma x sqrt(1 + 1/k). Sigma of the cell current is an input; by default it is
-a Pelgrom estimate, the kit's nfet threshold matching (3.356 mV um over sqrt(W L), with its geometry factors)
-times the measured slope of the current for each read device, 4.3 % at tt.
-
-The detector's pfet is calibrated at its operating point 0.1 V past the trip (mu Cox = 2 I L / (W Vov^2)). The
-net pull-up current is taken halfway through the detector's time, with RBL still falling at the TM = 01 slope,
-and must take the DET latch's input, a short wire and the detector's own drains from 0 to VDD/2 in 60 ps. An
-nfet with less than 50 mV of overdrive at its calibration point is not fitted, and its measured current is held
-as an upper bound.
-
-The SE buffer has an odd count of inverting stages, since the RD gate ahead of it inverts, and the count whose
-fanout lies nearest 4 from a 0.42 um first stage to 16 sense amplifiers' SE gates, the SE wire and its own last
-drains. Its pfets are wider by the ratio of nfet to pfet saturation current at tt.
+The least split of 40 samples is the split at the most likely point 2.25 sigma out, along the direction in
+which three thresholds lower it most: the critical cell's access device (with its pull-down's share), the mean
+of the k replica cells, and the detector's trip. The sigmas are the kit's nfet matching, 3.356 mV um over
+sqrt(W L) with its geometry factors.
 
 ## Sizing rules
 
-1. The unit's area is set so that the least of the three steps over the five corners is 95 ps, the middle of
-   90 to 100 ps. It comes out at ff, the fastest replica.
-2. TM[0]'s gate is as wide as R_on x C_unit under 10 ps needs at every corner where the gate's own unit-side
-   drains leave room for it, and at the widest of them.
-3. The base load brings the least split at TM = 00 at tt to 90 mV, or is zero if RBL is already slower.
-4. The detector is the smallest one on the grid that meets 60 ps at tt. When none does, it is the smallest
-   within 5 % of the least delay on the grid.
-5. k is the least of 4 to 8 that puts the least split at TM = 00 at tt between 60 and 120 mV. When none does,
-   k is 4, since the units' energy grows with k.
-6. Widths are rounded to 0.01 um, the switch and detector upwards, and the figures are recomputed with the
-   rounded sizes.
+1. The SE chain is a NOR and two inverters, each stage a fanout of 4 below the one it drives, from 16 sense
+   amplifiers' SE inputs and 10.2 fF of wire; the NOR is at its least width.
+2. The detector, pfet twice its nfet, is the smallest on a 0.2 um grid within 5 % of the least delay from RBL's
+   trip to its output at TM = 01.
+3. The switch width sets the base load through the three pairs' RBL-side capacitance, since the replica column
+   has no base capacitor: it is set for the least TM = 00 split of 40 at tt on its aim. Inside that, the unit is
+   set for the least step at ff on its aim.
+4. The latch's set pair, the DET driver and the word-line-off pull-up are the smallest on a grid that meet the
+   detector-to-DET and DET-to-word-line-off times at tt, or that miss them by least.
+5. Steps 3 and 4 are repeated once, since each moves the other's timing. k is the least of 4 to 8 whose TM = 00
+   split fits its window.
 
-The inputs that are not in the operating point are the RBL wire (9.6 fF), the precharge pfets (4 um in all),
-the DET latch input (0.42 um n, 0.84 um p, 0.3 fF of wire), the sense amplifier's SE gates (2.42 um n, 2.10 um
-p, 16 of them), the SE wire (10.2 fF) and the MOS capacitors' L (1 um) and greatest W (5 um).
+The feedback ratios (simulated over predicted) come from the schematic runs of the second sizes the equations
+gave (switch 12.75 um, unit capacitors 2.42/1): split 1.19 (mismatch bench, TM = 00, tt), step 0.93 (replica
+bench, ff), detector to DET 1.13 and DET to word line off 1.10 (replica bench, tt). Each aim is divided by its
+ratio, and each target is checked on the prediction times its ratio.
 
-## Sizes at the committed operating point
+## Sizes
 
-These come from `python3 sizing/replica.py sizing/oppoint.txt` on the sizing/oppoint.txt that `make
-sizing-point` made from the schematic. They are the function's equations, not a simulation of the sized cells.
+From `python3 sizing/replica.py sizing/oppoint.txt`, written into cells/replica.sp and cells/se_driver.sp.
 
-| Part | Size |
-|---|---|
-| replica cells k, dummy cells | 4, 12 |
-| base load | none |
-| load unit | 2 nfet MOS capacitors of 2.81/1 |
-| TM[0] switch | nfet 28.61, pfet 28.61 (L 0.15) |
-| TM[1] switch | nfet 57.22, pfet 57.22 (L 0.15) |
-| detector | nfet 3.74, pfet 7.48 (L 0.15) |
-| SE buffer, stages 0 to 2 | 0.42/1.09, 1.67/4.34, 6.67/17.29 (n/p, L 0.15) |
+| Part | Devices | Size (W/L, um) |
+|---|---|---|
+| replica cells, dummy cells | xpdl/xpgl/xpul0 to 3, 4 to 15 | k = 4, 12 dummies |
+| TM[0] switch | xsn0_0, xsp0_0 | 12.26/0.15 each |
+| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 12.26/0.15 each |
+| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 2.85/1 each |
+| base load | none | the switches' RBL side |
+| detector | xdn, xdp | 2.62/0.15, 5.24/0.15 |
+| latch set pair | xsn, xsf | 12/0.15 each |
+| DET driver | xon, xop | 5/0.15, 10/0.15 |
+| word-line-off NOR | xwp0, xwp1; xwn0, xwn1 | 16/0.15 each; 1.5/0.15 each |
+| SE NOR | xep0, xep1; xen0, xen1 | 1.68/0.15 each; 0.42/0.15 each |
+| SE stage 1 | xbn1_0, xbp1_0 | 1.3/0.15, 2.6/0.15 |
+| SE stage 2 | xbn2_0 and xbn2_1, xbp2_0 and xbp2_1 | 2.6/0.15 and 2.59/0.15, 5.2/0.15 and 5.19/0.15 |
 
-| Predicted | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| replica delay at TM = 00 (ps) | 253.8 | 357.0 | 168.4 | 301.7 | 304.3 |
-| steps 00-01, 01-10, 10-11 (ps) | 132.7, 137.5, 139.3 | 161.7, 178.5, 184.9 | 95.2, 97.2, 97.9 | 154.6, 159.8, 161.8 | 134.0, 152.3, 159.1 |
-| split at TM = 00, typical and least (mV) | 1524, 1355 | 1405, 1188 | 1607, 1461 | 1465, 1286 | 1237, 1035 |
-| split at TM = 01, typical and least (mV) | 2321, 2064 | 2041, 1726 | 2516, 2287 | 2215, 1944 | 1781, 1490 |
-| C_RBL at TM = 00, C_unit (fF) | 148.7, 83.1 | 153.3, 83.3 | 135.7, 79.7 | 153.2, 83.6 | 149.2, 82.7 |
-| R_on x C_unit (ps) | 25.4 | 91.6 | 10.0 | 28.2 | 97.5 |
-| detector after its trip (ps) | 73.2 | 185.1 | 45.2 | 99.5 | 135.0 |
+Against the circuit before (units of two 5/1 capacitors on 5/0.15 pairs, detector 1.2/2.4, latch 6, DET driver
+2.5/5, word-line-off pull-up 10, SE chain 3/0.6, 2.5/5, 8/16), the units are 43 % smaller and the SE chain about
+a third of its size, while the switches, detector, latch and word-line-off pull-up grew for the stress setting
+and the closing times.
 
-A split above the supply means that the linear equation has run past a fully discharged bitline.
+## Prediction against simulation
 
-## Targets the sizes miss
+Model figures are the equations' raw predictions under each bench's own loads (the mismatch bench hangs 31 fF
+and the cell on the word line and 4.5 fF on DET, the replica bench 35 fF and 10.5 fF), without the feedback
+ratios. Simulation figures are from the schematic, nominal, one run a bench and corner:
+`signoff sim signoff/blanktrack.toml replica --corner C`, `... tm --corner C` and `... mismatch --corner C
+--samples 0`, for C = tt and ff. The mismatch bench's split is the lesser of the two reads, and it carries the
+sense amplifiers' kickback, which the model does not.
 
-The steps and the TM = 01 split meet their targets. Four targets are missed at this operating point.
+The circuit as it stood before this sizing:
 
-- R_on x C_unit stays above 10 ps at tt, ss, sf and fs for any width. The gate's unit-side drains alone give
-  R_on x W x (drain capacitance per um) of 11.8, 44.1, 13.6 and 45.6 ps there, since at mid-rail both devices
-  of the gate are near their thresholds. Only ff (4.3 ps) leaves room, so the switches are sized there.
-- The least split at TM = 00 at tt is 1355 mV against 60 to 120 mV. The two switches' RBL-side drains add
-  about 115 fF to RBL at every setting. For 90 mV with k = 8, C_RBL at TM = 00 would have to be about 19.6 fF at
-  tt, of which the access drains, the wire and the precharge drains already take 17.0 fF.
-- The detector takes 73 ps at tt against 60 ps, because RBL falls at only 2.2 V/ns at TM = 01 under that load.
-- The same load makes the TM = 01 split a full bitline swing, where the energy budget assumes about 0.8 V.
+| corner | figure | model | simulation | error |
+|---|---|---|---|---|
+| tt | replica: RWL to SE at TM = 00 (ps) | 334 | 341 | -2 % |
+| tt | replica: RWL to SE at TM = 01 (ps) | 452 | 478 | -5 % |
+| tt | replica: RWL to SE at TM = 10 (ps) | 607 | 632 | -4 % |
+| tt | replica: RWL to SE at TM = 11 (ps) | 768 | 802 | -4 % |
+| tt | replica: least step (ps) | 119 | 137 | -13 % |
+| tt | replica: detector to DET (ps) | 82 | 91 | -10 % |
+| tt | replica: DET to SE (ps) | 122 | 130 | -5 % |
+| tt | replica: DET to word line off (ps) | 111 | 123 | -10 % |
+| tt | tm: least step (ps) | 119 | 138 | -14 % |
+| tt | mismatch: split at TM = 01 (mV) | 628 | 773 | -19 % |
+| tt | mismatch: split at TM = 00 (mV) | 71 | 80 | -11 % |
+| ff | replica: RWL to SE at TM = 00 (ps) | 246 | 248 | -1 % |
+| ff | replica: RWL to SE at TM = 01 (ps) | 344 | 349 | -1 % |
+| ff | replica: RWL to SE at TM = 10 (ps) | 464 | 472 | -2 % |
+| ff | replica: RWL to SE at TM = 11 (ps) | 585 | 606 | -3 % |
+| ff | replica: least step (ps) | 98 | 101 | -3 % |
+| ff | replica: detector to DET (ps) | 64 | 55 | +16 % |
+| ff | replica: DET to SE (ps) | 97 | 101 | -5 % |
+| ff | tm: least step (ps) | 98 | 102 | -3 % |
+| ff | mismatch: split at TM = 01 (mV) | 741 | 763 | -3 % |
+| ff | mismatch: split at TM = 00 (mV) | 54 | 61 | -12 % |
 
-With the kit's 1.8 V devices at 1.6 to 1.95 V, a transmission gate on RBL cannot meet the switch limit and the
-stress setting together, whatever its width. Meeting both needs another way of switching the load units, which
-changes the architecture.
+The sizes above:
+
+| corner | figure | model | simulation | error |
+|---|---|---|---|---|
+| tt | replica: RWL to SE at TM = 00 (ps) | 413 | 413 | -0 % |
+| tt | replica: RWL to SE at TM = 01 (ps) | 550 | 557 | -1 % |
+| tt | replica: RWL to SE at TM = 10 (ps) | 693 | 693 | +0 % |
+| tt | replica: RWL to SE at TM = 11 (ps) | 837 | 848 | -1 % |
+| tt | replica: least step (ps) | 136 | 136 | -0 % |
+| tt | replica: detector to DET (ps) | 57 | 67 | -15 % |
+| tt | replica: DET to SE (ps) | 168 | 167 | +0 % |
+| tt | replica: DET to word line off (ps) | 96 | 105 | -9 % |
+| tt | tm: least step (ps) | 136 | 138 | -2 % |
+| tt | mismatch: split at TM = 01 (mV) | 841 | 923 | -9 % |
+| tt | mismatch: split at TM = 00 (mV) | 161 | 154 | +5 % |
+| ff | replica: RWL to SE at TM = 00 (ps) | 301 | 296 | +2 % |
+| ff | replica: RWL to SE at TM = 01 (ps) | 404 | 397 | +2 % |
+| ff | replica: RWL to SE at TM = 10 (ps) | 508 | 494 | +3 % |
+| ff | replica: RWL to SE at TM = 11 (ps) | 610 | 606 | +1 % |
+| ff | replica: least step (ps) | 102 | 97 | +5 % |
+| ff | replica: detector to DET (ps) | 43 | 40 | +7 % |
+| ff | replica: DET to SE (ps) | 134 | 129 | +4 % |
+| ff | replica: DET to word line off (ps) | 72 | 73 | -1 % |
+| ff | tm: least step (ps) | 102 | 98 | +4 % |
+| ff | mismatch: split at TM = 01 (mV) | 856 | 791 | +8 % |
+| ff | mismatch: split at TM = 00 (mV) | 112 | 116 | -3 % |
+
+## Mismatch
+
+`signoff sim signoff/blanktrack.toml mismatch --corner tt` (40 samples, schematic) on the sizes above gave
+split_mv 667.8 mV least of 40 (sigma 93.6 mV, row split met) and split_tm00_mv 55.0 mV least of 40 (sigma
+35.4 mV) against the window of 60 to 120 mV. The equations had put the least TM = 00 split at 90 mV.
+
+## Open
+
+- The least TM = 00 split of 40 at tt is 55 mV, under the 60 to 120 mV window.
+- DET falls 67 ps after the detector and the word line 105 ps after DET at tt (replica bench), against about
+  60 and 100 ps. Both hang on the latch node, so a faster word-line-off pull-up slows DET.
