@@ -107,19 +107,19 @@ xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 
 * TMS0 switch, one load unit
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
-xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
-xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
+xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
 * nfet gates stay inverted from VDD down past the detector trip
-xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
-xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
+xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
 
 * TMS1 switch, two load units
-xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
-xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
-xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
-xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=12.26 l=0.15 ad=1.778 as=3.555 pd=12.55 ps=25.1
-xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
-xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
-xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
-xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
+xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
 .ends

@@ -79,7 +79,7 @@ class Targets:
 
     # simulated over predicted, from the schematic runs of the first sizes these equations gave (Section
     # III-C); each aim is divided by its ratio, and each target is checked on the prediction times it
-    split_feedback: float = 1.19
+    split_feedback: float = 0.96
     step_feedback: float = 0.93
     det_feedback: float = 1.13
     wl_off_feedback: float = 1.10
@@ -127,8 +127,14 @@ class Loads:
     cap_max_w_um: float = 5.0
     caps_per_unit: int = 2
 
-    # multiplies every threshold sigma taken from the kit's matching figures
-    sigma_vth_scale: float = 1.0
+    # the kit's threshold matching alone gave too narrow a spread: the 40-sample mismatch run at tt on the
+    # first sizes spread the TM = 00 split 2.2 times as far as these thresholds did
+    sigma_vth_scale: float = 2.2
+
+
+# the split rows are judged on the mismatch bench, which hangs 31 fF and the cell on the word line and
+# 4.5 fF on DET
+SPLIT_ROW = {"wl_ff": 32.0, "det_wire_ff": 4.5}
 
 
 # operating point file
@@ -734,8 +740,10 @@ def solve_loads(figures, design, loads, targets):
                       count=16)
         return replace(trial, unit_w_um=unit)
 
+    row = replace(loads, **SPLIT_ROW)
+
     def split_at(width):
-        return least_split(typical, with_switch(width), loads, 0)
+        return least_split(typical, with_switch(width), row, 0)
 
     aim = targets.split_aim_mv * 1e-3 / targets.split_feedback
     if split_at(0.42) >= aim:
@@ -772,7 +780,7 @@ def to_grid(width):
 
 
 def fits(figures, design, loads, targets):
-    least = least_split(figures["tt"], design, loads, 0) * 1e3 * targets.split_feedback
+    least = least_split(figures["tt"], design, replace(loads, **SPLIT_ROW), 0) * 1e3 * targets.split_feedback
     return targets.split_low_mv <= least <= targets.split_high_mv
 
 
@@ -831,19 +839,21 @@ BENCH_LOADS = {
     # the replica and tm benches hang 35 fF on the word line, the mismatch bench 31 fF and the cell
     "replica": Loads(),
     "tm": Loads(det_wire_ff=4.5),
-    "mismatch": Loads(wl_ff=32.0, det_wire_ff=4.5),
+    "mismatch": Loads(**SPLIT_ROW),
 }
 
 
 def predict_corner(figure, design, loads):
     cycles = [read_cycle(figure, design, loads, tm) for tm in range(4)]
+    row = replace(loads, **SPLIT_ROW)
+    splits = [read_cycle(figure, design, row, tm) for tm in (0, 1)]
     delays = se_delays(cycles)
     typical = cycles[1]
     return {
         "rwl_se_ps": [delay * 1e12 for delay in delays],
         "step_ps": [(later - earlier) * 1e12 for earlier, later in zip(delays, delays[1:])],
-        "split_mv": [cycle.split * 1e3 for cycle in cycles[:2]],
-        "least_split_mv": [least_split(figure, design, loads, tm, cycles[tm].split) * 1e3 for tm in (0, 1)],
+        "split_mv": [cycle.split * 1e3 for cycle in splits],
+        "least_split_mv": [least_split(figure, design, row, tm, splits[tm].split) * 1e3 for tm in (0, 1)],
         "detector_ps": (typical.trip - typical.rbl_trip) * 1e12,
         "detector_to_det_ps": max(cycle.det - cycle.trip for cycle in cycles[:2]) * 1e12,
         "det_to_se_ps": max(cycle.se - cycle.det for cycle in cycles[:2]) * 1e12,

@@ -63,7 +63,10 @@ Nodes whose current follows their voltage are stepped in time, at 1 ps, on their
 The least split of 40 samples is the split at the most likely point 2.25 sigma out, along the direction in
 which three thresholds lower it most: the critical cell's access device (with its pull-down's share), the mean
 of the k replica cells, and the detector's trip. The sigmas are the kit's nfet matching, 3.356 mV um over
-sqrt(W L) with its geometry factors.
+sqrt(W L) with its geometry factors, times 2.2: with the kit's figure alone the equations put the least TM = 00
+split of the third sizes at 105 mV where the 40-sample run gave 55 mV, and 2.2 brings them together. The split
+rows are evaluated on the mismatch bench's loads (31 fF and the cell on the word line, 4.5 fF on DET), since
+that bench judges them.
 
 ## Sizing rules
 
@@ -79,10 +82,11 @@ sqrt(W L) with its geometry factors.
 5. Steps 3 and 4 are repeated once, since each moves the other's timing. k is the least of 4 to 8 whose TM = 00
    split fits its window.
 
-The feedback ratios (simulated over predicted) come from the schematic runs of the second sizes the equations
-gave (switch 12.75 um, unit capacitors 2.42/1): split 1.19 (mismatch bench, TM = 00, tt), step 0.93 (replica
-bench, ff), detector to DET 1.13 and DET to word line off 1.10 (replica bench, tt). Each aim is divided by its
-ratio, and each target is checked on the prediction times its ratio.
+The feedback ratios (simulated over predicted) come from the schematic runs of earlier sizes the equations
+gave: step 0.93 (replica bench, ff), detector to DET 1.13 and DET to word line off 1.10 (replica bench, tt), on
+the second sizes (switch 12.75 um, unit capacitors 2.42/1); split 0.96 (mismatch bench, TM = 00, tt, nominal),
+on the third (switch 12.26 um, unit capacitors 2.85/1). Each aim is divided by its ratio, and each target is
+checked on the prediction times its ratio.
 
 ## Sizes
 
@@ -91,9 +95,9 @@ From `python3 sizing/replica.py sizing/oppoint.txt`, written into cells/replica.
 | Part | Devices | Size (W/L, um) |
 |---|---|---|
 | replica cells, dummy cells | xpdl/xpgl/xpul0 to 3, 4 to 15 | k = 4, 12 dummies |
-| TM[0] switch | xsn0_0, xsp0_0 | 12.26/0.15 each |
-| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 12.26/0.15 each |
-| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 2.85/1 each |
+| TM[0] switch | xsn0_0, xsp0_0 | 14.93/0.15 each |
+| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 14.93/0.15 each |
+| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 2.39/1 each |
 | base load | none | the switches' RBL side |
 | detector | xdn, xdp | 2.62/0.15, 5.24/0.15 |
 | latch set pair | xsn, xsf | 12/0.15 each |
@@ -104,7 +108,7 @@ From `python3 sizing/replica.py sizing/oppoint.txt`, written into cells/replica.
 | SE stage 2 | xbn2_0 and xbn2_1, xbp2_0 and xbp2_1 | 2.6/0.15 and 2.59/0.15, 5.2/0.15 and 5.19/0.15 |
 
 Against the circuit before (units of two 5/1 capacitors on 5/0.15 pairs, detector 1.2/2.4, latch 6, DET driver
-2.5/5, word-line-off pull-up 10, SE chain 3/0.6, 2.5/5, 8/16), the units are 43 % smaller and the SE chain about
+2.5/5, word-line-off pull-up 10, SE chain 3/0.6, 2.5/5, 8/16), the units are 52 % smaller and the SE chain about
 a third of its size, while the switches, detector, latch and word-line-off pull-up grew for the stress setting
 and the closing times.
 
@@ -143,7 +147,7 @@ The circuit as it stood before this sizing:
 | ff | mismatch: split at TM = 01 (mV) | 741 | 763 | -3 % |
 | ff | mismatch: split at TM = 00 (mV) | 54 | 61 | -12 % |
 
-The sizes above:
+The third sizes (switch 12.26 um, unit capacitors 2.85/1), whose runs set the split ratio and the sigma scale:
 
 | corner | figure | model | simulation | error |
 |---|---|---|---|---|
@@ -169,6 +173,17 @@ The sizes above:
 | ff | tm: least step (ps) | 102 | 98 | +4 % |
 | ff | mismatch: split at TM = 01 (mV) | 856 | 791 | +8 % |
 | ff | mismatch: split at TM = 00 (mV) | 112 | 116 | -3 % |
+
+The sizes above:
+
+| corner | figure | model | simulation | error |
+|---|---|---|---|---|
+| tt | replica: least step (ps) | 141 | 135 | +4 % |
+| tt | replica: detector to DET (ps) | 57 | 67 | -14 % |
+| tt | replica: DET to word line off (ps) | 98 | 107 | -9 % |
+| ff | replica: least step (ps) | 102 | 94 | +9 % |
+| ff | replica: detector to DET (ps) | 43 | 40 | +7 % |
+| ff | replica: DET to word line off (ps) | 74 | 75 | -1 % |
 
 ## Mismatch
 
