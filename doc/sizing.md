@@ -187,12 +187,23 @@ The sizes above:
 
 ## Mismatch
 
-`signoff sim signoff/blanktrack.toml mismatch --corner tt` (40 samples, schematic) on the sizes above gave
-split_mv 667.8 mV least of 40 (sigma 93.6 mV, row split met) and split_tm00_mv 55.0 mV least of 40 (sigma
-35.4 mV) against the window of 60 to 120 mV. The equations had put the least TM = 00 split at 90 mV.
+`signoff sim signoff/blanktrack.toml mismatch --corner tt` (40 samples, schematic):
+
+| Sizes | split_mv, least of 40 | split_tm00_mv, least of 40 | predicted least at TM = 00 |
+|---|---|---|---|
+| third (switch 12.26 um, units 2.85/1) | 667.8 mV (sigma 93.6) | 55.0 mV (sigma 35.4) | 90 mV, before the sigma scale |
+| above (switch 14.93 um, units 2.39/1) | 746.2 mV (sigma 101) | 100.6 mV (sigma 39.8) | 90 mV |
+
+The split row (at least 120 mV) holds at tt with room, and the stress setting lies in its 60 to 120 mV window.
+The other corners' least splits are the equations' only; the least at TM = 01 is 366 mV at ss.
 
 ## Open
 
-- The least TM = 00 split of 40 at tt is 55 mV, under the 60 to 120 mV window.
-- DET falls 67 ps after the detector and the word line 105 ps after DET at tt (replica bench), against about
-  60 and 100 ps. Both hang on the latch node, so a faster word-line-off pull-up slows DET.
+- DET falls 67 ps after the detector and the word line 107 ps after DET at tt (replica bench), against about
+  60 and 100 ps. Both hang on the latch node: a wider word-line-off pull-up loads it and slows DET, and the
+  latch's set pair is at the top of its grid. Meeting both needs a change of topology, such as word-line-off
+  driven from DET's own buffer or a second latch output.
+- No base capacitor exists, so the stress setting's load is the switches' RBL-side capacitance, which makes the
+  switches 14.93 um wide.
+- The tm bench at ff and the nominal mismatch runs at tt and ff of the final sizes were still running when this
+  was written; the replica bench at tt and ff and the tm bench at tt (least step 136.9 ps) had finished.
