@@ -184,6 +184,12 @@ The sizes above:
 | ff | replica: least step (ps) | 102 | 94 | +9 % |
 | ff | replica: detector to DET (ps) | 43 | 40 | +7 % |
 | ff | replica: DET to word line off (ps) | 74 | 75 | -1 % |
+| tt | tm: least step (ps) | 141 | 137 | +3 % |
+| tt | mismatch: split at TM = 01 (mV) | 955 | 999 | -4 % |
+| tt | mismatch: split at TM = 00 (mV) | 226 | 209 | +8 % |
+| ff | tm: least step (ps) | 102 | 95 | +7 % |
+| ff | mismatch: split at TM = 01 (mV) | 959 | 866 | +11 % |
+| ff | mismatch: split at TM = 00 (mV) | 164 | 165 | -0 % |
 
 ## Mismatch
 
@@ -205,5 +211,3 @@ The other corners' least splits are the equations' only; the least at TM = 01 is
   driven from DET's own buffer or a second latch output.
 - No base capacitor exists, so the stress setting's load is the switches' RBL-side capacitance, which makes the
   switches 14.93 um wide.
-- The tm bench at ff and the nominal mismatch runs at tt and ff of the final sizes were still running when this
-  was written; the replica bench at tt and ff and the tm bench at tt (least step 136.9 ps) had finished.
