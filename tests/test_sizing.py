@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "sizing"))
+import collect  # noqa: E402
+import replica  # noqa: E402
+
+
+def test_square_law_device_known_answer():
+    point = replica.read_oppoint(CASES / "oppoint_square_law.txt")["tt"]
+    nfet, pfet = replica.detector_devices(point)
+
+    # mu Cox = 2 I L / (W Vov^2): pfet 2 x 200 uA x 0.15 / (2 x 0.5^2), nfet 2 x 10 uA x 0.15 / (1 x 0.1^2)
+    assert pfet.kprime == pytest.approx(120e-6, rel=1e-9)
+    assert nfet.kprime == pytest.approx(300e-6, rel=1e-9)
+    assert pfet.alpha_gm == pytest.approx(0.8, rel=1e-9)
+    assert pfet.lam == pytest.approx(0.5, rel=1e-9)
+    assert not pfet.low_overdrive and not nfet.low_overdrive
+
+    # below 50 mV of overdrive the nfet borrows its type's saturation current at the supply:
+    # 2 x 500 uA x 0.15 / (1.8 - 0.6)^2
+    low = dict(point, det_n_vgs_v=0.62)
+    borrowed, _ = replica.detector_devices(low)
+    assert borrowed.low_overdrive
+    assert borrowed.kprime == pytest.approx(2 * 500e-6 * 0.15 / 1.2**2, rel=1e-9)
+
+    # a node on a flat 100 uA table with an instant gate reaches mid-rail after C V / 2 I
+    figure = replica.corner_figures(replica.read_oppoint(CASES / "oppoint_square_law.txt"))["tt"]
+    flat = ((0.0, 100e-6), (1.8, 100e-6))
+    assert replica.rise_time(figure, flat, 50e-15, 0.0) == pytest.approx(450e-12, abs=2 * replica.STEP_S)
+
+
+def test_worst_pick_both_orders():
+    steps = {"tt": 132.7, "ff": 95.2, "ss": 161.7}
+    for candidates in (steps, dict(reversed(list(steps.items())))):
+        assert replica.worst(candidates, min) == ("ff", 95.2)
+        assert replica.worst(candidates, max) == ("ss", 161.7)
+    ties = {"sf": 80.0, "tt": 80.0}
+    assert replica.worst(ties, min) == replica.worst(dict(reversed(list(ties.items()))), min) == ("tt", 80.0)
+
+    # the committed operating point read with its lines in the opposite order predicts alike
+    text = (ROOT / "sizing" / "oppoint.txt").read_text()
+    forward = replica.parse_oppoint(text)
+    backward = replica.parse_oppoint("\n".join(reversed(text.splitlines())))
+    assert list(forward) != list(backward)
+    sizes = {"k": 4, "dummy_cells": 12, "base_count": 0, "base_w_um": 0.0, "unit_devices": 2, "unit_w_um": 2.5,
+             "unit_l_um": 1.0, "switch_w_um": 10.0, "switch_l_um": 0.15, "detector_n_w_um": 2.0,
+             "detector_p_w_um": 4.0, "latch_n_w_um": 8.0, "det_n_w_um": 3.0, "det_p_w_um": 6.0,
+             "wloff_n_w_um": 1.5, "wloff_p_w_um": 12.0,
+             "se_stages": [{"n_w_um": 0.42, "p_w_um": 1.68}, {"n_w_um": 1.3, "p_w_um": 2.6},
+                           {"n_w_um": 5.2, "p_w_um": 10.4}]}
+    ahead, behind = replica.predict(forward, sizes), replica.predict(backward, sizes)
+    assert ahead["least_step"] == behind["least_step"]
+    assert ahead["least_split_tm01"] == behind["least_split_tm01"]
+    assert ahead["least_step"][0] == "ff"
+
+
+def test_garbled_simulator_output_fails(capsys):
+    logs = {
+        "run_missing.log": "missing cbl_ff",
+        "run_nonnumber.log": "icell_ua is not a number",
+        "run_empty.log": "no figures",
+    }
+    for name, message in logs.items():
+        with pytest.raises(replica.OppointError, match=message):
+            collect.parse_log((CASES / name).read_text(), name)
+
+    files = {
+        "oppoint_missing.txt": "corner tt lacks cbl_ff",
+        "oppoint_nonnumber.txt": "icell_ua at tt is not a number",
+        "oppoint_empty.txt": "holds no operating point figures",
+    }
+    for name, message in files.items():
+        with pytest.raises(replica.OppointError, match=message):
+            replica.read_oppoint(CASES / name)
+        assert replica.main(["replica.py", str(CASES / name)]) == 1
+        printed = capsys.readouterr()
+        assert printed.out == ""
+        assert message in printed.err
