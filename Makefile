@@ -73,3 +73,25 @@ layout-plot: layout
 	@for cell in $(LAYOUTS); do \
 		$(PYTHON_KLAYOUT) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# each block's shortest bench at the crossings the ranges allow beyond the locked corners (outside CI)
+# A missed row makes signoff sim exit 1, and the table still records it, so only a missing figure stops
+# the target, in the formatter.
+CROSSING_CORNERS := ss,ff
+CROSSING_AT := --at vdd=1.6 --at temp=85
+CROSSING_JOBS ?= 2
+CROSSING_RUNS := blanktrack:snm,datapath,decoder,addressing,replica,tm sense_amp:sense_amp replica:rbl_fall
+
+.PHONY: crossings
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@for run in $(CROSSING_RUNS); do \
+		config=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
+		echo "signoff sim signoff/$$config.toml $$benches --corner $(CROSSING_CORNERS) $(CROSSING_AT)"; \
+		$(SIGNOFF) sim signoff/$$config.toml $$benches --corner $(CROSSING_CORNERS) $(CROSSING_AT) \
+			-j $(CROSSING_JOBS) --out build/crossings/$$config > build/crossings/$$config.log 2>&1; \
+		echo "exit $$?" >> build/crossings/$$config.log; \
+		grep -v '^Not a sign-off' build/crossings/$$config.log; \
+	done
+	$(PYTHON) benches/crossings.py build/crossings doc/corners.md

@@ -90,6 +90,7 @@ make macro       # the whole macro at the typical corner (signoff sim, about 4 m
 make check       # tests, then signoff run on every configuration in signoff/
 make energy      # read energy of each block group at the typical corner (about 3 minutes)
 make setup-hold  # setup and hold of each input at every corner (about 17 minutes on two cores)
+make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 6 minutes on two cores)
 ```
 
 `make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
@@ -239,4 +240,5 @@ cells, the benches and the rebuilt views. `.ci/run` installs pytest and runs `ma
 
 - doc/design_review.rst: the review of the plan, with the runs that cover each finding.
 - doc/failures.md: the design failures met so far, with cause and fix.
-- doc/corners.md: the bitcell's device thresholds at each corner.
+- doc/corners.md: the bitcell's device thresholds at each corner, and each block's shortest bench at the
+  crossings of the operating range.
