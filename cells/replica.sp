@@ -107,19 +107,19 @@ xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 
 * TMS0 switch, one load unit
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
-xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
-xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
+xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
+xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
 * nfet gates stay inverted from VDD down past the detector trip
-xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
-xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
 
 * TMS1 switch, two load units
-xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
-xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
-xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
-xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=14.93 l=0.15 ad=2.165 as=4.33 pd=15.22 ps=30.44
-xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
-xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
-xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
-xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=1 ad=0.693 as=0.693 pd=5.36 ps=5.36
+xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
+xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
+xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
+xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=3.88 l=0.15 ad=1.125 as=1.125 pd=8.34 ps=8.34
+xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.957 as=1.957 pd=14.08 ps=14.08
 .ends

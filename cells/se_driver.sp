@@ -2,8 +2,13 @@
 .subckt se_driver RBL WENL PREB SE WLOFF DET VDD VSS
 
 * detector
-xdn trip RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2.62 l=0.15 ad=0.76 as=0.76 pd=5.82 ps=5.82
+xdn trip RBL detector_1 VSS sky130_fd_pr__nfet_01v8 w=2.62 l=0.15 ad=0.76 as=0.76 pd=5.82 ps=5.82
 xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+
+* RBL stops near the trip once RWL closes, which leaves the detector conducting through both devices
+* until precharge; the footer on detb cuts that path once DET is set. It is twice the detector nfet, so
+* the trip moves little.
+xdf detector_1 detb VSS VSS sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
 
 * DET latch: set by the detector, cleared while precharge is on
 * The set and keeper paths share a footer on PREB, so a trip still high when precharge starts cannot
@@ -15,16 +20,16 @@ xcp detb PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 xkp detb DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DET, to control and the replica row
-xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * reads only
 xrn wenlb WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp wenlb WENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * word-line-off, a nor of detb and wenlb straight from the latch node
-xwp0 wloff_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xwp1 WLOFF detb wloff_1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=2.32 pd=32.58 ps=16.29
+xwp0 wloff_1 wenlb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwp1 WLOFF detb wloff_1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xwn0 WLOFF detb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwn1 WLOFF wenlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

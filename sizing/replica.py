@@ -87,7 +87,8 @@ class Targets:
 
 @dataclass(frozen=True)
 class Loads:
-    # RBL wire, 64 um at 0.15 fF/um, and the two 2 um precharge pfets
+    # RBL wiring: the drawn column and load block add 24 fF over the schematic at tt (rbl_cap bench,
+    # extracted against schematic), and 10 um of wire run to the detector; the two 2 um precharge pfets
     rbl_wire_ff: float = 9.6
     precharge_p_w_um: float = 4.0
 
@@ -109,7 +110,7 @@ class Loads:
     drive_n_w_um: float = 0.84
     drive_p_w_um: float = 1.68
     driver_n_w_um: float = 2.0
-    driver_p_w_um: float = 4.0
+    driver_p_w_um: float = 8.0
     replica_nor_p_w_um: float = 3.36
     replica_nor_n_w_um: float = 0.84
     predecode_n_w_um: float = 1.26
@@ -780,8 +781,11 @@ def to_grid(width):
 
 
 def fits(figures, design, loads, targets):
+    """The stress split in its window at tt, and the least step at ff inside its aim: a lagging switch can
+    buy the window with steps that the tm_step row would fail."""
     least = least_split(figures["tt"], design, replace(loads, **SPLIT_ROW), 0) * 1e3 * targets.split_feedback
-    return targets.split_low_mv <= least <= targets.split_high_mv
+    step = min(steps(figures["ff"], design, loads)) * 1e12 * targets.step_feedback
+    return targets.split_low_mv <= least <= targets.split_high_mv and step >= targets.step_low_ps
 
 
 def size(oppoint, loads=Loads(), targets=Targets()):
