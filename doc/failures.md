@@ -103,3 +103,12 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: the copy of the macro with a 0 V source in each block's supply crept through its time steps under
   the KLU solver; the same 12 ns of it ran in 76 s under ngspice's default sparse solver.
 - Fix: the energy bench leaves out `.option klu`.
+
+## Read SNM bench passed a cell that a read upsets
+- Symptom: with the left pull-down's gate typed on its own drain, the snm bench still printed 370 mV of
+  read SNM at tt, close to the correct cell's 426 mV.
+- Cause: the bench took the widest gap between the two curves anywhere along the diagonal. A cell with a
+  single crossing has wide gaps on either side of it, which are no eyes.
+- Fix: each lobe is searched only between the middle crossing and its neighbours, and a missing lobe counts
+  as no margin. The correct cell reads the same figures as before at all five corners, and the faulty one
+  reads under 0.1 mV, which the planted fault bitcell_pull_down_gate now holds.
