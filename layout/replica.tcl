@@ -10,17 +10,20 @@ set pu_l 0.25
 set pre_w 2.0
 set pre_l 0.15
 set pre_count 2
-set switch_w 5.0
+set switch_w 3.88
 set switch_l 0.15
-set cap_w 5.0
+set cap_w 6.75
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
 set switch_nf 2
-set cap_nf 2
-set base_caps 0
-# load units on TMS0 and TMS1
-set units {1 2}
+set cap_nf 1
+# switch pairs on TMS0 and TMS1, each pair with its unit of capacitors
+set pairs {1 2}
+# Metal 1 covers half of each RBL diffusion and half of its neighbours, at opposite ends, which cuts
+# RBL's coupling to them by about 45 % and leaves about 1 um of each finger on local interconnect alone.
+set rbl_cover 50
+set neighbour_cover 50
 
 # the array's bitcell pitch
 set cell_w 3.0
@@ -29,6 +32,7 @@ set cell_h 4.0
 if {$k < 1 || $k >= $cells - 1} {error "replica.tcl: k must leave a dummy cell at each end"}
 if {$pre_count != 2} {error "replica.tcl: the precharge is drawn as one two-finger device"}
 if {$switch_nf % 2} {error "replica.tcl: a switch needs an even finger count"}
+if {[llength $pairs] != 2} {error "replica.tcl: pairs lists TMS0 and TMS1"}
 
 source layout/draw.tcl
 
@@ -66,37 +70,39 @@ set v_vg [expr {$pu_top + 0.33}]
 if {$v_vg + 0.415 > $cell_h} {error "replica.tcl: the cell does not fit its pitch"}
 set column_h [expr {$cells * $cell_h}]
 
-# load block columns: VSS taps, capacitors, n switch, precharge and p switch in the VDD well
+# load block columns: VSS taps, n switches, VDD well with the p switches and precharge, capacitors, VSS taps
 set sw_fw [expr {$switch_w / $switch_nf}]
 set cap_fw [expr {$cap_w / $cap_nf}]
-set cap_fingers [expr {max($unit_caps, $base_caps) * $cap_nf}]
-set sw_half [half_width $switch_l $switch_nf]
+set most_pairs 0
+foreach count $pairs {set most_pairs [expr {max($most_pairs, $count)}]}
+set sw_span [expr {2 * [half_width $switch_l [expr {$most_pairs * $switch_nf}]]}]
+set cap_span [expr {2 * [half_width $cap_l [expr {$most_pairs * $unit_caps * $cap_nf}]]}]
 set x_tap [expr {$cell_w + 0.25}]
-set x_cap [expr {$x_tap + 0.205 + 0.27 + [half_width $cap_l $cap_fingers]}]
-set x_n [expr {$x_cap + [half_width $cap_l $cap_fingers] + 0.27 + $sw_half}]
-set well_x1 [expr {$x_n + $sw_half + 0.34}]
-set x_p [expr {$well_x1 + 0.18 + $sw_half}]
-set x_rbl [sd_x $x_p $switch_l $switch_nf 1]
-set x_p [expr {$x_p + max(0, $well_x1 + 0.18 + [half_width $pre_l $pre_count] - $x_rbl)}]
-set x_rbl [sd_x $x_p $switch_l $switch_nf 1]
-set x_tmsb [expr {$x_rbl + 0.42}]
-set x_vdd [expr {max($x_p + $sw_half, $x_rbl + [half_width $pre_l $pre_count]) + 0.475}]
-set x_vdd [expr {max($x_vdd, $x_tmsb + 0.54)}]
-set well_x2 [expr {$x_vdd + 0.385}]
-set block_w [expr {$well_x2 + 0.2}]
+set n_x1 [expr {$x_tap + 0.205 + 0.27}]
+set well_x1 [expr {$n_x1 + $sw_span + 0.34}]
+set p_x1 [expr {$well_x1 + 0.18}]
+set x_pre [expr {$p_x1 + [half_width $pre_l $pre_count]}]
+set x_vdd [expr {$p_x1 + max($sw_span, 2 * [half_width $pre_l $pre_count]) + 0.27 + 0.205}]
+set well_x2 [expr {$x_vdd + 0.205 + 0.18}]
+set cap_x1 [expr {$well_x2 + 0.34}]
+set x_tap2 [expr {$cap_x1 + $cap_span + 0.27 + 0.205}]
+set block_w [expr {$x_tap2 + 0.24}]
 
-# load block rows: precharge band, then one band a load unit
-set band_w [expr {max($cap_fw, $sw_fw)}]
-set v_load 0.35
-set v_d0 [expr {$v_load + 0.5}]
-set v_d1 [expr {$v_d0 + $band_w}]
-set v_top [expr {$v_d1 + 0.35}]
-set v_g [expr {$v_top + 0.55}]
-set unit_h [expr {$v_g + 0.45}]
-set pre_h [expr {$v_d0 + $pre_w + 0.8}]
-set n_units 0
-foreach count $units {incr n_units $count}
-set block_h [expr {$pre_h + ($n_units + ($base_caps > 0)) * $unit_h}]
+# precharge band rows: VSS bar, PREB contact, VDD bar, precharge, RBL via at its top
+set v_vss0 0.24
+set v_preb 0.7
+set v_vdd 1.15
+set v_pre 1.45
+set pre_h [expr {$v_pre + $pre_w + 1.0}]
+
+# load band rows: TM contacts, load bar, devices with the RBL vias at the switches' top, VSS bar
+set v_g 0.3
+set v_load 0.75
+set v_d0 1.25
+set v_rbl [expr {$v_d0 + $sw_fw - 0.16}]
+set v_vss [expr {$v_d0 + max($sw_fw, $cap_fw) + 0.3}]
+set unit_h [expr {$v_vss + 0.45}]
+set block_h [expr {$pre_h + [llength $pairs] * $unit_h}]
 set block_y [expr {round(($column_h - $block_h) / 2)}]
 
 # The kit's libraries may hold another cell of this name on the search path.
@@ -195,120 +201,124 @@ set y_rwl1 [expr {$first * $cell_h + ($first % 2 ? $cell_h - $v_rwl : $v_rwl)}]
 set y_rwl2 [expr {$last * $cell_h + ($last % 2 ? $cell_h - $v_rwl : $v_rwl)}]
 vwire m2 $x_rwl $y_rwl1 $y_rwl2 0.14
 
-# one load band: capacitors on the load bar, VSS bar over them; with a switch, the switch pair
-# from the RBL bar to the load bar and its gates at the top, else the load bar on RBL
-proc gate_bar {x y1 y2 nf} {
-    global switch_l
-    for {set j 0} {$j < $nf} {incr j} {
-        vwire poly [gate_x $x $switch_l $nf $j] $y1 $y2 $switch_l
-    }
-    rect poly [expr {[gate_x $x $switch_l $nf 0] - $switch_l / 2}] [expr {$y2 - 0.135}] \
-        [expr {[gate_x $x $switch_l $nf [expr {$nf - 1}]] + $switch_l / 2}] [expr {$y2 + 0.135}]
+# tap column with local interconnect alone, so that bars on metal 1 cross it
+proc li_rail {tap contact x y1 y2} {
+    rect $tap [expr {$x - 0.205}] [expr {$y1 + 0.25}] [expr {$x + 0.205}] [expr {$y2 - 0.25}]
+    rect li [expr {$x - 0.165}] [expr {$y1 + 0.3}] [expr {$x + 0.165}] [expr {$y2 - 0.3}]
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.38}] [expr {$x + 0.085}] [expr {$y2 - 0.38}]
 }
-proc load_band {y caps switched} {
-    global cap_fw cap_l cap_nf sw_fw switch_l switch_nf x_tap x_cap x_n x_p x_rbl x_tmsb
-    global v_load v_d0 v_top v_g
-    set nf [expr {$caps * $cap_nf}]
-    set y_load [expr {$y + $v_load}]
-    set y_top [expr {$y + $v_top}]
-    set y_g [expr {$y + $v_g}]
-    mos nfet $cap_fw $cap_l $nf $x_cap [expr {$y + $v_d0 + $cap_fw / 2}] \
-        [expr {max([half_width $cap_l $nf], $cap_fw / 2) + 1}]
+
+# a device with metal 1 on the top of its RBL diffusions and the bottom of the others; the generator's
+# source diffusions are the odd ones
+proc rbl_mos {type w l nf x y reach} {
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    dict set p botc 0
+    dict set p min_allc 0
+    dict set p viasrc -$::rbl_cover
+    dict set p viadrn +$::neighbour_cover
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${type}_01v8_draw $p
+    box values -${reach}um -${reach}um ${reach}um ${reach}um
+    select area
+    move e [um $x]
+    move n [um $y]
+    select clear
+}
+
+# gates from a device's bottom down to a poly bar
+proc gate_bar {x l nf y1 y2} {
     for {set j 0} {$j < $nf} {incr j} {
-        set g [gate_x $x_cap $cap_l $nf $j]
+        vwire poly [gate_x $x $l $nf $j] $y1 $y2 $l
+    }
+    rect poly [expr {[gate_x $x $l $nf 0] - $l / 2}] [expr {$y2 - 0.135}] \
+        [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $l / 2}] [expr {$y2 + 0.135}]
+}
+
+# One load band, the switches next to the column: RBL leaves the switches' odd diffusions at their
+# top on metal 2, the load bar and the TM contacts stay below them, the capacitors sit past the well.
+proc load_band {y count} {
+    global cap_fw cap_l cap_nf unit_caps sw_fw switch_l switch_nf n_x1 p_x1 cap_x1 x_bl x_tap2
+    global v_g v_load v_d0 v_rbl v_vss
+    set nf [expr {$count * $switch_nf}]
+    set x_n [expr {$n_x1 + [half_width $switch_l $nf]}]
+    set x_p [expr {$p_x1 + [half_width $switch_l $nf]}]
+    set y_g [expr {$y + $v_g}]
+    set y_load [expr {$y + $v_load}]
+    set y_sw [expr {$y + $v_d0 + $sw_fw / 2}]
+    set reach [expr {max([half_width $switch_l $nf], $sw_fw / 2) + 1}]
+    rbl_mos nfet $sw_fw $switch_l $nf $x_n $y_sw $reach
+    rbl_mos pfet $sw_fw $switch_l $nf $x_p $y_sw $reach
+
+    # switch diffusions: load down to the load bar, RBL through vias to the stub
+    foreach x [list $x_n $x_p] {
+        for {set j 0} {$j <= $nf} {incr j} {
+            set sd [sd_x $x $switch_l $nf $j]
+            if {$j % 2} {
+                via $sd [expr {$y + $v_rbl}]
+            } else {
+                vwire m1 $sd $y_load [expr {$y + $v_d0 + 0.1}]
+            }
+        }
+        gate_bar $x $switch_l $nf [expr {$y + $v_d0 + 0.1}] $y_g
+        gatecon $x $y_g
+    }
+    hwire m2 [expr {$y + $v_rbl}] [expr {$x_bl - 0.07}] [sd_x $x_p $switch_l $nf [expr {$nf - 1}]] 0.14
+
+    # capacitors: gates on the load bar, diffusions up to the VSS bar
+    set nc [expr {$count * $unit_caps * $cap_nf}]
+    set x_c [expr {$cap_x1 + [half_width $cap_l $nc]}]
+    mos nfet $cap_fw $cap_l $nc $x_c [expr {$y + $v_d0 + $cap_fw / 2}] \
+        [expr {max([half_width $cap_l $nc], $cap_fw / 2) + 1}]
+    for {set j 0} {$j < $nc} {incr j} {
+        set g [gate_x $x_c $cap_l $nc $j]
         vwire poly $g $y_load [expr {$y + $v_d0}] $cap_l
         polycon $g $y_load
         mcon $g $y_load
     }
-    for {set j 0} {$j <= $nf} {incr j} {
-        vwire m1 [sd_x $x_cap $cap_l $nf $j] [expr {$y + $v_d0 + $cap_fw - 0.1}] $y_top
+    for {set j 0} {$j <= $nc} {incr j} {
+        vwire m1 [sd_x $x_c $cap_l $nc $j] [expr {$y + $v_d0 + $cap_fw - 0.1}] [expr {$y + $v_vss}]
     }
-    hwire m1 $y_top $x_tap [expr {[sd_x $x_cap $cap_l $nf $nf] + 0.115}] 0.23
-    set x1 [expr {[gate_x $x_cap $cap_l $nf 0] - 0.165}]
-    if {!$switched} {
-        hwire m1 $y_load $x1 [expr {$x_rbl + 0.16}] 0.23
-        via $x_rbl $y_load
-        return
-    }
-
-    # switch pair: load on the even diffusions, down to the load bar; RBL on the odd, up to the RBL bar
-    set y_sw [expr {$y + $v_d0 + $sw_fw / 2}]
-    set sw_bot [expr {$y + $v_d0 + 0.1}]
-    set sw_top [expr {$y + $v_d0 + $sw_fw - 0.1}]
-    set reach [expr {max([half_width $switch_l $switch_nf], $sw_fw / 2) + 1}]
-    mos nfet $sw_fw $switch_l $switch_nf $x_n $y_sw $reach
-    mos pfet $sw_fw $switch_l $switch_nf $x_p $y_sw $reach
-    foreach x [list $x_n $x_p] {
-        for {set j 0} {$j <= $switch_nf} {incr j} {
-            if {$j % 2} {
-                vwire m1 [sd_x $x $switch_l $switch_nf $j] $sw_top $y_top
-            } else {
-                vwire m1 [sd_x $x $switch_l $switch_nf $j] $y_load $sw_bot
-            }
-        }
-    }
-    hwire m1 $y_load $x1 [expr {[sd_x $x_p $switch_l $switch_nf $switch_nf] + 0.115}] 0.23
-    via $x_cap $y_load
-    hwire m1 $y_top [expr {[sd_x $x_n $switch_l $switch_nf 1] - 0.115}] \
-        [expr {[sd_x $x_p $switch_l $switch_nf [expr {$switch_nf - 1}]] + 0.115}] 0.23
-    via $x_rbl $y_top
-
-    # gates, TMS through the middle, TMSB out to the right
-    gate_bar $x_n [expr {$sw_top + 0.1}] $y_g $switch_nf
-    gatecon $x_n $y_g
-    gate_bar $x_p [expr {$sw_top + 0.1}] $y_g $switch_nf
-    polycon $x_rbl $y_g
-    hwire li $y_g $x_rbl [expr {$x_tmsb + 0.085}] 0.17
-    mcon $x_tmsb $y_g
-    via $x_tmsb $y_g
+    hwire m1 [expr {$y + $v_vss}] [expr {[sd_x $x_c $cap_l $nc 0] - 0.115}] $x_tap2 0.23
+    hwire m1 $y_load [expr {[sd_x $x_n $switch_l $nf 0] - 0.115}] \
+        [expr {[gate_x $x_c $cap_l $nc [expr {$nc - 1}]] + 0.165}] 0.23
+    return [list $x_n $x_p $y_g]
 }
 
-# precharge: two pfets on one diffusion, RBL in the middle, PREB gates joined below
+# precharge: two pfets on one diffusion, RBL in the middle up to its via, VDD down to the VDD bar,
+# PREB gates joined below that
 set y $block_y
-set y_pre [expr {$y + $v_d0 + $pre_w / 2}]
-mos pfet $pre_w $pre_l $pre_count $x_rbl $y_pre
-foreach j {0 1} {
-    vwire poly [gate_x $x_rbl $pre_l 2 $j] [expr {$y + $v_load}] [expr {$y + $v_d0}] $pre_l
-}
-rect poly [expr {[gate_x $x_rbl $pre_l 2 0] - $pre_l / 2}] [expr {$y + $v_load - 0.135}] \
-    [expr {[gate_x $x_rbl $pre_l 2 1] + $pre_l / 2}] [expr {$y + $v_load + 0.135}]
-gatecon $x_rbl [expr {$y + $v_load}]
-set y_vdd [expr {$y + $v_d0 + $pre_w + 0.35}]
+rbl_mos pfet $pre_w $pre_l $pre_count $x_pre [expr {$y + $v_pre + $pre_w / 2}] 4
+gate_bar $x_pre $pre_l $pre_count [expr {$y + $v_pre + 0.1}] [expr {$y + $v_preb}]
+gatecon $x_pre [expr {$y + $v_preb}]
 foreach j {0 2} {
-    vwire m1 [sd_x $x_rbl $pre_l 2 $j] [expr {$y + $v_d0 + $pre_w - 0.1}] $y_vdd
+    vwire m1 [sd_x $x_pre $pre_l 2 $j] [expr {$y + $v_vdd}] [expr {$y + $v_pre + 0.1}]
 }
-hwire m1 $y_vdd [expr {[sd_x $x_rbl $pre_l 2 0] - 0.115}] $x_vdd 0.23
-via $x_rbl $y_pre
-hwire m2 $y_pre $x_bl $x_rbl
-set y_preb [expr {$y + $v_load}]
+hwire m1 [expr {$y + $v_vdd}] [expr {[sd_x $x_pre $pre_l 2 0] - 0.115}] [expr {$x_vdd + 0.115}] 0.23
+mcon $x_vdd [expr {$y + $v_vdd}]
+set y_pre [expr {$y + $v_pre + $pre_w - 0.16}]
+via $x_pre $y_pre
+hwire m2 $y_pre [expr {$x_bl - 0.07}] $x_pre 0.14
 
-# load bands: the base load on RBL, then the units of each TM select
-set y [expr {$y + $pre_h}]
-if {$base_caps > 0} {
-    load_band $y $base_caps 0
+# load bands, TMS0 first
+set y [expr {$block_y + $pre_h}]
+set tm_pins {}
+foreach count $pairs {
+    lappend tm_pins [load_band $y $count]
     set y [expr {$y + $unit_h}]
 }
-set y_tms {}
-foreach count $units {
-    set y1 $y
-    for {set u 0} {$u < $count} {incr u} {
-        load_band $y $unit_caps 1
-        set y [expr {$y + $unit_h}]
-    }
-    set y2 [expr {$y - $unit_h}]
-    if {$count > 1} {
-        vwire m2 $x_cap [expr {$y1 + $v_load}] [expr {$y2 + $v_load}] 0.2
-        vwire m2 $x_n [expr {$y1 + $v_g}] [expr {$y2 + $v_g}] 0.2
-        vwire m2 $x_tmsb [expr {$y1 + $v_g}] [expr {$y2 + $v_g}] 0.2
-    }
-    lappend y_tms [expr {$y1 + $v_g}]
-}
-set y_end [expr {$y - $unit_h + $v_top}]
-vwire m2 $x_rbl $y_pre $y_end 0.2
+set y_top [expr {$y - $unit_h + $v_d0 + $sw_fw}]
 
-# VDD well with its tap column
-rect nwell $well_x1 [expr {$block_y + $v_d0 - 0.18}] $well_x2 [expr {$y - $unit_h + $v_d1 + 0.18}]
-vrail nsd nsc $x_vdd [expr {$block_y + $v_d0 - 0.25}] [expr {$y - $unit_h + $v_d1 + 0.25}]
+# VDD well over the precharge and p switches, its taps beside them; VSS taps past the capacitors,
+# joined to the column's along the bottom
+li_rail nsd nsc $x_vdd [expr {$block_y + $v_vdd - 0.45}] [expr {$y_top + 0.25}]
+rect nwell $well_x1 [expr {$block_y + $v_vdd - 0.38}] $well_x2 [expr {$y_top + 0.18}]
+vrail psd psc $x_tap2 $block_y [expr {$block_y + $block_h}]
+hwire m1 [expr {$block_y + $v_vss0}] $x_tap $x_tap2 0.23
 
 # back to the origin
 set top_h [expr {$column_h + 0.5}]
@@ -321,13 +331,14 @@ set off 0.0
 
 port_label RBL m2 $x_bl $y_pre
 port_label RWL m2 $x_rwl $y_rwl1
-port_label PREB m2 $x_rbl $y_preb
-port_label TMS0 m2 $x_n [lindex $y_tms 0]
-port_label TMS0B m2 $x_tmsb [lindex $y_tms 0]
-port_label TMS1 m2 $x_n [lindex $y_tms 1]
-port_label TMS1B m2 $x_tmsb [lindex $y_tms 1]
+port_label PREB m2 $x_pre [expr {$block_y + $v_preb}]
+foreach i {0 1} {
+    lassign [lindex $tm_pins $i] x_n x_p y_g
+    port_label TMS$i m2 $x_n $y_g
+    port_label TMS${i}B m2 $x_p $y_g
+}
 port_label VDDA m1 [expr {$spine_w / 2}] $cell_h
-port_label VDD m1 $x_vdd [expr {$block_y + 1.0}]
+port_label VDD m1 $x_vdd [expr {$block_y + $v_vdd}]
 port_label VSS m1 $x_tap 1.0
 
 # save renames the cell after its path, so the GDS goes first
