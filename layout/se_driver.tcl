@@ -1,83 +1,73 @@
 # sizes (um), as in cells/se_driver.sp; a NOR's and the last stage's widths are per device
-set det_n_w 1.2
+set det_n_w 2.62
 set det_n_l 0.15
-set det_n_nf 1
-set det_p_w 2.4
+set det_p_w 5.24
 set det_p_l 0.15
-set det_p_nf 1
-set set_n_w 6.0
+set det_foot_n_w 5.24
+set det_foot_n_l 0.15
+set set_n_w 12
 set set_n_l 0.15
-set set_n_nf 4
-set foot_n_w 6.0
+set foot_n_w 12
 set foot_n_l 0.15
-set foot_n_nf 4
 set keep_n_w 0.42
 set keep_n_l 0.15
-set keep_n_nf 1
 set clear_p_w 1.0
 set clear_p_l 0.15
-set clear_p_nf 1
 set keep_p_w 0.42
 set keep_p_l 0.5
-set keep_p_nf 1
-set out_n_w 2.5
+set out_n_w 3.5
 set out_n_l 0.15
-set out_n_nf 2
-set out_p_w 5.0
+set out_p_w 7
 set out_p_l 0.15
-set out_p_nf 2
 set wenl_n_w 0.42
 set wenl_n_l 0.15
-set wenl_n_nf 1
 set wenl_p_w 0.84
 set wenl_p_l 0.15
-set wenl_p_nf 1
 set wloff_n_w 1.5
 set wloff_n_l 0.15
-set wloff_n_nf 1
-set wloff_p_w 10.0
+set wloff_p_w 20
 set wloff_p_l 0.15
-set wloff_p_nf 4
-set se_n_w 0.6
+set se_n_w 0.42
 set se_n_l 0.15
-set se_n_nf 1
-set se_p_w 3.0
+set se_p_w 1.68
 set se_p_l 0.15
-set se_p_nf 2
-set buf1_n_w 2.5
+set buf1_n_w 1.3
 set buf1_n_l 0.15
-set buf1_n_nf 2
-set buf1_p_w 5.0
+set buf1_p_w 2.6
 set buf1_p_l 0.15
-set buf1_p_nf 2
-set buf2_n_w 4.0
+set buf2_n_w 2.6
 set buf2_n_l 0.15
-set buf2_n_nf 2
-set buf2_p_w 8.0
+set buf2_p_w 5.2
 set buf2_p_l 0.15
-set buf2_p_nf 4
 
-# The latch's keepers and clear pfet are wired as single fingers.
-if {$keep_n_nf != 1 || $keep_p_nf != 1 || $clear_p_nf != 1} {
-    error "se_driver.tcl routes the keepers and the clear pfet as single fingers only"
+# Each device takes the fewest fingers of at most finger_max, which sets the rows' height. Where that
+# split is off the 5 nm grid, up to three more fingers are tried.
+set finger_max 2.7
+proc fingers {w} {
+    set least [expr {max(1, int(ceil($w / $::finger_max - 1e-9)))}]
+    for {set nf $least} {$nf <= $least + 3} {incr nf} {
+        set f [expr {double($w) / $nf}]
+        if {abs($f / 0.005 - round($f / 0.005)) < 1e-6 && $f >= 0.42 - 1e-9} {return $nf}
+    }
+    error "se_driver.tcl: $w um has no split into $least to [expr {$least + 3}] fingers on the 5 nm grid"
+}
+foreach name {det_n det_p det_foot_n set_n foot_n keep_n clear_p keep_p out_n out_p wenl_n wenl_p
+    wloff_n wloff_p se_n se_p buf1_n buf1_p buf2_n buf2_p} {
+    set ${name}_nf [fingers [set ${name}_w]]
+}
+
+# The latch's keepers are wired as single fingers.
+if {$keep_n_nf != 1 || $keep_p_nf != 1} {
+    error "se_driver.tcl routes the latch's keepers as single fingers only"
 }
 
 source layout/draw.tcl
 
-proc finger {w nf} {
-    set f [expr {double($w) / $nf}]
-    if {abs($f / 0.005 - round($f / 0.005)) > 1e-6} {
-        error "se_driver.tcl: $w um in $nf fingers is off the 5 nm grid"
-    }
-    if {$f < 0.42} {
-        error "se_driver.tcl: $w um in $nf fingers is under the 0.42 um minimum"
-    }
-    return $f
-}
+proc finger {w nf} {return [expr {double($w) / $nf}]}
 
 # rows, bottom up; four m2 tracks between the drain bars
 set n_h 0
-foreach name {det set foot keep out wenl wloff se buf1 buf2} {
+foreach name {det det_foot set foot keep out wenl wloff se buf1 buf2} {
     set n_h [expr {max($n_h, [finger [set ${name}_n_w] [set ${name}_n_nf]])}]
 }
 set p_h 0
@@ -99,8 +89,8 @@ set cell_h [expr {$vdd_y + 0.385}]
 # Each m2 track carries the nets listed for it, each line between the points given to it. The nets
 # between neighbours (trip, se_a, se_b) take an m1 jog at their track's height instead.
 array set lane {
-    WENL 1 detb 1 SE 1 trip 1
-    RBL 2 WLOFF 2 se_a 2
+    WENL 1 detb 1 SE 1
+    RBL 2 WLOFF 2 se_a 2 trip 2
     PREB 3 DET 3 se_b 3
     wenlb 4
 }
@@ -279,9 +269,36 @@ load se_driver
 set gap 0.35
 set edge 0.5
 
-# wenlb, then the detector
+# wenlb
 set x [inverter $edge $wenl_n_w $wenl_n_l $wenl_n_nf $wenl_p_w $wenl_p_l $wenl_p_nf WENL wenlb]
-set x [inverter [expr {$x + $gap}] $det_n_w $det_n_l $det_n_nf $det_p_w $det_p_l $det_p_nf RBL trip]
+
+# The detector's footer sits on the far side of its nfet from the latch, which keeps trip's jog to the
+# set device short. detb runs over the detector to the footer's gate instead.
+set dfw [finger $det_foot_n_w $det_foot_n_nf]
+set dnw [finger $det_n_w $det_n_nf]
+set dpw [finger $det_p_w $det_p_nf]
+set dfx [place nfet $dfw $det_foot_n_l $det_foot_n_nf [expr {$x + $gap}]]
+set left [expr {[right_edge $dfx $det_foot_n_l $det_foot_n_nf] + 0.3}]
+set dnx [place nfet $dnw $det_n_l $det_n_nf $left]
+set dpx [place pfet $dpw $det_p_l $det_p_nf $left]
+to_rail nfet $dfx $det_foot_n_l $det_foot_n_nf $dfw [even $det_foot_n_nf]
+to_rail pfet $dpx $det_p_l $det_p_nf $dpw [even $det_p_nf]
+strap [expr {$n_top - min($dfw, $dnw) / 2}] \
+    [concat [strips $dfx $det_foot_n_l $det_foot_n_nf [odd $det_foot_n_nf]] [strips $dnx $det_n_l $det_n_nf [even $det_n_nf]]]
+set trip_x [sd_x $dnx $det_n_l $det_n_nf 1]
+to_bar nfet $dnx $det_n_l $det_n_nf [odd $det_n_nf]
+to_bar pfet $dpx $det_p_l $det_p_nf [odd $det_p_nf] $trip_x
+vwire m1 $trip_x $y_nd $y_pd
+drive trip $trip_x
+
+set s [sd_x $dnx $det_n_l $det_n_nf 0]
+gate_bar nfet $dnx $det_n_l $det_n_nf 0 [expr {$det_n_nf - 1}] $s
+gate_bar pfet $dpx $det_p_l $det_p_nf 0 [expr {$det_p_nf - 1}] $s
+stub both $s RBL
+set s [sd_x $dfx $det_foot_n_l $det_foot_n_nf 0]
+gate_bar nfet $dfx $det_foot_n_l $det_foot_n_nf 0 [expr {$det_foot_n_nf - 1}] $s
+stub nfet $s detb
+set x [expr {max([right_edge $dnx $det_n_l $det_n_nf], [right_edge $dpx $det_p_l $det_p_nf])}]
 
 # DET latch: set device, footer and keeper in the nfet row; above them the clear pfet on the footer's
 # gate line and the keeper pfet on the keeper's
@@ -290,14 +307,15 @@ set fw [finger $foot_n_w $foot_n_nf]
 set sx [place nfet $sw $set_n_l $set_n_nf [expr {$x + $gap}]]
 set fx [place nfet $fw $foot_n_l $foot_n_nf [expr {[right_edge $sx $set_n_l $set_n_nf] + 0.3}]]
 set preb_x [sd_x $fx $foot_n_l $foot_n_nf 0]
-set cx [place pfet $clear_p_w $clear_p_l 1 [expr {$preb_x - [half_width $clear_p_l 1]}]]
+set cw [finger $clear_p_w $clear_p_nf]
+set cx [place pfet $cw $clear_p_l $clear_p_nf [expr {$preb_x - 0.145}]]
 set left [expr {max([right_edge $fx $foot_n_l $foot_n_nf] + 0.3,
-    [right_edge $cx $clear_p_l 1] + 0.3 + [half_width $keep_p_l 1] - [half_width $keep_n_l 1])}]
+    [right_edge $cx $clear_p_l $clear_p_nf] + 0.3 + [half_width $keep_p_l 1] - [half_width $keep_n_l 1])}]
 set kx [place nfet $keep_n_w $keep_n_l 1 $left]
 set qx [place pfet $keep_p_w $keep_p_l 1 [expr {$kx - [half_width $keep_p_l 1]}]]
 
 to_rail nfet $fx $foot_n_l $foot_n_nf $fw [even $foot_n_nf]
-to_rail pfet $cx $clear_p_l 1 $clear_p_w 0
+to_rail pfet $cx $clear_p_l $clear_p_nf $cw [even $clear_p_nf]
 to_rail pfet $qx $keep_p_l 1 $keep_p_w 1
 strap [expr {$n_top - min($fw, $sw, $keep_n_w) / 2}] [concat [strips $sx $set_n_l $set_n_nf [even $set_n_nf]] \
     [strips $fx $foot_n_l $foot_n_nf [odd $foot_n_nf]] [strips $kx $keep_n_l 1 1]]
@@ -305,7 +323,7 @@ strap [expr {$n_top - min($fw, $sw, $keep_n_w) / 2}] [concat [strips $sx $set_n_
 set detb_x [sd_x $sx $set_n_l $set_n_nf [lindex [odd $set_n_nf] end]]
 to_bar nfet $sx $set_n_l $set_n_nf [odd $set_n_nf] [sd_x $kx $keep_n_l 1 0]
 vwire m1 [sd_x $kx $keep_n_l 1 0] [expr {$n_top - 0.1}] $y_nd
-to_bar pfet $cx $clear_p_l 1 1 [list $detb_x [sd_x $qx $keep_p_l 1 0]]
+to_bar pfet $cx $clear_p_l $clear_p_nf [odd $clear_p_nf] [list $detb_x [sd_x $qx $keep_p_l 1 0]]
 vwire m1 [sd_x $qx $keep_p_l 1 0] $y_pd [expr {$p_bot + 0.1}]
 vwire m1 $detb_x $y_nd $y_pd
 drive detb $detb_x
@@ -314,6 +332,7 @@ set s [sd_x $sx $set_n_l $set_n_nf 0]
 gate_bar nfet $sx $set_n_l $set_n_nf 0 [expr {$set_n_nf - 1}] $s
 stub nfet $s trip
 gate_bar nfet $fx $foot_n_l $foot_n_nf 0 [expr {$foot_n_nf - 1}] $preb_x
+gate_bar pfet $cx $clear_p_l $clear_p_nf 0 [expr {$clear_p_nf - 1}] $preb_x
 stub both $preb_x PREB
 stub both $kx DET
 set x [expr {max([right_edge $kx $keep_n_l 1], [right_edge $qx $keep_p_l 1])}]
