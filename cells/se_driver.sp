@@ -11,12 +11,13 @@ xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11
 xdf detector_1 detb VSS VSS sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
 
 * DET latch: set by the detector, cleared while precharge is on
+* the clear pfet charges detb with all its gates within the precharge window at ss, -20 C
 * The set and keeper paths share a footer on PREB, so a trip still high when precharge starts cannot
 * fight the clear.
 xsn detb trip setn VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=1.74 pd=24.58 ps=12.29
 xkn detb DET setn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xsf setn PREB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.29 ps=24.58
-xcp detb PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp detb PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkp detb DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DET, to control and the replica row

@@ -11,7 +11,7 @@ set foot_n_w 12
 set foot_n_l 0.15
 set keep_n_w 0.42
 set keep_n_l 0.15
-set clear_p_w 1.0
+set clear_p_w 3.0
 set clear_p_l 0.15
 set keep_p_w 0.42
 set keep_p_l 0.5

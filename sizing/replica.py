@@ -87,8 +87,8 @@ class Targets:
 
 @dataclass(frozen=True)
 class Loads:
-    # RBL wiring: the drawn column and load block add 24 fF over the schematic at tt (rbl_cap bench,
-    # extracted against schematic), and 10 um of wire run to the detector; the two 2 um precharge pfets
+    # RBL wire, 64 um at 0.15 fF/um, as the schematic carries it; the drawn column comes out about 15 fF
+    # heavier at TM = 00 (rbl_cap bench), which the extracted runs carry. The two 2 um precharge pfets.
     rbl_wire_ff: float = 9.6
     precharge_p_w_um: float = 4.0
 
@@ -121,7 +121,7 @@ class Loads:
     keeper_n_w_um: float = 0.42
     keeper_p_w_um: float = 0.42
     keeper_p_l_um: float = 0.5
-    clear_p_w_um: float = 1.0
+    clear_p_w_um: float = 3.0
 
     # MOS capacitors of the load units: two a unit of TM[0], four on TM[1], L and greatest W
     cap_l_um: float = 1.0

@@ -50,8 +50,24 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Attempt 1: SE closed the open word line through a NAND2 in each word-line driver, and DET closed RWL in the
   replica row. The macro read 5.56 pJ at tt, higher, because the bitlines were already discharged when SE
   rose and the kill net added 16 gate inputs that switch every read. Reverted.
-- Open: the bitline swing must fall before SE, which needs SE much closer to the word line at TM = 01 (a longer
-  replica-row lead, less replica load for each step) or a weaker cell; listed as pending.
+- Attempt 2: DET became a latch, word-line-off entered the word-line drivers through shared headers, the
+  replica row closed from DET, the replica went from eight cells to four with smaller units, and the
+  precharge devices and PREB driver were halved. The macro bench read 5.04 pJ at tt on the schematic. The
+  energy bench, with the sense amplifier, replica and SE driver extracted from their first drawings, read
+  6.02 pJ: 1.43 columns, 1.32 SE driver, 0.86 control, 0.83 sense amplifiers, 0.57 output latches, 0.39
+  replica, 0.34 decoder, 0.28 io.
+- Attempt 3: the sizing function's sizes (units about half as large, the SE chain a third), a footer on the
+  detector that stops its crowbar current once DET is set, and wider word-line-off headers. The energy bench
+  read 5.38 pJ at tt on the schematic: 1.21 SE driver, 1.11 columns, 0.88 control, 0.66 sense amplifiers,
+  0.57 output latches, 0.37 decoder, 0.31 replica, 0.28 io.
+- Why it stays open: a TM step that keeps 90 ps at ff is about 125 ps at tt, where the cell slews its
+  bitline at about 5.5 V/ns, so the split at TM = 01 is near 1 V (least of 40 samples 928 mV, mismatch
+  bench at tt on the schematic) and the columns take over 1.1 pJ. The SE driver charges 16 sense-amplifier
+  inputs (about 100 fF with the SE wire), the word-line-off net (about 80 fF) and its own latch node, which
+  carries the word-line-off pull-up (about 60 fF), every read: about 1.0 pJ before any short-circuit
+  current. Reaching 3.5 pJ needs a smaller word-line-off net (driven from DET's buffer, not from the latch
+  node) and a weaker cell, which lowers the swing of each step; both change the array and the replica
+  together and are listed as pending.
 
 ## Offset sweep voided every sample at ss
 - Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
