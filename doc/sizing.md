@@ -90,27 +90,30 @@ checked on the prediction times its ratio.
 
 ## Sizes
 
-From `python3 sizing/replica.py sizing/oppoint.txt`, written into cells/replica.sp and cells/se_driver.sp.
+From `python3 sizing/replica.py sizing/oppoint.txt` on the committed operating point, written into
+cells/replica.sp and cells/se_driver.sp, and held equal to them by tests/test_sizing_cells.py.
 
 | Part | Devices | Size (W/L, um) |
 |---|---|---|
 | replica cells, dummy cells | xpdl/xpgl/xpul0 to 3, 4 to 15 | k = 4, 12 dummies |
-| TM[0] switch | xsn0_0, xsp0_0 | 14.93/0.15 each |
-| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 14.93/0.15 each |
-| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 2.39/1 each |
+| TM[0] switch | xsn0_0, xsp0_0 | 3.79/0.15 each |
+| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 3.79/0.15 each |
+| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 6.94/1 each |
 | base load | none | the switches' RBL side |
 | detector | xdn, xdp | 2.62/0.15, 5.24/0.15 |
 | latch set pair | xsn, xsf | 12/0.15 each |
-| DET driver | xon, xop | 5/0.15, 10/0.15 |
-| word-line-off NOR | xwp0, xwp1; xwn0, xwn1 | 16/0.15 each; 1.5/0.15 each |
+| DET driver | xon, xop | 3.5/0.15, 7/0.15 |
+| word-line-off NOR | xwp0, xwp1; xwn0, xwn1 | 20/0.15 each; 1.5/0.15 each |
 | SE NOR | xep0, xep1; xen0, xen1 | 1.68/0.15 each; 0.42/0.15 each |
 | SE stage 1 | xbn1_0, xbp1_0 | 1.3/0.15, 2.6/0.15 |
-| SE stage 2 | xbn2_0 and xbn2_1, xbp2_0 and xbp2_1 | 2.6/0.15 and 2.59/0.15, 5.2/0.15 and 5.19/0.15 |
+| SE stage 2 | xbn2_0 and xbn2_1, xbp2_0 and xbp2_1 | 2.6/0.15 each, 5.2/0.15 each |
 
-Against the circuit before (units of two 5/1 capacitors on 5/0.15 pairs, detector 1.2/2.4, latch 6, DET driver
-2.5/5, word-line-off pull-up 10, SE chain 3/0.6, 2.5/5, 8/16), the units are 52 % smaller and the SE chain about
-a third of its size, while the switches, detector, latch and word-line-off pull-up grew for the stress setting
-and the closing times.
+Three devices are not the function's: the detector's footer xdf (5.24/0.15, twice the detector nfet, so the
+trip moves little), which cuts the detector's crowbar current once DET is set; the DET latch's clear pfet xcp
+(3/0.15), which the function takes as a fixed load and which must charge detb within the precharge window at
+ss and -20 C; and the keepers. The unit and switch sizes follow the decoder's word-line-off headers (6 um) and
+driver pfets (8 um), which were widened after the sizes in the prediction tables below were taken, so the
+tables describe the sizes of that run and not these.
 
 ## Prediction against simulation
 
