@@ -2,13 +2,13 @@
 .subckt se_driver RBL WENL PREB SE WLOFF DET VDD VSS
 
 * detector
-xdn trip RBL detector_1 VSS sky130_fd_pr__nfet_01v8 w=2.62 l=0.15 ad=0.76 as=0.76 pd=5.82 ps=5.82
-xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xdn trip RBL detector_1 VSS sky130_fd_pr__nfet_01v8 w=2.82 l=0.15 ad=0.8178 as=0.8178 pd=6.22 ps=6.22
+xdp trip RBL VDD VDD sky130_fd_pr__pfet_01v8 w=5.64 l=0.15 ad=1.6356 as=1.6356 pd=11.86 ps=11.86
 
 * RBL stops near the trip once RWL closes, which leaves the detector conducting through both devices
 * until precharge; the footer on detb cuts that path once DET is set. It is twice the detector nfet, so
 * the trip moves little.
-xdf detector_1 detb VSS VSS sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xdf detector_1 detb VSS VSS sky130_fd_pr__nfet_01v8 w=5.64 l=0.15 ad=1.6356 as=1.6356 pd=11.86 ps=11.86
 
 * DET latch: set by the detector, cleared while precharge is on
 * the clear pfet charges detb with all its gates within the precharge window at ss, -20 C
@@ -21,8 +21,8 @@ xcp detb PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.
 xkp detb DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DET, to control and the replica row
-xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xon DET detb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xop DET detb VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * reads only
 xrn wenlb WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -110,3 +110,91 @@ against the circuit as built.
        cell even where they vanish at later settings, and the sequencer's bench must inject such a cell.
        Both are listed as pending with the sequencer.
      - none yet
+
+The first macro on transistors was reviewed at its netlists and waveforms, which raised findings 13 to 18, and
+the repair planned from them was read once more for faults between the parts (19 to 23). Unless a row says
+otherwise, its figures come from `signoff sim` runs of this tree with the sense amplifier, replica column and
+SE driver extracted from their layouts and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - 13
+     - The detector, not the replica load, set SE: it reached 0.9 V 210 ps after RBL's trip, at RBL = 0.35 V.
+     - high
+     - The detector drives only the DET latch's set device, and DET's own inverter drives everything else.
+       Detector to DET is @DET_TT@ ps at tt, against a target of about 60 ps, and stays in
+       signoff/pending.
+     - replica bench at every corner (trip_v_00 to trip_v_11, detector_to_det_ps, det_to_se_ps):
+       @REPLICA_CORNERS@
+   * - 14
+     - The word line closed 405 ps after the detector, through WLEN, the predecoder, the row NOR and the driver.
+     - high
+     - Word-line-off switches off a shared header over each group of four drivers' pull-ups and turns on a small
+       pull-down in each row, and DET closes the replica row. The far-end word line falls @WLOFF_TT@ ps after
+       DET at tt (@WLOFF_SS@ ps at ss) against a target of 100 ps, which stays in signoff/pending.
+     - addressing bench at tt and ss (det_to_wl_fall_ps); macro bench (bitline_min_v, @BITLINE_MIN@ V at tt)
+   * - 15
+     - Read energy 5.30 pJ against 3.5.
+     - high
+     - Smaller replica units, a replica column of four cells, RBL stopped by the closed replica row, smaller
+       precharge devices and PREB driver, and a footer that ends the detector's crowbar current. The read
+       still takes @ENERGY@ pJ at tt, and the row stays in signoff/pending with three recorded attempts
+       (doc/failures.md).
+     - read_energy row (macro bench); ``make energy`` for the block-by-block table in the README
+   * - 16
+     - TM = 00 was no stress setting: the weakest cell split several hundred millivolts.
+     - high
+     - The sizing function sets the switches' width (their RBL-side junctions are the base load) for a least
+       split of 90 mV at TM = 00 at tt, and the unit for a 95 ps step at ff. On the schematic the least of 40
+       samples is @TM00_SCH@ mV; with the replica drawn, RBL carries about 15 fF more and the least is
+       @TM00_EXT@ mV.
+     - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step @STEP_FF@ ps
+       at ff)
+   * - 17
+     - Inputs changing 0.25 ns after CLK at ss lost 59 of 128 read bits: the latches closed from LEN, 0.3 ns
+       after CLK.
+     - high
+     - Every input latch closes on a transmission gate driven from CLK and the clock buffer's CKB, and stays
+       shut until LEN reopens it after the cycle. Hold is @HOLD_WORST@ at worst over the five corners.
+     - ``make setup-hold`` (the README's table); the function rows, whose macro bench moves every input
+       0.1 ns after CLK
+   * - 19
+     - The energy budget left out the word-line-off net and RBL's overshoot.
+     - high
+     - The word-line-off net has its own line in the energy table, and RBL stops about @RBL_LOW@ V at TM = 01 at
+       tt, where the replica row closes.
+     - ``make energy``; replica bench (rbl_low_01)
+   * - 20
+     - SE ended with the cycle latch, 460 ps after it rose, before the output latch was safe at a small split.
+     - high
+     - SE holds until precharge clears DET, and precharge waits for the end of the cycle. At TM = 00 the SE
+       width is @SE_WIDTH@ ps against an output latch set time of @LATCH_SET@ ps at tt (least and greatest of
+       40 samples).
+     - mismatch bench at every corner (se_width_tm00_ps, latch_set_tm00_ps)
+   * - 21
+     - The data latches opened through a gate after the WEN pin and closed two gates after the address
+       latches.
+     - medium
+     - The data latches close from the same CLK and CKB gates as the others, and their write-only condition is
+       a series transmission gate on the latched WEN.
+     - ``make setup-hold`` (data class); macro bench inputs
+   * - 22
+     - An unlatched detector inside the closing loop: a half-switched detector output, and a row that reopens
+       into precharge.
+     - medium
+     - DET is a latch set by the detector and cleared while PREB is low; precharge waits for WLEN's fall
+       through a copy of the decoder's delay.
+     - macro bench (double_rise_errors and precharge_overlap_errors, 0 at every corner)
+   * - 23
+     - A write would lose its end signal if DET drove only SE and word-line-off.
+     - medium
+     - DET also ends every cycle in control; SE and word-line-off act on reads only, and a write's word line
+       closes through WLEN after the write extension.
+     - function rows at every corner; the fs write corner with 40 mismatch samples (split row)

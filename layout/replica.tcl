@@ -10,9 +10,9 @@ set pu_l 0.25
 set pre_w 2.0
 set pre_l 0.15
 set pre_count 2
-set switch_w 3.79
+set switch_w 17.65
 set switch_l 0.15
-set cap_w 6.94
+set cap_w 1.9
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load

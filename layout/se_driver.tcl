@@ -1,9 +1,9 @@
 # sizes (um), as in cells/se_driver.sp; a NOR's and the last stage's widths are per device
-set det_n_w 2.62
+set det_n_w 2.82
 set det_n_l 0.15
-set det_p_w 5.24
+set det_p_w 5.64
 set det_p_l 0.15
-set det_foot_n_w 5.24
+set det_foot_n_w 5.64
 set det_foot_n_l 0.15
 set set_n_w 12
 set set_n_l 0.15
@@ -15,9 +15,9 @@ set clear_p_w 3.0
 set clear_p_l 0.15
 set keep_p_w 0.42
 set keep_p_l 0.5
-set out_n_w 3.5
+set out_n_w 4.5
 set out_n_l 0.15
-set out_p_w 7
+set out_p_w 9
 set out_p_l 0.15
 set wenl_n_w 0.42
 set wenl_n_l 0.15

@@ -87,9 +87,10 @@ class Targets:
 
 @dataclass(frozen=True)
 class Loads:
-    # RBL wire, 64 um at 0.15 fF/um, as the schematic carries it; the drawn column comes out about 15 fF
-    # heavier at TM = 00 (rbl_cap bench), which the extracted runs carry. The two 2 um precharge pfets.
-    rbl_wire_ff: float = 9.6
+    # RBL as drawn: the column's extraction holds 24.35 fF more than its schematic at TM = 00 at tt
+    # (rbl_cap bench, its wire included), and 10 um of wire runs on to the detector; the two 2 um
+    # precharge pfets
+    rbl_wire_ff: float = 25.85
     precharge_p_w_um: float = 4.0
 
     # word line: 32 access gates and 7 fF of wire; replica word line wire
@@ -102,7 +103,23 @@ class Loads:
     det_wire_ff: float = 10.5
     wloff_wire_ff: float = 6.0
     se_wire_ff: float = 10.2
+
+    # wiring inside the drawn SE driver and sense amplifier, from their extractions: each sense
+    # amplifier's SE input comes out 3.2 fF heavier than its schematic
+    trip_wire_ff: float = 3.3
+    detb_wire_ff: float = 12.2
+    se_a_wire_ff: float = 2.2
+    se_b_wire_ff: float = 3.2
+    se_drawn_ff: float = 3.6
+    se_amp_drawn_ff: float = 3.2
     sense_amps: int = 16
+
+    # the rows' WLEN lead stages in the decoder, two inverters ahead of the eight predecoders
+    lead1_n_w_um: float = 0.42
+    lead1_p_w_um: float = 0.84
+    lead2_n_w_um: float = 1.26
+    lead2_p_w_um: float = 2.52
+    predecoders: int = 8
 
     # the decoder's word-line path: row NOR, driver inverter, driver; replica row NOR
     select_p_w_um: float = 1.68
@@ -445,31 +462,38 @@ def stage_loads(figure, design, loads):
     keeper_p_gate = loads.keeper_p_w_um * figure.cgate_p * loads.keeper_p_l_um / DEVICE_L_UM
     # the latch's input has no channel until the trip node passes its threshold, halfway up
     trip = (drains(figure, design.detector_n_w_um, design.detector_p_w_um)
-            + 0.5 * gates(figure, design.latch_n_w_um, 0))
+            + 0.5 * gates(figure, design.latch_n_w_um, 0) + loads.trip_wire_ff * 1e-15)
     detb = (drains(figure, design.latch_n_w_um + loads.keeper_n_w_um, loads.clear_p_w_um + loads.keeper_p_w_um)
             + gates(figure, design.det_n_w_um + design.wloff_n_w_um + design.se_nor_n_w_um,
-                    design.det_p_w_um + design.wloff_p_w_um + design.se_nor_p_w_um))
+                    design.det_p_w_um + design.wloff_p_w_um + design.se_nor_p_w_um)
+            + loads.detb_wire_ff * 1e-15)
     det = (drains(figure, design.det_n_w_um, design.det_p_w_um) + gates(figure, loads.keeper_n_w_um, 0)
            + keeper_p_gate + figure.c_det_decoder + gates(figure, loads.control_det_n_w_um, loads.control_det_p_w_um)
            + loads.det_wire_ff * 1e-15)
     wloff = (drains(figure, 2 * design.wloff_n_w_um, design.wloff_p_w_um) + figure.c_wloff_decoder
              + loads.wloff_wire_ff * 1e-15)
     se_a = (drains(figure, 2 * design.se_nor_n_w_um, design.se_nor_p_w_um)
-            + gates(figure, design.se1_n_w_um, design.se1_p_w_um))
-    se_b = drains(figure, design.se1_n_w_um, design.se1_p_w_um) + gates(figure, design.se2_n_w_um, design.se2_p_w_um)
+            + gates(figure, design.se1_n_w_um, design.se1_p_w_um) + loads.se_a_wire_ff * 1e-15)
+    se_b = (drains(figure, design.se1_n_w_um, design.se1_p_w_um) + gates(figure, design.se2_n_w_um, design.se2_p_w_um)
+            + loads.se_b_wire_ff * 1e-15)
     se = (drains(figure, design.se2_n_w_um, design.se2_p_w_um) + loads.sense_amps * figure.c_se_amp
-          + loads.se_wire_ff * 1e-15)
+          + (loads.se_wire_ff + loads.se_drawn_ff + loads.sense_amps * loads.se_amp_drawn_ff) * 1e-15)
     select = (drains(figure, 2 * loads.select_n_w_um, loads.select_p_w_um)
               + gates(figure, loads.drive_n_w_um, loads.drive_p_w_um))
     drive = (drains(figure, loads.drive_n_w_um, loads.drive_p_w_um)
              + gates(figure, loads.driver_n_w_um, loads.driver_p_w_um))
     nand_drains = drains(figure, loads.predecode_n_w_um, 3 * loads.predecode_p_w_um)
     replica_node = nand_drains + gates(figure, loads.replica_nor_n_w_um, loads.replica_nor_p_w_um)
+    lead1 = drains(figure, loads.lead1_n_w_um, loads.lead1_p_w_um) + gates(figure, loads.lead2_n_w_um, loads.lead2_p_w_um)
+    lead2 = (drains(figure, loads.lead2_n_w_um, loads.lead2_p_w_um)
+             + loads.predecoders * gates(figure, loads.predecode_n_w_um, loads.predecode_p_w_um))
     predecode = nand_drains + loads.rows_per_predecode * gates(figure, loads.select_n_w_um, loads.select_p_w_um)
     return {
         # series devices drive at their width over their count
         "replica_node": stage(figure, replica_node, n * loads.predecode_n_w_um / 3),
         "predecode": stage(figure, predecode, n * loads.predecode_n_w_um / 3),
+        "lead1": stage(figure, lead1, n * loads.lead1_n_w_um),
+        "lead2": stage(figure, lead2, p * loads.lead2_p_w_um),
         "detb": stage(figure, detb, n * design.latch_n_w_um / 2),
         "det": stage(figure, det, p * design.det_p_w_um),
         "wloff": stage(figure, wloff, p * design.wloff_p_w_um / 2),
@@ -549,7 +573,8 @@ def read_cycle(figure, design, loads, tm, access_shift=0.0, replica_shift=0.0, d
     replica_node = SELF * taus["replica_node"]
     rwl_transition = SELF * taus["replica_node"]
     timing.rwl = replica_node + rise_time(figure, figure.rwl_up, c_rwl, rwl_transition)
-    select = SELF * taus["predecode"] + gate_delay("select", "predecode")
+    lead = SELF * taus["lead1"] + gate_delay("lead2", "lead1")
+    select = lead + SELF * taus["predecode"] + INPUT * taus["lead2"] + gate_delay("select", "predecode")
     drive = select + gate_delay("drive", "select")
     wl_transition = SELF * taus["drive"]
     timing.wl = drive + rise_time(figure, figure.wl_up, c_wl, wl_transition)
