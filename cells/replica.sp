@@ -106,19 +106,19 @@ xpre0 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * TMS0 switch, one load unit
-* each switch is drawn as two fingers with RBL on the shared middle diffusion
+* each switch is drawn as four fingers with RBL on the two inner diffusions it shares
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
-xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
-xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
+xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
+xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
 * nfet gates stay inverted from VDD down past the detector trip
 xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * TMS1 switch, two load units
-xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
-xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
-xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
-xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.9113 as=5.1185 pd=20.4704 ps=35.88
+xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
+xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
+xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
+xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
 xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38

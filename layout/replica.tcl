@@ -16,7 +16,7 @@ set cap_w 1.9
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
-set switch_nf 2
+set switch_nf 4
 set cap_nf 1
 # switch pairs on TMS0 and TMS1, each pair with its unit of capacitors
 set pairs {1 2}
