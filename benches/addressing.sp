@@ -18,8 +18,8 @@ va3 sa3 0 pwl(0 0 5.5n 0 5.6n {vdd})
 vtm stm 0 pwl(0 {vdd} 15.5n {vdd} 15.6n 0)
 
 * data toggles while the WEN pin is high, which the data latches must ignore
-vdeven sdeven 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
-vdodd sdodd 0 pwl(0 0 7n 0 7.1n {vdd})
+vdeven sdeven 0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0)
+vdodd sdodd 0 pwl(0 0 7.5n 0 7.6n {vdd})
 
 * sense amplifier outputs: row 10 reads even bits 1, row 15 reads odd bits 1
 vsfirst sfirst 0 pwl(0 0 13.9n 0 14n {vdd} 14.4n {vdd} 14.5n 0)

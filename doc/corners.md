@@ -33,19 +33,19 @@ with two cores for each configuration.
 |---|---|---|---|---|---|
 | bitcell | snm | read_snm_mv | at least 150 mV (read_snm) | 433.3 | 395.1 |
 | column | datapath | errors | 0 | 0 | 0 |
-| column | datapath | write_ps | none | 211 | 139.8 |
-| column | datapath | split_mv | none | 269.1 | 631.1 |
+| column | datapath | write_ps | none | 213.1 | 141.5 |
+| column | datapath | split_mv | none | 333.3 | 675.8 |
 | sense_amp | sense_amp | decide_ps | at most 400 ps (decide) | 343.3 | 224.9 |
 | sense_amp | sense_amp | wrong | at most 0 outputs (decisions) | 0 | 0 |
-| decoder | decoder | decoder_errors | 0 | 16 | 0 |
-| control, io, decoder, out_latch | addressing | addressing_errors | 0 | 0 | 0 |
-| control | addressing | clk_to_wlen_ps | none | 801.9 | 575.7 |
-| control | addressing | cycle_ns | none | 3.897 | 2.748 |
-| replica | rbl_fall | fall_ps_tm01 | at most 450 ps (fall_tm01) | 323.4 | 205.3 |
-| replica | rbl_fall | step_min_ps | at least 50 ps (step_min) | 132 | 82.93 |
+| decoder | decoder | decoder_errors | 0 | 0 | 0 |
+| control, io, decoder, out_latch | addressing | addressing_errors | 0 | 8 | 0 |
+| control | addressing | clk_to_wlen_ps | none | 924.6 | 656.9 |
+| control | addressing | cycle_ns | none | 4.349 | 3.002 |
+| replica | rbl_fall | fall_ps_tm01 | at most 450 ps (fall_tm01) | 457.8 | 290.6 |
+| replica | rbl_fall | step_min_ps | at least 50 ps (step_min) | 160.9 | 105.9 |
 | replica, se_driver | replica | wrong | 0 | 0 | 0 |
-| se_driver | replica | det_to_se_ps | none | 181.8 | 140.6 |
-| replica, se_driver | tm | step_min_ps | at least 80 ps (tm_step) | 210.6 | 122.7 |
+| se_driver | replica | det_to_se_ps | none | 274.4 | 204.8 |
+| replica, se_driver | tm | step_min_ps | at least 80 ps (tm_step) | 189.4 | 119.5 |
 
 A bar of 0 is the bench's own error count. A figure without a bar is shown for comparison with the locked
 corners. The out_latch is checked in the addressing bench, where each Q must follow the read that its sense

@@ -102,8 +102,8 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   the cycle, the data latches and the WEN latch opened together, and the data latches passed D until the
   latched WEN shut their series device.
 - Fix: none in the circuit, since the data latches only matter on a write, whose data is held from CLK. The
-  bench now moves D at 7.0 ns, after the write cycle has ended at every corner, which is what its check
-  means to test.
+  bench now moves D at 7.5 ns, after the write cycle has ended at every corner (4.1 ns long at ss once the
+  word lines' lead stages were added), which is what its check means to test.
 
 ## Word line cut before full swing at TM = 00
 - Symptom: the addressing bench flagged the read at TM = 00, whose far-end word line peaked at 1.01 V at ss
@@ -128,3 +128,62 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Fix: each lobe is searched only between the middle crossing and its neighbours, and a missing lobe counts
   as no margin. The correct cell reads the same figures as before at all five corners, and the faulty one
   reads under 0.1 mV, which the planted fault bitcell_pull_down_gate now holds.
+
+## Decoder word line slow at ss
+- Symptom: the decoder bench counted 16 errors at ss and 1.6 V, at -20 C and at 85 C: the addressed word
+  line was at 1.11 V and 1.33 V 1 ns after WLEN, against 0.9 VDD (`make crossings` and the decoder bench at
+  the ss corner, schematic).
+- Cause: each driver's 4 um pull-up ran through its group's 3 um word-line-off header in series.
+- Fix: 6 um headers and 8 um driver pfets; the decoder bench then reads 0 errors at ss.
+
+## Flipped cell in the operating point
+- Symptom: at ff the operating-point bench gave about 0 uA of read current with the word line lowered.
+- Cause: the DC solution had flipped the bitcell to its other state; a nodeset only hints.
+- Fix: the read current is taken from a plain access and pull-down stack with the pull-down's gate tied to the
+  supply.
+
+## Switch capacitance missed by the sizing function
+- Symptom: its first cut predicted a 95 ps step at ff where the schematic gave 88 ps, and its TM = 00 splits
+  were wrong.
+- Cause: the switch pair's on-state channel and off-state overlap were not counted.
+- Fix: both are measured in the operating point.
+
+## DET cleared too slowly at ss after resizing
+- Symptom: in the SE driver's own bench at ss, SE, WLOFF and DET were still high at the end of the 1.4 ns
+  precharge window, on the schematic and extracted.
+- Cause: the sizing function had doubled detb's load, but the 1 um clear pfet, which it does not size, stayed.
+- Fix: a 3 um clear pfet, which the function now counts as a fixed load on detb.
+
+## Drawn wiring slows the SE chain
+- Symptom: RBL to SE in the SE driver's bench is 14 % slower extracted than on the schematic at tt, and
+  22 % with the sense amplifiers extracted as well.
+- Cause: 2 to 3 fF of wiring on se_a and se_b, which carry only a few fF of gate load, 12 fF on detb, and
+  3.2 fF more on each sense amplifier's SE input.
+- Fix: the sizing function carries these as fixed loads, taken from the extractions.
+
+## RBL coupled to the TM loads inside the switches
+- Symptom: the replica's first drawing at the function's sizes put 19.7 fF more on RBL than the schematic at
+  TM = 00, 4.6 fF of it to load0 and load1.
+- Cause: the generator's metal 1 along every diffusion faced the load strips 0.25 um away in each finger, and
+  a long metal 2 jog and spine added more.
+- Fix: switches beside the column with a short metal 2 stub for each band, and metal 1 on opposite halves of
+  RBL and its neighbours; RBL then carried 14.75 fF more than the schematic.
+
+## Stress split out of its window on the drawn core
+- Symptom: the least split of 40 samples at TM = 00 at tt should lie between 60 and 120 mV.
+- Attempt 1: eight replica cells sized by hand: 308 mV nominal (mismatch bench, schematic).
+- Attempt 2: the sizing function on the schematic: 55 mV, then 100.6 mV least of 40 (schematic), and 113 mV
+  after the decoder's headers were widened. With the replica and SE driver drawn, the same sizes gave 540 mV,
+  because RBL carries about 15 fF more and the SE chain is about 40 ps slower.
+- Attempt 3: the rows' WLEN delayed by two inverters behind the replica row, and the function given the
+  drawn blocks' wiring: it predicts 94 mV, and the extracted core gives 423 mV least of 40 (mismatch bench at
+  tt, 40 samples).
+- Open: the function's equations, calibrated on the schematic, do not follow the extracted core; they need
+  their feedback ratios refitted to extracted runs. Listed as pending with the best figure.
+
+## Replica fall guard missed at ss and 85 C
+- Symptom: the replica block's own row fall_tm01 reads 457.8 ps at ss and 85 C against its 450 ps guard,
+  extracted.
+- Cause: the function's wider switches (17.65 um) carry more RBL-side capacitance at TM = 01.
+- Fix: none yet; the guard came from the access budget's segment from the far-end word line to SE, which the
+  rows' extra WLEN lead now shortens, and the case stays in signoff/pending.
