@@ -111,10 +111,10 @@ against the circuit as built.
        Both are listed as pending with the sequencer.
      - none yet
 
-The first macro on transistors was reviewed at its netlists and waveforms, which raised findings 13 to 18, and
-the repair planned from them was read once more for faults between the parts (19 to 23). Unless a row says
-otherwise, its figures come from `signoff sim` runs of this tree with the sense amplifier, replica column and
-SE driver extracted from their layouts and every other block on its schematic.
+Findings 13 to 18 were raised against the first macro on transistors, and 19 to 23 against the repair
+planned from them. Unless a row says otherwise, its figures come from `signoff sim` runs of this tree at tt,
+with the sense amplifier, replica column and SE driver extracted from their layouts and every other block on
+its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -129,23 +129,23 @@ SE driver extracted from their layouts and every other block on its schematic.
      - The detector, not the replica load, set SE: it reached 0.9 V 210 ps after RBL's trip, at RBL = 0.35 V.
      - high
      - The detector drives only the DET latch's set device, and DET's own inverter drives everything else.
-       Detector to DET is @DET_TT@ ps at tt, against a target of about 60 ps, and stays in
+       Detector to DET is 89 ps at tt, against a target of about 60 ps, and stays in
        signoff/pending.
      - replica bench at every corner (trip_v_00 to trip_v_11, detector_to_det_ps, det_to_se_ps):
-       @REPLICA_CORNERS@
+       trip at TM = 01, detector to DET, DET to SE: tt 0.63 V, 89 ps, 193 ps; ss 0.40 V, 142 ps, 290 ps; ff 0.66 V, 63 ps, 151 ps; sf 0.52 V, 112 ps, 244 ps; fs 0.54 V, 129 ps, 231 ps
    * - 14
      - The word line closed 405 ps after the detector, through WLEN, the predecoder, the row NOR and the driver.
      - high
      - Word-line-off switches off a shared header over each group of four drivers' pull-ups and turns on a small
-       pull-down in each row, and DET closes the replica row. The far-end word line falls @WLOFF_TT@ ps after
-       DET at tt (@WLOFF_SS@ ps at ss) against a target of 100 ps, which stays in signoff/pending.
-     - addressing bench at tt and ss (det_to_wl_fall_ps); macro bench (bitline_min_v, @BITLINE_MIN@ V at tt)
+       pull-down in each row, and DET closes the replica row. The far-end word line falls 133 ps after
+       DET at tt (184 ps at ss) against a target of 100 ps, which stays in signoff/pending.
+     - addressing bench at tt and ss (det_to_wl_fall_ps); macro bench (bitline_min_v, 0.20 V at tt)
    * - 15
      - Read energy 5.30 pJ against 3.5.
      - high
      - Smaller replica units, a replica column of four cells, RBL stopped by the closed replica row, smaller
        precharge devices and PREB driver, and a footer that ends the detector's crowbar current. The read
-       still takes @ENERGY@ pJ at tt, and the row stays in signoff/pending with three recorded attempts
+       still takes 6.39 pJ at tt, and the row stays in signoff/pending with three recorded attempts
        (doc/failures.md).
      - read_energy row (macro bench); ``make energy`` for the block-by-block table in the README
    * - 16
@@ -153,29 +153,35 @@ SE driver extracted from their layouts and every other block on its schematic.
      - high
      - The sizing function sets the switches' width (their RBL-side junctions are the base load) for a least
        split of 90 mV at TM = 00 at tt, and the unit for a 95 ps step at ff. On the schematic the least of 40
-       samples is @TM00_SCH@ mV; with the replica drawn, RBL carries about 15 fF more and the least is
-       @TM00_EXT@ mV.
-     - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step @STEP_FF@ ps
+       samples is 113 mV; with the replica drawn, RBL carries about 15 fF more and the least is
+       423 mV.
+     - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step 85 ps
        at ff)
    * - 17
      - Inputs changing 0.25 ns after CLK at ss lost 59 of 128 read bits: the latches closed from LEN, 0.3 ns
        after CLK.
      - high
      - Every input latch closes on a transmission gate driven from CLK and the clock buffer's CKB, and stays
-       shut until LEN reopens it after the cycle. Hold is @HOLD_WORST@ at worst over the five corners.
+       shut until LEN reopens it after the cycle. Hold is 0.062 ns (CEN at ss and sf) at worst over the five corners.
      - ``make setup-hold`` (the README's table); the function rows, whose macro bench moves every input
        0.1 ns after CLK
+   * - 18
+     - CLK to WLEN took 540 ps at tt, because WLEN waits for PREB to rise.
+     - low
+     - Noted in the timing chain with a target of 300 ps. It is 626 ps at tt now, two lead stages later for the
+       rows, and access keeps its room.
+     - addressing bench (clk_to_wlen_ps); access rows (macro bench)
    * - 19
      - The energy budget left out the word-line-off net and RBL's overshoot.
      - high
-     - The word-line-off net has its own line in the energy table, and RBL stops about @RBL_LOW@ V at TM = 01 at
+     - The word-line-off net has its own line in the energy table, and RBL stops about 0.29 V at TM = 01 at
        tt, where the replica row closes.
      - ``make energy``; replica bench (rbl_low_01)
    * - 20
      - SE ended with the cycle latch, 460 ps after it rose, before the output latch was safe at a small split.
      - high
      - SE holds until precharge clears DET, and precharge waits for the end of the cycle. At TM = 00 the SE
-       width is @SE_WIDTH@ ps against an output latch set time of @LATCH_SET@ ps at tt (least and greatest of
+       width is 1019 to 1119 ps against an output latch set time of 375 to 442 ps at tt (least and greatest of
        40 samples).
      - mismatch bench at every corner (se_width_tm00_ps, latch_set_tm00_ps)
    * - 21

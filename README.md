@@ -12,9 +12,9 @@ can step sense enable and measure each die's timing margin.
                             |                                                                       |
  CLK, CEN, WEN -> control --+-- WLEN, PREB, WE                      column (precharge, write driver) x16 <- D[15:0]
                    ^        |                                                                       |
-                   |        +-> replica row (leads the WL drivers) -> replica column (8 cells, TM loads) -> RBL
+                   |        +-> replica row (leads the WL drivers) -> replica column (4 cells, TM loads) -> RBL
                    |                                                            |                   |
-                   +--- DET: WLEN off <--- se_driver (RBL detector) -> SE ---> sense_amp x16 -> out_latch -> Q[15:0]
+                   +--- DET latch: cycle end, WLOFF, RWL off <--- se_driver (detector) -> SE -> sense_amp x16 -> out_latch -> Q[15:0]
  TM[1:0] -> io latches -> load select (reads only) -> replica column
 ```
 
@@ -110,46 +110,58 @@ make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 
 | VDDA | supply | array, replica and dummy cells |
 | VSS | ground | every nfet body |
 
-Address, data, WEN and TM must be held until the input latches close, which LEN does shortly after the cycle
-latch sets. CEN is sampled by the cycle latch itself. The clock period must exceed the cycle time below.
+Every input latch shuts on CLK through its clock gate and stays shut until the cycle ends, so the inputs may
+change 0.1 ns after the edge, as from flip-flops on the same edge. CEN is sampled by the cycle latch itself.
+The clock period must exceed the cycle time below.
 
-The setup_hold bench measured the input timing below on the schematic, before any repair of the input
-latches (`make setup-hold`). Times are in ns from the clock edge, taken between the source edges of the pin
-drivers, and resolved to 15.6 ps. Setup counts before the edge and hold after it, so a negative setup means
-that the input may still change after the edge.
+The setup_hold bench measured the input timing below (`make setup-hold`, on the tree of the replica layout's
+merge, with the sense amplifier, replica and SE driver extracted; later changes did not touch the input
+latches or their clocks). Times are in ns from the clock edge, taken between the source edges of the pin
+drivers, and resolved to 15.6 ps. Setup counts before the edge and hold after it, so a negative figure means
+that the input may still change after, or stop changing before, the edge. Hold stays under 0.1 ns at every
+corner.
 
 | Input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A[3:0] | -0.234 | 0.344 | -0.359 | 0.500 | -0.188 | 0.250 | -0.297 | 0.406 | -0.297 | 0.422 |
-| D[15:0] | -0.406 | 0.484 | -0.609 | 0.719 | -0.312 | 0.375 | -0.500 | 0.578 | -0.516 | 0.609 |
-| WEN | -0.234 | 0.328 | -0.344 | 0.484 | -0.172 | 0.250 | -0.281 | 0.406 | -0.297 | 0.422 |
-| CEN | 0.094 | -0.031 | 0.172 | -0.062 | 0.062 | -0.016 | 0.141 | -0.031 | 0.094 | -0.047 |
-| TM[1:0] | -0.281 | 0.344 | -0.422 | 0.516 | -0.219 | 0.266 | -0.359 | 0.422 | -0.359 | 0.438 |
+| A[3:0] | 0.109 | 0.016 | 0.188 | 0.000 | 0.078 | 0.016 | 0.141 | 0.016 | 0.125 | 0.000 |
+| D[15:0] | 0.125 | -0.031 | 0.266 | -0.062 | 0.078 | 0.000 | 0.156 | -0.031 | 0.172 | -0.047 |
+| WEN | 0.109 | 0.016 | 0.188 | 0.000 | 0.078 | 0.016 | 0.141 | 0.016 | 0.125 | 0.000 |
+| CEN | 0.000 | 0.047 | 0.016 | 0.062 | 0.000 | 0.047 | 0.031 | 0.062 | -0.016 | 0.047 |
+| TM[1:0] | 0.062 | 0.016 | 0.141 | 0.016 | 0.047 | 0.031 | 0.078 | 0.031 | 0.094 | 0.016 |
 
 ## Cycle
 
 In idle the bitlines and the replica bitline are precharged (PREB low), every word line is low and the input
-latches are transparent. CLK rising with CEN low sets the cycle latch in control. The input latches close,
-PREB rises, and only then WLEN rises, so precharge and word line never overlap. The replica row copies the
-predecode NAND3 and row NOR2 but skips the two-stage word-line driver, so the replica word line RWL leads the
-far-end word line. Eight replica cells, each storing 0, discharge RBL. When RBL falls through the detector's
-trip point in se_driver, DET rises and drives two paths at once: on a read it raises SE through the SE buffer,
-and a direct gate in control drops WLEN, which closes the word line and RWL through the decoder. The sense
+latches are transparent. CLK rising with CEN low sets the cycle latch in control, and every input latch shuts
+on CLK itself through its clock gate, so the inputs may change 0.1 ns after the edge. PREB rises, and only then
+WLEN rises. The replica row takes WLEN straight into its NAND3 and NOR2 and skips the two-stage word-line
+driver, while the rows see WLEN two inverters later, so the replica word line RWL leads the far-end word line
+by about the detector's and the SE driver's delay. Four replica cells, each storing 0, discharge RBL, and the
+TM units add load to it on reads. When RBL falls through the detector's trip in se_driver, the detector sets
+the DET latch. Its latch node raises word-line-off (WLOFF) and, through a NOR and two buffer stages, SE. WLOFF
+switches off the shared headers over the word-line drivers' pull-ups and turns on a small pull-down in each
+row, and DET closes RWL in the replica row, so RBL stops a few hundred millivolts below its trip. The sense
 amplifiers resolve, and each out_latch takes SAO or SAOB, so Q changes only on a read.
 
-A read ends from DET, a write a write extension after DET. The end clears the cycle latch, PREB falls, RBL
-recovers and SE falls. The cycle latch clears itself from either power-up state, so the macro has no reset
-pin. Started set, it cleared in 0.88 ns at tt and 1.42 ns at ss in the addressing bench, and the macro bench
-starts with it set.
+DET also ends every cycle in control: a read at once, a write after the write extension, whose word line
+closes through WLEN because WLOFF and SE act on reads only. The end clears the cycle latch and drops WLEN;
+PREB falls about one decoder delay later, lead stages included, so precharge never meets an open word line.
+PREB low clears DET, which drops SE and WLOFF, and the input latches reopen. The cycle latch clears itself from
+either power-up state, so the macro has no reset pin.
 
-| Timing, addressing bench, schematic | tt (ns) | ss (ns) |
-|---|---|---|
-| CLK to WLEN | 0.58 | 0.93 |
-| WLEN to far-end word line | 0.28 | 0.43 |
-| RWL ahead of the far-end word line | 0.13 | 0.18 |
-| DET to WLEN falling | 0.15 | 0.21 |
-| read cycle | 2.42 | 3.88 |
-| write cycle | 2.68 | 4.26 |
+| Timing at TM = 01, addressing and replica benches, SE driver and replica extracted | tt (ps) | ss (ps) | target at tt (ps) |
+|---|---|---|---|
+| CLK to WLEN | 626 | 1021 | 300 |
+| RWL ahead of the far-end word line | 242 | 364 | detector plus SE delay |
+| DET after the detector's output (replica bench) | 89 | 142 | about 60 |
+| SE after DET (addressing bench) | 203 | 311 | about 60 |
+| far-end word line falling after DET | 133 | 184 | 100 |
+| read cycle, CLK to the cycle latch clear | 2895 | 4428 | |
+| write cycle | 2636 | 4076 | |
+
+These come from `signoff sim signoff/blanktrack.toml addressing replica --corner tt,ss` on this tree. The
+targets are the plan's; those missed stand in signoff/pending (det_delay, wl_off_delay). CLK to WLEN waits
+for PREB to rise and is noted only, since access has room.
 
 TM acts on reads only. TMS0 = TM0 or a write, TMS1 = TM1 and a read, so a write always sees the default
 TM = 01 load and a TM setting never shortens a write.
@@ -166,14 +178,31 @@ um of route.
 | bitcell | cells/bitcell.sp | 6T cell: pull-down 1.26/0.15, access 0.42/0.20, pull-up 0.42/0.25 | 6 |
 | array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
 | column | cells/column.sp | precharge and equalize, write driver | 9 |
-| sense_amp | cells/sense_amp.sp | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
-| decoder | cells/decoder.sp | NAND3 predecode, NOR2 rows, two-stage WL drivers, replica row | 186 |
-| control | cells/control.sp | clock buffer, cycle latch, PREB, WLEN, WE, RD, LEN, write extension | 86 |
-| io | cells/io.sp | input latches for A, WEN, TM and D, TM select | 208 |
+| sense_amp | cells/sense_amp.sp, layout/sense_amp.tcl | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
+| decoder | cells/decoder.sp | WLEN lead stages, NAND3 predecode, NOR2 rows, two-stage WL drivers under word-line-off headers, replica row closed by DET | 210 |
+| control | cells/control.sp | clock buffer, CKB, cycle latch, PREB, WLEN, WE, LEN, write extension | 82 |
+| io | cells/io.sp | clocked input latches for A, WEN, TM and D, TM select | 324 |
 | out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
-| replica | cells/replica.sp | 8 replica and 8 dummy cells, RBL precharge, TM load units | 122 |
-| se_driver | cells/se_driver.sp | RBL detector, RD gate, SE buffer | 10 |
-| blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2724 |
+| replica | cells/replica.sp, layout/replica.tcl | 4 replica and 12 dummy cells, RBL precharge, TM switches and load units | 110 |
+| se_driver | cells/se_driver.sp, layout/se_driver.tcl | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer | 26 |
+| blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2864 |
+
+The sense amplifier, replica column and SE driver are drawn in Magic from the kit's device generators, one
+Tcl script each under layout/ on the drawing primitives of layout/draw.tcl, and `make layout` builds their GDS
+under build/layout. Each has its own configuration of kind analog (signoff/sense_amp.toml, replica.toml and
+se_driver.toml) with DRC, LVS, capacitance extraction and a row on the block alone, and the macro's
+configuration simulates their extracted netlists in every row. The replica cells keep the array cell's 3.0 by
+4.0 um pitch with dummies at both ends of the column, the sense amplifier's latch pairs share one diffusion
+with a dummy at each end, and each TM unit sits beside its switch.
+
+| Drawn block | Size (um) | Plot |
+|---|---|---|
+| sense_amp | 6.00 x 12.43 | doc/sense_amp_layout.png |
+| replica | 19.87 x 64.00 | doc/replica_layout.png |
+| se_driver | 30.89 x 9.88 | doc/se_driver_layout.png |
+
+The replica column and SE driver are sized by sizing/replica.py from one operating point of the read path
+(doc/sizing.md).
 
 ## Benches
 

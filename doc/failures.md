@@ -60,6 +60,11 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   detector that stops its crowbar current once DET is set, and wider word-line-off headers. The energy bench
   read 5.38 pJ at tt on the schematic: 1.21 SE driver, 1.11 columns, 0.88 control, 0.66 sense amplifiers,
   0.57 output latches, 0.37 decoder, 0.31 replica, 0.28 io.
+- The final tree (the sizing function's sizes with the drawn blocks' wiring, the rows' WLEN lead stages,
+  the sense amplifier, replica and SE driver extracted) reads 6.39 pJ in the energy bench at tt: 1.49 SE
+  driver, 1.42 columns, 0.87 control, 0.83 sense amplifiers, 0.56 output latches, 0.47 decoder, 0.46
+  replica, 0.28 io. The drawn blocks add about 1 pJ over their schematics, most of it on SE, detb and the
+  sense amplifiers' inputs.
 - Why it stays open: a TM step that keeps 90 ps at ff is about 125 ps at tt, where the cell slews its
   bitline at about 5.5 V/ns, so the split at TM = 01 is near 1 V (least of 40 samples 928 mV, mismatch
   bench at tt on the schematic) and the columns take over 1.1 pJ. The SE driver charges 16 sense-amplifier
