@@ -12,10 +12,10 @@ vio vio 0 {vdd}
 * at row 15: write 0, read at TM = 00, read at TM = 01, write 1, read at TM = 00, read at TM = 01
 * The TM = 00 read follows each write, so Q flips on it and the output latch's set time can be taken.
 * Inputs change about 0.2 ns after each clock edge at the pins.
-vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 2.2n 4.6n)
-vwen wen_src 0 pwl(0 0 2.55n 0 2.65n {vdd} 11.75n {vdd} 11.85n 0 16.35n 0 16.45n {vdd})
-vd d_src 0 pwl(0 0 11.75n 0 11.85n {vdd})
-vtm0 tm0_src 0 pwl(0 0 7.15n 0 7.25n {vdd} 16.35n {vdd} 16.45n 0 20.95n 0 21.05n {vdd})
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 2.9n 6n)
+vwen wen_src 0 pwl(0 0 2.55n 0 2.65n {vdd} 14.55n {vdd} 14.65n 0 20.55n 0 20.65n {vdd})
+vd d_src 0 pwl(0 0 14.55n 0 14.65n {vdd})
+vtm0 tm0_src 0 pwl(0 0 8.55n 0 8.65n {vdd} 20.55n {vdd} 20.65n 0 26.55n 0 26.65n {vdd})
 * the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
 xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
@@ -209,7 +209,7 @@ cload_saob_offset saob_offset 0 2f
 .ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
 
 .option klu
-.tran 50p 29.8n
+.tran 50p 38.2n
 .save v(clk) v(se) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(sao_offset) v(saob_offset) v(se_offset)
 
 * split at SE rising: BL falls when 0 is read, BLB when 1 is read
@@ -242,12 +242,12 @@ cload_saob_offset saob_offset 0 2f
 .meas tran latch_set_tm00_ps param='1e12*max(latch_tm00_0, latch_tm00_1)'
 
 * cell after each write, Q after each read
-.meas tran cell_write0 find v(xr15c15.q) at=6.6n
-.meas tran q_read0_tm00 find v(q15) at=11.2n
-.meas tran q_read0 find v(q15) at=15.8n
-.meas tran cell_write1 find v(xr15c15.q) at=20.4n
-.meas tran q_read1_tm00 find v(q15) at=25n
-.meas tran q_read1 find v(q15) at=29.6n
+.meas tran cell_write0 find v(xr15c15.q) at=8n
+.meas tran q_read0_tm00 find v(q15) at=14n
+.meas tran q_read0 find v(q15) at=20n
+.meas tran cell_write1 find v(xr15c15.q) at=26n
+.meas tran q_read1_tm00 find v(q15) at=32n
+.meas tran q_read1 find v(q15) at=38n
 .meas tran failures param='(cell_write0 > 0.2*vdd ? 1 : 0) + (q_read0 > 0.2*vdd ? 1 : 0) + (cell_write1 < 0.8*vdd ? 1 : 0) + (q_read1 < 0.8*vdd ? 1 : 0)'
 .meas tran failures_tm00 param='(q_read0_tm00 > 0.2*vdd ? 1 : 0) + (q_read1_tm00 < 0.8*vdd ? 1 : 0)'
 

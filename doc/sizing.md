@@ -44,16 +44,18 @@ Nodes whose current follows their voltage are stepped in time, at 1 ps, on their
 
 - The replica word line and the far-end word line rise on the decoder's pull-up table, each starting as its
   driver's gate passes its threshold. The replica word line comes straight from the replica row's NOR, so it
-  leads the word line by the driver inverter and the driver.
+  leads the word line by the rows' two WLEN lead stages, the driver inverter and the driver.
 - RBL falls by k replica cells, each carrying the read-stack current at the replica word line's voltage, less
-  its loss with RBL's fall. C_RBL holds k read and 16 - k idle access drains, 9.6 fF of wire, the precharge
+  its loss with RBL's fall. C_RBL holds k read and 16 - k idle access drains, 25.85 fF of drawn wiring (the replica column's
+  extraction over its schematic at tt, and the run to the detector), the precharge
   drains, the detector's gates and the off-state capacitance of all three switch pairs. A switched unit is its
   MOS capacitors at their voltage-dependent capacitance per area, and the on pair's channel and unit-side
   junctions, behind R_on of the pair at its own voltage, so a unit's lag shortens its step instead of being
   forbidden. Each corner's capacitance per area sets its cap factor.
 - The detector's output charges on its square-law devices at their calibrated mu Cox and Vth, into its drains
   and half the latch's input gate, which has no channel until the trip node passes its threshold.
-- The latch node, DET, word-line-off and the SE chain follow as logic stages. Word-line-off turns the header off
+- The latch node, DET, word-line-off and the SE chain follow as logic stages, each node carrying the wiring
+  that the SE driver's and sense amplifier's extractions give it. Word-line-off turns the header off
   and the row's pull-down on over its transition, and the word line falls on the pull-down table into its load
   and the header's node.
 - The critical cell's bitline falls by the read-stack current at the word line's voltage, less its loss with the
@@ -80,7 +82,8 @@ that bench judges them.
 4. The latch's set pair, the DET driver and the word-line-off pull-up are the smallest on a grid that meet the
    detector-to-DET and DET-to-word-line-off times at tt, or that miss them by least.
 5. Steps 3 and 4 are repeated once, since each moves the other's timing. k is the least of 4 to 8 whose TM = 00
-   split fits its window.
+   split fits its window and whose least step at ff reaches the low end of its aim, so that a lagging switch
+   cannot buy the window with steps that the tm_step row would fail.
 
 The feedback ratios (simulated over predicted) come from the schematic runs of earlier sizes the equations
 gave: step 0.93 (replica bench, ff), detector to DET 1.13 and DET to word line off 1.10 (replica bench, tt), on
@@ -196,21 +199,29 @@ The sizes above:
 
 ## Mismatch
 
-`signoff sim signoff/blanktrack.toml mismatch --corner tt` (40 samples, schematic):
+`signoff sim signoff/blanktrack.toml mismatch --corner tt` (40 samples):
 
-| Sizes | split_mv, least of 40 | split_tm00_mv, least of 40 | predicted least at TM = 00 |
+| Sizes and netlist | split_mv, least of 40 | split_tm00_mv, least of 40 | predicted least at TM = 00 |
 |---|---|---|---|
-| third (switch 12.26 um, units 2.85/1) | 667.8 mV (sigma 93.6) | 55.0 mV (sigma 35.4) | 90 mV, before the sigma scale |
-| above (switch 14.93 um, units 2.39/1) | 746.2 mV (sigma 101) | 100.6 mV (sigma 39.8) | 90 mV |
+| switch 12.26 um, units 2.85/1, schematic | 667.8 mV | 55.0 mV | 90 mV, before the sigma scale |
+| switch 14.93 um, units 2.39/1, schematic | 746.2 mV | 100.6 mV | 90 mV |
+| switch 3.88 um, units 6.75/1, wider decoder headers, schematic | 927.9 mV | 113.0 mV | 68 mV |
+| the same, replica and SE driver drawn, extracted | 1253.3 mV | 540.4 mV | 68 mV |
+| switch 17.65 um, units 1.9/1, rows' WLEN lead, drawn wiring in the loads, extracted | 1263.0 mV | 423.2 mV | 94 mV |
 
-The split row (at least 120 mV) holds at tt with room, and the stress setting lies in its 60 to 120 mV window.
-The other corners' least splits are the equations' only; the least at TM = 01 is 366 mV at ss.
+The split row (at least 120 mV) holds with room. The stress setting lands in its 60 to 120 mV window on the
+schematic, but the drawn core moves it far above: RBL carries about 15 fF more than its schematic at TM = 00,
+and the SE chain is about 40 ps slower, and the equations, whose feedback ratios were fitted to schematic
+runs, do not follow that even with the drawn wiring in their loads. The last row's sizes are the ones in the
+cells.
 
 ## Open
 
-- DET falls 67 ps after the detector and the word line 107 ps after DET at tt (replica bench), against about
-  60 and 100 ps. Both hang on the latch node: a wider word-line-off pull-up loads it and slows DET, and the
-  latch's set pair is at the top of its grid. Meeting both needs a change of topology, such as word-line-off
-  driven from DET's own buffer or a second latch output.
+- The stress split on the extracted core (423 mV least of 40 at tt) lies far outside the 60 to 120 mV window
+  that the function aims at. Its feedback ratios need refitting to extracted runs.
+- DET comes 89 ps after the detector and the word line falls 133 ps after DET at tt (replica and addressing
+  benches, extracted), against about 60 and 100 ps. Both hang on the latch node: a wider word-line-off
+  pull-up loads it and slows DET, and the latch's set pair is at the top of its grid. Meeting both needs a
+  change of topology, such as word-line-off driven from DET's own buffer.
 - No base capacitor exists, so the stress setting's load is the switches' RBL-side capacitance, which makes the
-  switches 14.93 um wide.
+  switches 17.65 um wide.
