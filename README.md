@@ -20,67 +20,76 @@ can step sense enable and measure each die's timing margin.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Rows that are not met stand in
-signoff/pending with their reason.
+The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
+blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
+their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree
+(commit "Mismatch bench clocked at the macro bench's 6 ns period, which the cycle at ss now needs"), which ran 2627 s
+of wall time and 311.5 CPU minutes on 8 cores. Its verdicts were SIGNOFF OPEN for blanktrack and replica and
+SIGNOFF PASS for sense_amp and se_driver.
 
-| Row | Limit | Value | Corner | Netlist and bench |
+| Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
-| read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | schematic, macro bench |
-| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.51 ns | tt | schematic, macro bench |
-| read access at every corner | 6.0 ns | 2.35 ns worst (ff 1.09, sf 1.86, fs 1.91) | ss | schematic (core not yet extracted), macro bench |
-| bitline split at SE, least of 40 mismatch samples | 120 mV | 1282 mV worst (tt 1556, ss 1486, ff 1735, sf 1450) | fs | schematic, mismatch bench |
-| read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | schematic, mismatch bench |
-| read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | schematic, snm bench |
-| least TM step of SE | 80 ps | 133 ps worst (tt 185, ss 280, sf 213, fs 235) | ff | schematic, tm bench |
-| energy per 16-bit read | 3.5 pJ | 5.30 pJ, not met | tt | schematic, macro bench |
+| read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | macro |
+| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.75 ns | tt | macro |
+| read access at every corner | 6.0 ns | 2.74 ns worst (tt 1.75, ff 1.30, sf 2.14, fs 2.24) | ss | macro |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 916 mV worst (tt 1205, ss 1181, ff 1311, sf 1188) | fs | mismatch |
+| read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
+| read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
+| least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
+| energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
 | model access against transistors | 15 % | not built | | |
 | sequencer bench, reset test, flow | 0 errors, 0 unknowns, 0 violations, slack 0 | not built | | |
-| reads at 1.45 V (stretch) | 0 errors | 0 | tt | schematic, macro bench at 1.45 V |
-| standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | schematic, leakage bench |
-| sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.5 mV (ss 14.4, ff 14.7, sf 15.7, fs 14.7) | tt | schematic, mismatch bench |
+| reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
+| standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
 
-All figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree (commit "Corner
-thresholds of the bitcell with its 0.25 um pull-up"), which ended SIGNOFF OPEN in 1044 s on 8 cores. The
-read energy splits into 5.304 pJ from VDD and under 0.0001 pJ from VDDA, since no cell flips on a read. The
-offset sweep leans towards the latch's last decision, as doc/failures.md describes.
+The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's:
 
-The macro bench has since moved its inputs to 0.1 ns after each clock edge, which the input latches do not
-hold for (see Ports). Its run at tt on the schematic now reads 126 errors: 96 wrong Q bits and 30 word-line
-errors, because each cycle latches the next cycle's address. No access time comes out, the read energy is
-5.006 pJ and the lowest bitline reaches -0.046 V. The other rows were not rerun with the new stimulus.
+| Corner | split_tm00_mv, least of 40 | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) |
+|---|---|---|---|
+| tt | 425 | 1100 to 1168 | 381 to 442 |
+| ss | 377 | 1597 to 1741 | 605 to 734 |
+| ff | 410 | 837 to 888 | 277 to 320 |
+| sf | 405 | 1288 to 1371 | 450 to 524 |
+| fs | 285 | 1343 to 1445 | 489 to 599 |
 
-The energy bench splits the read energy of that tt run by block group (schematic, pJ per toggling read, over
-reads that latched the wrong row):
+The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
+(signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
+(0.08 V at ss), so every read still swings a bitline close to ground, which is most of the energy overrun
+(signoff/pending, read_energy). The read energy splits into VDD and VDDA shares, and the VDDA share is under
+0.001 pJ, since no cell flips on a read.
+
+The energy bench splits the read energy at tt by block group (`make energy`, on the tree before control's
+last two precharge-wait stages, with the sense amplifier, replica and SE driver extracted; pJ per toggling
+read):
 
 | Block group | pJ |
 |---|---|
-| control | 0.934 |
-| io | 0.249 |
-| decoder | 0.318 |
+| control | 0.871 |
+| io | 0.278 |
+| decoder | 0.470 |
 | array (VDDA) | 0.000 |
-| 16 columns | 1.336 |
-| 16 sense amplifiers | 0.623 |
-| 16 output latches | 0.402 |
-| replica (VDD and VDDA) | 0.661 |
-| se_driver | 0.482 |
-| total | 5.006 |
+| 16 columns | 1.421 |
+| 16 sense amplifiers | 0.833 |
+| 16 output latches | 0.565 |
+| replica (VDD and VDDA) | 0.456 |
+| se_driver | 1.493 |
+| total | 6.388 |
 
-Sense enable from the CLK pin for each TM setting, tm bench of the same run (ps):
+Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (ps):
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 |---|---|---|---|---|
-| tt | 907 | 1100 | 1285 | 1475 |
-| ss | 1428 | 1717 | 2000 | 2280 |
-| ff | 674 | 807 | 941 | 1082 |
-| sf | 1142 | 1371 | 1584 | 1801 |
-| fs | 1143 | 1386 | 1621 | 1855 |
-
-A write made with the TM pins at 00 fires the replica 350 ps after RWL at tt, against 358 ps for a TM = 01
-read, so TM never shortens a write (within 10 ps at every corner in the same run).
+| tt | 1147 | 1289 | 1409 | 1556 |
+| ss | 1801 | 2011 | 2183 | 2395 |
+| ff | 850 | 950 | 1036 | 1141 |
+| sf | 1426 | 1589 | 1726 | 1894 |
+| fs | 1455 | 1628 | 1769 | 1939 |
 
 ## Setting up and running
 
-The project needs the machine's EDA tools on the PATH: ngspice 45, the SKY130 kit under `$PDK_ROOT`, and
+The project needs the machine's EDA tools on the PATH: ngspice 45, Magic and netgen for the drawn blocks, the
+SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the locked limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list. Python 3 with pytest runs the tests.
@@ -88,8 +97,10 @@ pending list. Python 3 with pytest runs the tests.
 ```
 make macro       # the whole macro at the typical corner (signoff sim, about 4 minutes)
 make check       # tests, then signoff run on every configuration in signoff/
-make energy      # read energy of each block group at the typical corner (about 3 minutes)
-make setup-hold  # setup and hold of each input at every corner (about 17 minutes on two cores)
+make energy      # read energy of each block group at the typical corner (about 11 minutes)
+make setup-hold  # setup and hold of each input at every corner (86 CPU minutes, two runs at a time)
+make layout      # the drawn blocks' GDS under build/layout, and make layout-plot their pictures in doc/
+make sizing-point # the read path's operating point, sizing/oppoint.txt, for sizing/replica.py
 make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 6 minutes on two cores)
 ```
 
@@ -212,17 +223,20 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
 | macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 2.5 min |
-| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset (20.9 ns) | split_mv, failures, sa_offset_mv | 200 (40 samples at 5 corners) | about 25 s |
+| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 1.5 min |
 | tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
-| energy | the macro bench on a top level with a 0 V source in the supply of each block group | energy per toggling read of each group, total_pj, supply_pj | none (`make energy`) | about 2.5 min |
+| energy | the macro bench on a top level with a 0 V source in the supply of each block group, on the sparse solver | energy per toggling read of each group, total_pj, supply_pj | none (`make energy`) | about 11 min |
 | setup_hold | control, io and decoder, with gate and wire loads for the rest, one cycle from a clear cycle latch (4.5 ns) | the levels each input class latched, wordline | none (`make setup-hold`, 385 runs) | about 6 s |
 | datapath, addressing, decoder, replica | one block group each, on its own stimulus | block timings and error counts | none | under 2 min |
+| oppoint | the read path at its operating point: read stack, replica cell, detector, a switch pair, decoder drive, capacitance probes | the figures of sizing/oppoint.txt | none (`make sizing-point`, 5 runs) | about 10 s |
+| sense_amp, se_driver, rbl_fall | each drawn block alone, in its own configuration, extracted | decide_ps, se_ps, fall_ps_tm01 and step_min_ps, and their error counts | 3 corners at -20, 27 and 85 C each | under 1 min |
+| rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
 
-The CPU times come from `signoff sim` runs of the schematic on this 8-core machine. CI runs the row benches
-in parallel, about 110 CPU minutes in all, most of it in the mismatch samples.
+The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
+the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
 
 The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times
 as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same errors and read energy

@@ -192,3 +192,11 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: the function's wider switches (17.65 um) carry more RBL-side capacitance at TM = 01.
 - Fix: none yet; the guard came from the access budget's segment from the far-end word line to SE, which the
   rows' extra WLEN lead now shortens, and the case stays in signoff/pending.
+
+## Mismatch bench clocked faster than the cycle at ss
+- Symptom: the CI run on the tree with the rows' lead stages failed the split row at ss (every sample at
+  -1574 mV or near it) and failures_1v6 (2 in every sample).
+- Cause: the bench's clock ran at 4.6 ns, while a read at ss now takes about 4.4 ns from CLK to the cycle
+  latch's clear (addressing bench), and precharge had no time left before the next edge.
+- Fix: the bench runs at the macro bench's 6 ns period; at ss without mismatch it splits 1492 mV at TM = 01
+  with no failure.
