@@ -154,7 +154,7 @@ its schematic.
      - The sizing function sets the switches' width (their RBL-side junctions are the base load) for a least
        split of 90 mV at TM = 00 at tt, and the unit for a 95 ps step at ff. On the schematic the least of 40
        samples is 113 mV; with the replica drawn, RBL carries about 15 fF more and the least is
-       423 mV.
+       425 mV (CI run).
      - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step 85 ps
        at ff)
    * - 17
