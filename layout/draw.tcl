@@ -21,8 +21,9 @@ proc sd_x {x l nf k} {return [expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}]}
 proc gate_x {x l nf k} {return [expr {$x + ($k + 0.5 - $nf / 2.0) * [pitch $l $nf]}]}
 proc half_width {l nf} {return [expr {($nf * [pitch $l $nf] + 0.29) / 2.0}]}
 
-# one device from the kit's generator, centred on x y; reach must cover its drawing
-proc mos {type w l nf x y {reach 4}} {
+# one device from the kit's generator, centred on x y; reach must cover its drawing, and options are
+# further generator parameters
+proc mos {type w l nf x y {reach 4} {options {}}} {
     set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
     dict set p w $w
     dict set p l $l
@@ -31,6 +32,7 @@ proc mos {type w l nf x y {reach 4}} {
     dict set p topc 0
     dict set p botc 0
     dict set p min_allc 0
+    set p [dict merge $p $options]
     box values 0 0 0 0
     sky130::sky130_fd_pr__${type}_01v8_draw $p
     box values -${reach}um -${reach}um ${reach}um ${reach}um

@@ -211,23 +211,7 @@ proc li_rail {tap contact x y1 y2} {
 # a device with metal 1 on the top of its RBL diffusions and the bottom of the others; the generator's
 # source diffusions are the odd ones
 proc rbl_mos {type w l nf x y reach} {
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc 0
-    dict set p botc 0
-    dict set p min_allc 0
-    dict set p viasrc -$::rbl_cover
-    dict set p viadrn +$::neighbour_cover
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $p
-    box values -${reach}um -${reach}um ${reach}um ${reach}um
-    select area
-    move e [um $x]
-    move n [um $y]
-    select clear
+    mos $type $w $l $nf $x $y $reach [dict create viasrc -$::rbl_cover viadrn +$::neighbour_cover]
 }
 
 # gates from a device's bottom down to a poly bar
