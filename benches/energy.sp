@@ -1,5 +1,7 @@
 blanktrack macro bench with an ammeter in each block's supply
 .include build/netlists/blanktrack_energy.sp
+.include cells/io.sp
+.include cells/decoder.sp
 .include cells/array.sp
 .include benches/macro_stimulus.inc
 

@@ -1,5 +1,7 @@
 blanktrack macro bench
 .include cells/blanktrack.sp
+.include cells/io.sp
+.include cells/decoder.sp
 .include cells/array.sp
 .include benches/macro_stimulus.inc
 

@@ -1,8 +1,5 @@
 blanktrack mismatch bench, critical row and column
-* Column 15 and row 15 are the critical pair. The schematic carries wire capacitance but no wire
-* resistance, so no column is electrically farther than another in it; column 15 sits at the far end
-* of the word line and the SE line from their drivers, and row 15 at the far end of the predecode
-* lines, which makes them the latest once resistance is extracted. The rest of the array is a load.
+.include benches/read_path.inc
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -18,154 +15,13 @@ vd d_src 0 pwl(0 0 14.55n 0 14.65n {vdd})
 vtm0 tm0_src 0 pwl(0 0 8.55n 0 8.65n {vdd} 20.55n {vdd} 20.65n 0 26.55n 0 26.65n {vdd})
 * the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
 xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
-xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
-xdrive_tm1 0 0 0 vio vio tm1 sky130_fd_sc_hd__buf_2
-xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
-xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
-xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
-xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 xdrive_d d_src 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
 
-* timing and addressing
-xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
-xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
-xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse rbl wenl preb se wloff det vdd 0 se_driver
-
-* critical cell
-xr15c15 bl15 blb15 wl15 vdda 0 bitcell
-
-* critical column
-xr0c15 bl15 blb15 wl0 vdda 0 bitcell
-xr1c15 bl15 blb15 wl1 vdda 0 bitcell
-xr2c15 bl15 blb15 wl2 vdda 0 bitcell
-xr3c15 bl15 blb15 wl3 vdda 0 bitcell
-xr4c15 bl15 blb15 wl4 vdda 0 bitcell
-xr5c15 bl15 blb15 wl5 vdda 0 bitcell
-xr6c15 bl15 blb15 wl6 vdda 0 bitcell
-xr7c15 bl15 blb15 wl7 vdda 0 bitcell
-xr8c15 bl15 blb15 wl8 vdda 0 bitcell
-xr9c15 bl15 blb15 wl9 vdda 0 bitcell
-xr10c15 bl15 blb15 wl10 vdda 0 bitcell
-xr11c15 bl15 blb15 wl11 vdda 0 bitcell
-xr12c15 bl15 blb15 wl12 vdda 0 bitcell
-xr13c15 bl15 blb15 wl13 vdda 0 bitcell
-xr14c15 bl15 blb15 wl14 vdda 0 bitcell
-
-* critical column's precharge and write driver; the other 15 sense amplifiers load SE from a
-* bench bitline pair with a fixed 200 mV split
-rbl_idle bl_idle vbl_idle 1k
-rblb_idle blb_idle vblb_idle 1k
-vbl_idle vbl_idle 0 {vdd}
-vblb_idle vblb_idle 0 {vdd-0.2}
-xcolumn15 bl15 blb15 preb we dl15 vdd 0 column
-xsense0 bl_idle blb_idle se sao0 saob0 vdd 0 sense_amp
-xsense1 bl_idle blb_idle se sao1 saob1 vdd 0 sense_amp
-xsense2 bl_idle blb_idle se sao2 saob2 vdd 0 sense_amp
-xsense3 bl_idle blb_idle se sao3 saob3 vdd 0 sense_amp
-xsense4 bl_idle blb_idle se sao4 saob4 vdd 0 sense_amp
-xsense5 bl_idle blb_idle se sao5 saob5 vdd 0 sense_amp
-xsense6 bl_idle blb_idle se sao6 saob6 vdd 0 sense_amp
-xsense7 bl_idle blb_idle se sao7 saob7 vdd 0 sense_amp
-xsense8 bl_idle blb_idle se sao8 saob8 vdd 0 sense_amp
-xsense9 bl_idle blb_idle se sao9 saob9 vdd 0 sense_amp
-xsense10 bl_idle blb_idle se sao10 saob10 vdd 0 sense_amp
-xsense11 bl_idle blb_idle se sao11 saob11 vdd 0 sense_amp
-xsense12 bl_idle blb_idle se sao12 saob12 vdd 0 sense_amp
-xsense13 bl_idle blb_idle se sao13 saob13 vdd 0 sense_amp
-xsense14 bl_idle blb_idle se sao14 saob14 vdd 0 sense_amp
-xsense15 bl15 blb15 se sao15 saob15 vdd 0 sense_amp
-xout15 sao15 saob15 q15 vdd 0 out_latch
-xload_q15 q15 0 0 vio vio qn15 sky130_fd_sc_hd__inv_1
-cload_q15 q15 0 5f
-
-* the rest of the array: 15 cells of gate and wire on each idle word line and on the critical row
-
-cload_wl0 wl0 0 31f
-cload_wl1 wl1 0 31f
-cload_wl2 wl2 0 31f
-cload_wl3 wl3 0 31f
-cload_wl4 wl4 0 31f
-cload_wl5 wl5 0 31f
-cload_wl6 wl6 0 31f
-cload_wl7 wl7 0 31f
-cload_wl8 wl8 0 31f
-cload_wl9 wl9 0 31f
-cload_wl10 wl10 0 31f
-cload_wl11 wl11 0 31f
-cload_wl12 wl12 0 31f
-cload_wl13 wl13 0 31f
-cload_wl14 wl14 0 31f
-cload_wl15 wl15 0 31f
-cw_bl15 bl15 0 9.6f
-cw_blb15 blb15 0 9.6f
-cw_sao0 sao0 0 1.5f
-cw_saob0 saob0 0 1.5f
-cw_dl0 dl0 0 1.5f
-cw_sao1 sao1 0 1.5f
-cw_saob1 saob1 0 1.5f
-cw_dl1 dl1 0 1.5f
-cw_sao2 sao2 0 1.5f
-cw_saob2 saob2 0 1.5f
-cw_dl2 dl2 0 1.5f
-cw_sao3 sao3 0 1.5f
-cw_saob3 saob3 0 1.5f
-cw_dl3 dl3 0 1.5f
-cw_sao4 sao4 0 1.5f
-cw_saob4 saob4 0 1.5f
-cw_dl4 dl4 0 1.5f
-cw_sao5 sao5 0 1.5f
-cw_saob5 saob5 0 1.5f
-cw_dl5 dl5 0 1.5f
-cw_sao6 sao6 0 1.5f
-cw_saob6 saob6 0 1.5f
-cw_dl6 dl6 0 1.5f
-cw_sao7 sao7 0 1.5f
-cw_saob7 saob7 0 1.5f
-cw_dl7 dl7 0 1.5f
-cw_sao8 sao8 0 1.5f
-cw_saob8 saob8 0 1.5f
-cw_dl8 dl8 0 1.5f
-cw_sao9 sao9 0 1.5f
-cw_saob9 saob9 0 1.5f
-cw_dl9 dl9 0 1.5f
-cw_sao10 sao10 0 1.5f
-cw_saob10 saob10 0 1.5f
-cw_dl10 dl10 0 1.5f
-cw_sao11 sao11 0 1.5f
-cw_saob11 saob11 0 1.5f
-cw_dl11 dl11 0 1.5f
-cw_sao12 sao12 0 1.5f
-cw_saob12 saob12 0 1.5f
-cw_dl12 dl12 0 1.5f
-cw_sao13 sao13 0 1.5f
-cw_saob13 saob13 0 1.5f
-cw_dl13 dl13 0 1.5f
-cw_sao14 sao14 0 1.5f
-cw_saob14 saob14 0 1.5f
-cw_dl14 dl14 0 1.5f
-cw_sao15 sao15 0 1.5f
-cw_saob15 saob15 0 1.5f
-cw_dl15 dl15 0 1.5f
-cw_se se 0 10.2f
-cw_preb preb 0 10.2f
-cw_we we 0 10.2f
-cw_wlen wlen 0 6f
-cw_rbl rbl 0 1.5f
-cw_rwl rwl 0 3f
-cw_det det 0 4.5f
-cw_wloff wloff 0 6f
-cw_ckb ckb 0 15f
-cw_clk clk 0 15f
-cw_len len 0 15f
-cw_wenl wenl 0 4.5f
-cw_tms0 tms0 0 4.5f
-cw_tms0b tms0b 0 4.5f
-cw_tms1 tms1 0 4.5f
-cw_tms1b tms1b 0 4.5f
+* pins held for the whole run: enabled, TM1 low
+vcen cen 0 0
+vtm1 tm1 0 0
 
 * offset of one more sense amplifier: its split ramps from -60 to +60 mV while SE fires once a ns
 * SE is low for only 0.65 ns between firings here, against a whole precharge phase in the macro, so
@@ -186,10 +42,7 @@ cload_saob_offset saob_offset 0 2f
 
 * power-up state: cycle latch set, input latches at the pins' first levels, cells in a checkerboard
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0
-.ic v(xio.a0_store)={vdd} v(xio.a1_store)={vdd} v(xio.a2_store)={vdd} v(xio.a3_store)={vdd}
-.ic v(xio.wen_store)=0 v(xio.tm0_store)=0 v(xio.tm1_store)=0
-
-.ic v(xio.d0_store)=0 v(xio.d1_store)=0 v(xio.d2_store)=0 v(xio.d3_store)=0 v(xio.d4_store)=0 v(xio.d5_store)=0 v(xio.d6_store)=0 v(xio.d7_store)=0 v(xio.d8_store)=0 v(xio.d9_store)=0 v(xio.d10_store)=0 v(xio.d11_store)=0 v(xio.d12_store)=0 v(xio.d13_store)=0 v(xio.d14_store)=0 v(xio.d15_store)=0
+.ic v(xwen.store)=0 v(xtm.tm0_store)=0 v(xtm.tm1_store)=0 v(xd15.store)=0
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)={0*vdd} v(xr15c15.qb)={1*vdd}
 .ic v(xr0c15.q)={1*vdd} v(xr0c15.qb)={0*vdd}

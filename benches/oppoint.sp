@@ -1,4 +1,5 @@
 read path at its operating point, for the replica sizing function
+.include cells/decoder.sp
 * run with --schematic, so the device names below survive
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 blanktrack replica bench: replica row, replica column and SE driver at each TM setting
+.include cells/decoder.sp
 * one read a cycle at TM = 00, 01, 10 and 11, then a write with the TM selects at the write's default;
 * PREB and WLEN come from buffers as control would give them, TM selects change during precharge
 

@@ -107,6 +107,13 @@ def array_state():
     return lines
 
 
+def store_node(name):
+    """Store node of an input latch inside io: a0..a3, wen, tm0, tm1, d0..d15."""
+    if name.startswith("tm"):
+        return f"xtm.{name}_store"
+    return f"x{name}.store"
+
+
 def latch_state():
     """Input latches hold the pins' first levels, output latches hold 0, the cycle latch is set.
 
@@ -118,7 +125,7 @@ def latch_state():
     stores.update(wen=first["wen"], tm0=first["tm0"], tm1=first["tm1"])
     for bit in range(16):
         stores[f"d{bit}"] = first["deven"] if bit % 2 == 0 else first["dodd"]
-    lines = [f".ic v(xbt.xio.{name}_store)={{{level}*vdd}}" for name, level in stores.items()]
+    lines = [f".ic v(xbt.xio.{store_node(name)})={{{level}*vdd}}" for name, level in stores.items()]
     lines += [f".ic v(xbt.xout{bit}.qb)={{vdd}}" for bit in range(16)]
     lines.append(".ic v(xbt.xcontrol.cyc)={vdd} v(xbt.xcontrol.slaveb)=0")
     return lines

@@ -1,4 +1,6 @@
 blanktrack setup and hold of the input pins
+.include cells/io.sp
+.include cells/decoder.sp
 * one cycle from a clear cycle latch; each input class moves from its old to its new levels at its
 * own time in ns from the clock edge, set with --at, and by default stays put through the run
 
@@ -139,8 +141,8 @@ cw_dl15 dl15 0 1.50f
 
 * cycle latch clear; data latches shut on a read, so they start at the pins' levels
 .ic v(xcontrol.cyc)=0 v(xcontrol.slaveb)={vdd}
-.ic v(xio.d0_store)={vdd} v(xio.d1_store)=0 v(xio.d2_store)={vdd} v(xio.d3_store)=0 v(xio.d4_store)={vdd} v(xio.d5_store)=0 v(xio.d6_store)={vdd} v(xio.d7_store)=0
-.ic v(xio.d8_store)={vdd} v(xio.d9_store)=0 v(xio.d10_store)={vdd} v(xio.d11_store)=0 v(xio.d12_store)={vdd} v(xio.d13_store)=0 v(xio.d14_store)={vdd} v(xio.d15_store)=0
+.ic v(xio.xd0.store)={vdd} v(xio.xd1.store)=0 v(xio.xd2.store)={vdd} v(xio.xd3.store)=0 v(xio.xd4.store)={vdd} v(xio.xd5.store)=0 v(xio.xd6.store)={vdd} v(xio.xd7.store)=0
+.ic v(xio.xd8.store)={vdd} v(xio.xd9.store)=0 v(xio.xd10.store)={vdd} v(xio.xd11.store)=0 v(xio.xd12.store)={vdd} v(xio.xd13.store)=0 v(xio.xd14.store)={vdd} v(xio.xd15.store)=0
 
 .tran 10p {(edge+2.5)*1n}
 .option klu
@@ -148,31 +150,31 @@ cw_dl15 dl15 0 1.50f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd a0 a1 a2 a3 wen cen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xio.a0_store xio.a1_store xio.a2_store xio.a3_store xio.wen_store xio.tm0_store xio.tm1_store xio.d0_store xio.d1_store xio.d2_store xio.d3_store xio.d4_store xio.d5_store xio.d6_store xio.d7_store xio.d8_store xio.d9_store xio.d10_store xio.d11_store xio.d12_store xio.d13_store xio.d14_store xio.d15_store xcontrol.cyc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save vdd a0 a1 a2 a3 wen cen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xio.xa0.store xio.xa1.store xio.xa2.store xio.xa3.store xio.xwen.store xio.xtm.tm0_store xio.xtm.tm1_store xio.xd0.store xio.xd1.store xio.xd2.store xio.xd3.store xio.xd4.store xio.xd5.store xio.xd6.store xio.xd7.store xio.xd8.store xio.xd9.store xio.xd10.store xio.xd11.store xio.xd12.store xio.xd13.store xio.xd14.store xio.xd15.store xcontrol.cyc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 run
-let a0_store = v(xio.a0_store)
-let a1_store = v(xio.a1_store)
-let a2_store = v(xio.a2_store)
-let a3_store = v(xio.a3_store)
-let wen_store = v(xio.wen_store)
-let tm0_store = v(xio.tm0_store)
-let tm1_store = v(xio.tm1_store)
-let d0_store = v(xio.d0_store)
-let d1_store = v(xio.d1_store)
-let d2_store = v(xio.d2_store)
-let d3_store = v(xio.d3_store)
-let d4_store = v(xio.d4_store)
-let d5_store = v(xio.d5_store)
-let d6_store = v(xio.d6_store)
-let d7_store = v(xio.d7_store)
-let d8_store = v(xio.d8_store)
-let d9_store = v(xio.d9_store)
-let d10_store = v(xio.d10_store)
-let d11_store = v(xio.d11_store)
-let d12_store = v(xio.d12_store)
-let d13_store = v(xio.d13_store)
-let d14_store = v(xio.d14_store)
-let d15_store = v(xio.d15_store)
+let a0_store = v(xio.xa0.store)
+let a1_store = v(xio.xa1.store)
+let a2_store = v(xio.xa2.store)
+let a3_store = v(xio.xa3.store)
+let wen_store = v(xio.xwen.store)
+let tm0_store = v(xio.xtm.tm0_store)
+let tm1_store = v(xio.xtm.tm1_store)
+let d0_store = v(xio.xd0.store)
+let d1_store = v(xio.xd1.store)
+let d2_store = v(xio.xd2.store)
+let d3_store = v(xio.xd3.store)
+let d4_store = v(xio.xd4.store)
+let d5_store = v(xio.xd5.store)
+let d6_store = v(xio.xd6.store)
+let d7_store = v(xio.xd7.store)
+let d8_store = v(xio.xd8.store)
+let d9_store = v(xio.xd9.store)
+let d10_store = v(xio.xd10.store)
+let d11_store = v(xio.xd11.store)
+let d12_store = v(xio.xd12.store)
+let d13_store = v(xio.xd13.store)
+let d14_store = v(xio.xd14.store)
+let d15_store = v(xio.xd15.store)
 let cyc = v(xcontrol.cyc)
 wrdata setup_hold.dat vdd a0 a1 a2 a3 wen cen tm0 tm1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 a0_store a1_store a2_store a3_store wen_store tm0_store tm1_store d0_store d1_store d2_store d3_store d4_store d5_store d6_store d7_store d8_store d9_store d10_store d11_store d12_store d13_store d14_store d15_store cyc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 .endc

@@ -1,0 +1,115 @@
+* critical read path of the macro: row 15, column 15, the replica and the timing
+* Column 15 and row 15 are the critical pair. The schematic carries wire capacitance but no wire
+* resistance, so no column is electrically farther than another in it; column 15 sits at the far end
+* of the word line and the SE line from their drivers, and row 15 at the far end of the predecode
+* lines, which makes them the latest once resistance is extracted.
+* Every block on the path is the product's own leaf cell. The rest of the macro is a load of the same
+* kit devices at the same sizes, so each shared net keeps the gates it drives in the whole macro. The
+* address pins hold row 15, so the predecoders' address inputs sit at the rails, and the idle word
+* lines of column 15 are held low as their drivers hold them.
+
+* timing and latches
+xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
+xenable len lenb leni vdd 0 latch_enable
+xwen wen leni lenb clk ckb wenl wenlb vdd 0 in_latch
+xtm tm0 tm1 leni lenb clk ckb wenl wenlb tms0 tms0b tms1 tms1b vdd 0 tm_select
+xd15 dpin leni lenb clk ckb wenl wenlb dl15 vdd 0 data_latch
+
+* four address latches and fifteen data latches, as gates on the latch clocks and WEN
+xload_leni 0 leni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=19
+xload_lenb vdd lenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=19
+xload_ckbn 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=19
+xload_ckbp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=19
+xload_clkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=19
+xload_clkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=19
+xload_wenlb 0 wenlb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xload_wenl vdd wenl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=15
+
+* row 15 and the replica row
+xtiming wlen wloff det wlen_rows rwl wlvdd0 wlvdd1 wlvdd2 wlvdd3 vdd 0 row_timing
+xlower0 lower0 wlen_rows 0 0 vdd 0 predecoder
+xlower1 lower1 wlen_rows 0 vdd vdd 0 predecoder
+xlower2 lower2 wlen_rows vdd 0 vdd 0 predecoder
+xlower3 lower3 wlen_rows vdd vdd vdd 0 predecoder
+xupper0 upper0 wlen_rows 0 0 vdd 0 predecoder
+xupper1 upper1 wlen_rows 0 vdd vdd 0 predecoder
+xupper2 upper2 wlen_rows vdd 0 vdd 0 predecoder
+xupper3 upper3 wlen_rows vdd vdd vdd 0 predecoder
+xrow15 wl15 lower3 upper3 wloff wlvdd3 vdd 0 wl_driver
+
+* three idle rows on each of lower3 and upper3, and fifteen idle pull-downs on WLOFF
+* The idle rows on lower3 have their upper line high, so the stack under the upper pfet sits at
+* ground and the lower pfet never inverts.
+xload_lower3_n 0 lower3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
+xload_lower3_p 0 lower3 0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97 m=3
+xload_upper3_n 0 upper3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
+xload_upper3_p vdd upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94 m=3
+xload_wloff 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+
+* replica column and SE driver
+xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
+xse rbl wenl preb se wloff det vdd 0 se_driver
+
+* critical column
+xr15c15 bl15 blb15 wl15 vdda 0 bitcell
+xr0c15 bl15 blb15 0 vdda 0 bitcell
+xr1c15 bl15 blb15 0 vdda 0 bitcell
+xr2c15 bl15 blb15 0 vdda 0 bitcell
+xr3c15 bl15 blb15 0 vdda 0 bitcell
+xr4c15 bl15 blb15 0 vdda 0 bitcell
+xr5c15 bl15 blb15 0 vdda 0 bitcell
+xr6c15 bl15 blb15 0 vdda 0 bitcell
+xr7c15 bl15 blb15 0 vdda 0 bitcell
+xr8c15 bl15 blb15 0 vdda 0 bitcell
+xr9c15 bl15 blb15 0 vdda 0 bitcell
+xr10c15 bl15 blb15 0 vdda 0 bitcell
+xr11c15 bl15 blb15 0 vdda 0 bitcell
+xr12c15 bl15 blb15 0 vdda 0 bitcell
+xr13c15 bl15 blb15 0 vdda 0 bitcell
+xr14c15 bl15 blb15 0 vdda 0 bitcell
+xcolumn15 bl15 blb15 preb we dl15 vdd 0 column
+xsense15 bl15 blb15 se sao15 saob15 vdd 0 sense_amp
+xout15 sao15 saob15 q15 vdd 0 out_latch
+xload_q15 q15 0 0 vdd vdd qn15 sky130_fd_sc_hd__inv_1
+cload_q15 q15 0 5f
+
+* fifteen idle columns on PREB and WE
+xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=45
+xload_we 0 we 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=30
+
+* fifteen idle sense amplifiers on SE: isolation pfets at precharged bitlines, footers, and the
+* output gates' inverter with the two NOR inputs it drives
+xload_se_iso vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=30
+xload_se_foot 0 se 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+xload_se_invp seb_idle se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xload_se_invn seb_idle se 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xload_seb_p vdd seb_idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 m=30
+xload_seb_n 0 seb_idle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=30
+* wiring inside each drawn sense amplifier, from its C-only extraction: 3.2 fF on SE and 1.6 fF on
+* its inverted copy
+cload_se_sa se 0 48f
+cload_seb_sa seb_idle 0 24f
+
+* wires, and 15 cells of gate and wire on the critical row
+cload_wl15 wl15 0 31f
+cw_bl15 bl15 0 9.6f
+cw_blb15 blb15 0 9.6f
+cw_sao15 sao15 0 1.5f
+cw_saob15 saob15 0 1.5f
+cw_dl15 dl15 0 1.5f
+cw_se se 0 10.2f
+cw_preb preb 0 10.2f
+cw_we we 0 10.2f
+cw_wlen wlen 0 6f
+cw_rbl rbl 0 1.5f
+cw_rwl rwl 0 3f
+cw_det det 0 4.5f
+cw_wloff wloff 0 6f
+cw_ckb ckb 0 15f
+cw_clk clk 0 15f
+cw_len len 0 15f
+cw_wenl wenl 0 4.5f
+cw_tms0 tms0 0 4.5f
+cw_tms0b tms0b 0 4.5f
+cw_tms1 tms1 0 4.5f
+cw_tms1b tms1b 0 4.5f

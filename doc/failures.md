@@ -200,3 +200,29 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   latch's clear (addressing bench), and precharge had no time left before the next edge.
 - Fix: the bench runs at the macro bench's 6 ns period; at ss without mismatch it splits 1492 mV at TM = 01
   with no failure.
+
+## CI over its CPU budget
+- Symptom: .ci/run took 311.5 CPU minutes on 8 cores against the 160 that a 2-core machine allows; the 200
+  mismatch samples took 245 of them at about 74 s each.
+- Cause: ngspice's subcircuit expansion grows with the square of the device count, since every SKY130 MOS is
+  a subcircuit with 48 model bins that each instance copies: 100 devices expand in 0.5 s, 400 in 3.1 s and
+  1,600 in 47 s. The mismatch bench held 1,381 devices (the whole io and decoder and 17 drawn sense
+  amplifiers), and took 42 s to expand, 11 s to parse and 37 s to simulate on one thread. The decks did
+  not set num_threads, so ngspice also ran two threads each.
+- Fix: io and decoder became levels of leaf cells (in_latch, data_latch, tm_select, latch_enable,
+  predecoder, wl_driver, row_timing; netgen matches each level to its old flat netlist), and
+  benches/read_path.inc builds the critical row and column from those leaves, with the rest of the macro
+  as kit-device gate loads at the same sizes and the drawn sense amplifier's wiring as a capacitor. The
+  mismatch bench then holds about 620 devices and takes about 21 s a sample; the tm bench uses the same
+  path (37 s a corner against about 3 minutes). Every configuration sets num_threads=1.
+- Check: without mismatch at tt the new path gives 1448 mV of split at TM = 01 and 566 mV at TM = 00
+  against 1486 and 639 mV on the old bench, which lacked the fifteen idle columns' precharge and write
+  gates on PREB and WE; word line to SE is 307 ps against 312 ps. tm_step at tt and ff is 120.7 and
+  85.4 ps, as before (tm bench, schematic of the periphery with the drawn blocks extracted).
+
+## Drain capacitance probe at zero drain bias
+- Symptom: sizing/oppoint.txt changed its pfet drain capacitance by 2.6% at tt, ff and fs when the decoder
+  became a level, while every other figure stayed the same.
+- Cause: the probe's pfet has drain, source and gate at VDD, where BSIM4 picks its source and drain by the
+  sign of a vanishing Vds, so numerical noise of a different matrix order flips the charge partition.
+- Fix: none needed for the sizes (tests/test_sizing_cells.py still passes); the file was rebuilt.
