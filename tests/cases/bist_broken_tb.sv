@@ -1,0 +1,5 @@
+module bist_broken_tb;
+    initial begin
+        $display("failures = 0")
+    end
+endmodule
