@@ -46,7 +46,9 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
      - high
      - FAILCOUNT and FAILBITS beside FAILA, a model that fails reads below the sense offset, and injected
        faults in the sequencer's bench.
-     - not built yet (sequencer and model are pending).
+     - bist bench on the model (``signoff sim signoff/blanktrack.toml bist --corner tt``): a stuck cell
+       gives 3 or 2 failures at one address and bit at every TM setting, and a weak column 32, 20, 8 and 0
+       failures in its bit; the planted fault march_down_elements fails the logic_bench row.
    * - 6
      - The CI time did not add up and the planted faults were not counted.
      - high
@@ -106,10 +108,10 @@ against the circuit as built.
        bit at TM = 00 and 01 and none at 10 and 11. It fits neither the cell rule nor the timing rule, and a
        tester that follows the fall to zero blames timing.
      - medium
-     - Not built yet. The diagnosis rule must say that a few failures at one address and bit mark a weak
-       cell even where they vanish at later settings, and the sequencer's bench must inject such a cell.
-       Both are listed as pending with the sequencer.
-     - none yet
+     - The diagnosis rule (doc/datasheet_logic.md) names a weak cell where a few failures at one address
+       and bit vanish at later settings, and the sequencer's bench injects such a cell.
+     - bist bench on the model: the weak cell fails 2 reads at TM = 00 and 01 and none at 10 and 11, and the
+       bench's diagnosis names it a weak cell.
 
 Findings 13 to 18 were raised against the first macro on transistors, and 19 to 23 against the repair
 planned from them. Unless a row says otherwise, its figures come from `signoff sim` runs of this tree at tt,

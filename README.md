@@ -38,7 +38,9 @@ SIGNOFF PASS for sense_amp and se_driver.
 | least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
 | energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
 | model access against transistors | 15 % | not built | | |
-| sequencer bench, reset test, flow | 0 errors, 0 unknowns, 0 violations, slack 0 | not built | | |
+| sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
+| sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
+| sequencer's flow | 0 violations, slack 0 | not built | | |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
 | sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
@@ -52,6 +54,9 @@ The mismatch bench also reads at TM = 00, the stress setting, and prints its fig
 | ff | 410 | 837 to 888 | 277 to 320 |
 | sf | 405 | 1288 to 1371 | 450 to 524 |
 | fs | 285 | 1343 to 1445 | 489 to 599 |
+
+The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --corner tt` on the tree that
+added the sequencer, and run on the real-number model (doc/datasheet_logic.md).
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -88,8 +93,8 @@ Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (
 
 ## Setting up and running
 
-The project needs the machine's EDA tools on the PATH: ngspice 45, Magic and netgen for the drawn blocks, the
-SKY130 kit under `$PDK_ROOT`, and
+The project needs the machine's EDA tools on the PATH: ngspice 45, Magic and netgen for the drawn blocks,
+Icarus Verilog 13 for the sequencer and the model, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the locked limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list. Python 3 with pytest runs the tests.
@@ -234,6 +239,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | oppoint | the read path at its operating point: read stack, replica cell, detector, a switch pair, decoder drive, capacitance probes | the figures of sizing/oppoint.txt | none (`make sizing-point`, 5 runs) | about 10 s |
 | sense_amp, se_driver, rbl_fall | each drawn block alone, in its own configuration, extracted | decide_ps, se_ps, fall_ps_tm01 and step_min_ps, and their error counts | 3 corners at -20, 27 and 85 C each | under 1 min |
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
+| bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
 the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
@@ -283,5 +289,7 @@ cells, the benches and the rebuilt views. `.ci/run` installs pytest and runs `ma
 
 - doc/design_review.rst: the review of the plan, with the runs that cover each finding.
 - doc/failures.md: the design failures met so far, with cause and fix.
+- doc/datasheet_logic.md: the March C- sequencer, its ports and the test-mode diagnosis rule, with the bench's
+  figures.
 - doc/corners.md: the bitcell's device thresholds at each corner, and each block's shortest bench at the
   crossings of the operating range.
