@@ -37,8 +37,9 @@ module blanktrack_bist (
         .FAILA(FAILA)
     );
 
-    // The sequencer launches on the edge that the macro samples. In this zero-delay simulation 0.1 ns
-    // stands for its flip-flops' clock-to-output delay, which the macro's hold needs; synthesis drops it.
+    // The sequencer launches on the edge that the macro samples. In the zero-delay simulation 0.1 ns stands
+    // for its flip-flops' clock-to-output delay, which the macro's hold needs. Synthesis ignores the delays
+    // (read_slang --ignore-timing).
     localparam real LAUNCH_NS = 0.1;
 
     logic [3:0]  launched_a;
