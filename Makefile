@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 GENERATED := build/netlists
 
-.PHONY: all netlists test signoff check macro energy setup-hold corners oppoint sizing-point
+.PHONY: all netlists test signoff check macro bist energy setup-hold corners oppoint sizing-point
 
 all: netlists
 
@@ -29,6 +29,10 @@ check: test signoff
 
 macro:
 	$(SIGNOFF) sim signoff/blanktrack.toml macro --corner tt
+
+# the sequencer's reset test and self-checking bench around the model, in Icarus
+bist:
+	$(SIGNOFF) sim signoff/blanktrack.toml bist --corner tt --out build/runs/bist
 
 # the macro with an ammeter in each block's supply (typical corner, outside CI)
 energy: netlists

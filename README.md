@@ -101,6 +101,7 @@ pending list. Python 3 with pytest runs the tests.
 
 ```
 make macro       # the whole macro at the typical corner (signoff sim, about 4 minutes)
+make bist        # the sequencer's reset test and self-checking bench around the model (a few seconds)
 make check       # tests, then signoff run on every configuration in signoff/
 make energy      # read energy of each block group at the typical corner (about 11 minutes)
 make setup-hold  # setup and hold of each input at every corner (86 CPU minutes, two runs at a time)

@@ -4,8 +4,8 @@ blanktrack_bist is the macro with its test sequencer. march_c (rtl/march_c.sv) i
 SystemVerilog, and the wrapper (rtl/blanktrack_bist.sv) places it beside the macro. While BIST is high the
 sequencer drives the macro's A, D, WEN and CEN from flip-flops on CLK, and TM still comes from the pins.
 With BIST low the pins reach the macro directly. The sequencer launches its commands on the same rising
-edge that the macro samples. The macro's hold is at most 0.062 ns over the five corners (the setup and hold
-table in the README), which the flip-flops' clock-to-output delay covers.
+edge that the macro samples. The macro's hold is at most 0.062 ns over the five corners (`make setup-hold`,
+the README's input timing table), which the flip-flops' clock-to-output delay covers.
 
 ## Ports
 
