@@ -186,7 +186,8 @@ TM = 01 load and a TM setting never shortens a write.
 ## Blocks
 
 Each leaf is one SPICE subcircuit of transistors under cells/, with every device given its junction areas and
-perimeters. The array and the top level are typed out by the scripts beside them, and signoff's rebuilt check
+perimeters. The decoder and io are levels that place their leaves, so a bench can hold a slice of them. The
+array and the top level are typed out by the scripts beside them, and signoff's rebuilt check
 holds the committed netlists equal to fresh ones. Wire loads between blocks sit in the top level at 0.15 fF per
 um of route.
 
@@ -196,9 +197,16 @@ um of route.
 | array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
 | column | cells/column.sp | precharge and equalize, write driver | 9 |
 | sense_amp | cells/sense_amp.sp, layout/sense_amp.tcl | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
-| decoder | cells/decoder.sp | WLEN lead stages, NAND3 predecode, NOR2 rows, two-stage WL drivers under word-line-off headers, replica row closed by DET | 210 |
+| row_timing | cells/row_timing.sp | WLEN lead stages to the rows, word-line-off headers, replica row closed by DET | 18 |
+| predecoder | cells/predecoder.sp | NAND3 of the row enable and two address bits | 6 |
+| wl_driver | cells/wl_driver.sp | NOR2 of two predecode lines, two-stage WL driver under its group's header, WLOFF pull-down | 9 |
+| decoder | cells/decoder.sp | level: row_timing, 8 predecoders, 16 wl_drivers | 210 |
 | control | cells/control.sp | clock buffer, CKB, cycle latch, PREB, WLEN, WE, LEN, write extension | 82 |
-| io | cells/io.sp | clocked input latches for A, WEN, TM and D, TM select | 324 |
+| latch_enable | cells/latch_enable.sp | LEN buffer for the input latches | 4 |
+| in_latch | cells/in_latch.sp | clocked input latch with keeper, true and complement outputs (A, WEN) | 12 |
+| tm_select | cells/tm_select.sp | two TM latches and the read-only TM select | 36 |
+| data_latch | cells/data_latch.sp | clocked data latch, open only on writes through a series gate on the latched WEN | 14 |
+| io | cells/io.sp | level: latch_enable, 5 in_latches, tm_select, 16 data_latches | 324 |
 | out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
 | replica | cells/replica.sp, layout/replica.tcl | 4 replica and 12 dummy cells, RBL precharge, TM switches and load units | 110 |
 | se_driver | cells/se_driver.sp, layout/se_driver.tcl | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer | 26 |
@@ -228,9 +236,9 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 2.5 min |
-| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 1.5 min |
-| tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
+| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 3.6 min |
+| mismatch | the critical read path of benches/read_path.inc (control, the WEN, TM and one data latch, the row enable, 8 predecoders and row 15's driver, replica, se_driver, the critical column's 16 cells, column, sense amplifier and output latch, the rest of the macro as gate loads of the same kit devices), one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 21 s |
+| tm | the critical read path of benches/read_path.inc; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 37 s |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
@@ -244,6 +252,11 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
 the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
+
+The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
+expansion of SKY130's MOS subcircuits grows with the square of the device count (about 47 s for 1,600
+devices on one thread). The path holds about 640 devices against the macro's 2,864, and each shared net
+keeps the gates that the whole macro hangs on it (doc/failures.md, "CI over its CPU budget").
 
 The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times
 as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same errors and read energy
