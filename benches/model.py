@@ -1,7 +1,8 @@
-"""Model bench: block runs give the model's parameters, Icarus reads with the model, and one read runs
-on transistors; prints model_access_ns, spice_access_ns and access_error_pct."""
+"""The model bench: the model's parameters from block runs at the corner, its access time in Icarus, and
+one read on transistors."""
 
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -19,7 +20,7 @@ TESTBENCH = HERE / "model_read_tb.sv"
 READ_PATH = HERE / "read_path.inc"
 PARAMETERS = "params.txt"
 
-# SE settings in the order of the model's names wl_se_tm0_ns to wl_se_tm3_ns, with the TM pins
+# TM0 and TM1 of wl_se_tm0_ns to wl_se_tm3_ns
 SETTINGS = ((0, 0), (1, 0), (0, 1), (1, 1))
 DEFAULT_SETTING = 1
 STEP = "10p"
@@ -46,12 +47,12 @@ def environment():
     return settings
 
 
-def deck(settings, title, body, control):
+def deck(settings, title, bodies, control):
     return "\n".join([
         title,
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
-        f".include {body}",
+        *[f".include {body}" for body in bodies],
         ".option klu",
         ".control",
         "set num_threads=1",
@@ -69,7 +70,10 @@ def simulate(settings, name, text):
     folder = Path(settings["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasureError(f"{name}: cannot run ngspice: {error}") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -87,7 +91,8 @@ def wordline(settings):
         f"tran {STEP} {STOP}",
         "wrdata wordline.dat v(clk) v(wl15)",
     ]
-    simulate(settings, "wordline", deck(settings, "model bench: clock to word line", HERE / "model_wordline.inc", control))
+    text = deck(settings, "model bench: clock to word line", [HERE / "model_wordline.inc"], control)
+    simulate(settings, "wordline", text)
     table = measure.read_table(Path(settings["SIGNOFF_DIR"]) / "wordline.dat")
     return {"clk_wl_ns": 1e9 * measure.delay(table, ("v(clk)", "rise"), ("v(wl15)", "rise"), vdd / 2)}
 
@@ -110,16 +115,19 @@ def replica(settings):
         else:
             control.append(f"stop when v(se) > {0.9 * vdd:.4g}")
         control += [f"tran {STEP} {STOP}", f"wrdata replica_tm{tm1}{tm0}.dat {probes}"]
-    simulate(settings, "replica", deck(settings, "model bench: word line to SE and Q", HERE / "model_replica.inc", control))
+    text = deck(settings, "model bench: word line to SE and Q", [HERE / "model_replica.inc"], control)
+    simulate(settings, "replica", text)
 
     folder = Path(settings["SIGNOFF_DIR"])
     values = {}
     for index, (tm0, tm1) in enumerate(SETTINGS):
         table = measure.read_table(folder / f"replica_tm{tm1}{tm0}.dat")
-        values[f"wl_se_tm{index}_ns"] = 1e9 * measure.delay(table, ("v(wl15)", "rise"), ("v(se)", "rise"), vdd / 2)
+        delay = measure.delay(table, ("v(wl15)", "rise"), ("v(se)", "rise"), vdd / 2)
+        values[f"wl_se_tm{index}_ns"] = 1e9 * delay
         if index == DEFAULT_SETTING:
-            values.update(read_at_se(table, vdd))
-    return values
+            parameters, figures = read_at_se(table, vdd)
+            values.update(parameters)
+    return values, figures
 
 
 def read_at_se(table, vdd):
@@ -127,8 +135,8 @@ def read_at_se(table, vdd):
     word_line = measure.crossing(time, measure.column(table, "v(wl15)"), vdd / 2, "rise")
     sense = measure.crossing(time, measure.column(table, "v(se)"), vdd / 2, "rise", after=word_line)
     outputs = {
-        "read 0": measure.crossing(time, measure.column(table, "v(q_read0)"), vdd / 2, "fall", after=sense) - sense,
-        "read 1": measure.crossing(time, measure.column(table, "v(q_read1)"), vdd / 2, "rise", after=sense) - sense,
+        name: measure.crossing(time, measure.column(table, column), vdd / 2, edge, after=sense) - sense
+        for name, column, edge in (("read 0", "v(q_read0)", "fall"), ("read 1", "v(q_read1)", "rise"))
     }
     charge, swing, capacitance = measure.charge_over_swing(
         time, measure.column(table, "i(vcell)"), measure.column(table, "v(bl_read0)"), word_line, sense)
@@ -136,29 +144,34 @@ def read_at_se(table, vdd):
         "se_q_ns": 1e9 * measure.worst(outputs)[1],
         "cell_ua": 1e6 * charge / (sense - word_line),
         "bitline_ff": 1e15 * capacitance,
-        "split_mv": 1e3 * swing,
+    }, {
+        "se_q_read0_ns": 1e9 * outputs["read 0"],
+        "se_q_read1_ns": 1e9 * outputs["read 1"],
+        "split_tm01_mv": 1e3 * swing,
     }
 
 
-def typed(corner):
+def typed(corner, path=TYPED):
+    """The typed parameters of one corner, and the runs that made them."""
     try:
-        data = tomllib.loads(TYPED.read_text())
+        data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{TYPED.name}: {error}") from error
-    if corner not in data:
-        raise MeasureError(f"{TYPED.name} has no table for corner {corner}")
-    values = data[corner]
+        raise MeasureError(f"{path}: {error}") from error
+    values = data.get(corner)
+    if not isinstance(values, dict):
+        raise MeasureError(f"{path} has no table for corner {corner}")
     missing = [name for name in TYPED_NAMES if name not in values]
     extra = [name for name in values if name not in TYPED_NAMES]
     if missing or extra:
-        raise MeasureError(f"{TYPED.name} [{corner}]: missing {missing}, unknown {extra}")
+        raise MeasureError(f"{path} [{corner}]: missing {', '.join(missing) or 'none'}, "
+                           f"unknown {', '.join(extra) or 'none'}")
     for name in TYPED_NAMES:
         if not isinstance(values[name], (int, float)) or isinstance(values[name], bool):
-            raise MeasureError(f"{TYPED.name} [{corner}]: {name} is not a number")
+            raise MeasureError(f"{path} [{corner}]: {name} is not a number")
     sources = data.get("source", {})
     for group in ("offset", "cycle", "input_timing"):
-        if not isinstance(sources.get(group), str):
-            raise MeasureError(f"{TYPED.name} names no run for {group}")
+        if not isinstance(sources.get(group), str) or not sources[group].strip():
+            raise MeasureError(f"{path} names no run for {group}")
     return {name: float(values[name]) for name in TYPED_NAMES}, sources
 
 
@@ -168,17 +181,19 @@ def icarus(settings, parameters):
     for path in (MODEL, TESTBENCH):
         if not path.exists():
             raise MeasureError(f"{path.relative_to(ROOT)} is missing")
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-o", "model_read.vvp", str(MODEL), str(TESTBENCH)],
-        cwd=folder, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog exited with {build.returncode}: {(build.stdout + build.stderr).strip()}")
-    run = subprocess.run(["vvp", "-n", "model_read.vvp", f"+blanktrack_params={parameters}"],
-                         cwd=folder, capture_output=True, text=True)
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", "model_read.vvp", str(MODEL), str(TESTBENCH)],
+                               cwd=folder, capture_output=True, text=True)
+        (folder / "iverilog.log").write_text(build.stdout + build.stderr)
+        if build.returncode != 0:
+            raise MeasureError(f"iverilog exited with {build.returncode}: {(build.stdout + build.stderr).strip()}")
+        run = subprocess.run(["vvp", "-n", "model_read.vvp", f"+blanktrack_params={parameters}"],
+                             cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasureError(f"cannot run Icarus: {error}") from error
     log = run.stdout + run.stderr
     (folder / "vvp.log").write_text(log)
-    if run.returncode != 0 or "FATAL" in log.upper() or "ERROR" in log.upper():
+    if run.returncode != 0 or re.search(r"^(FATAL|ERROR|WARNING):", log, re.MULTILINE):
         raise MeasureError(f"the model's read failed (vvp exit {run.returncode}), see vvp.log")
     figures = measure.read_figures(log, ["model_access_ns", "model_read_errors"])
     if figures["model_read_errors"] != 0:
@@ -187,10 +202,28 @@ def icarus(settings, parameters):
 
 
 def transistor_read(settings):
-    """CLK pin to the last Q pin of one read of the critical cell on transistors."""
+    """CLK pin to Q15 of one read of the critical cell on transistors, on the critical read path."""
     if not READ_PATH.exists():
         raise MeasureError(f"{READ_PATH.relative_to(ROOT)} is missing")
-    raise MeasureError("the transistor read is not written yet")
+    vdd = settings["vdd"]
+    control = [
+        "save v(clk) v(wl15) v(se) v(q15)",
+        f"stop when v(q15) < {0.1 * vdd:.4g}",
+        f"tran {STEP} {STOP}",
+        "wrdata read.dat v(clk) v(wl15) v(se) v(q15)",
+    ]
+    text = deck(settings, "model bench: one read on transistors", [READ_PATH, HERE / "model_read.inc"], control)
+    simulate(settings, "read", text)
+    table = measure.read_table(Path(settings["SIGNOFF_DIR"]) / "read.dat")
+    time = table["time"]
+    edges = [measure.crossing(time, measure.column(table, "v(clk)"), vdd / 2, "rise")]
+    for name, edge in (("v(wl15)", "rise"), ("v(se)", "rise"), ("v(q15)", "fall")):
+        edges.append(measure.crossing(time, measure.column(table, name), vdd / 2, edge, after=edges[-1]))
+    return 1e9 * (edges[-1] - edges[0]), {
+        "spice_clk_wl_ns": 1e9 * (edges[1] - edges[0]),
+        "spice_wl_se_ns": 1e9 * (edges[2] - edges[1]),
+        "spice_se_q_ns": 1e9 * (edges[3] - edges[2]),
+    }
 
 
 def main():
@@ -199,8 +232,8 @@ def main():
     corner = settings["SIGNOFF_CORNER"]
 
     values = wordline(settings)
-    values.update(replica(settings))
-    split_mv = values.pop("split_mv")
+    timed, figures = replica(settings)
+    values.update(timed)
     extra, sources = typed(corner)
     values.update(extra)
     parameters = {name: values[name] for name in TIMED + TYPED_NAMES}
@@ -216,10 +249,12 @@ def main():
     measure.write_parameters(folder / PARAMETERS, parameters, comments)
 
     model_ns = icarus(settings, folder / PARAMETERS)
-    spice_ns = transistor_read(settings)
-    for name, value in parameters.items():
+    spice_ns, segments = transistor_read(settings)
+    figures.update(segments)
+    for name in TIMED:
+        print(f"{name} = {parameters[name]:.6g}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"split_tm01_mv = {split_mv:.1f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"spice_access_ns = {spice_ns:.4f}")
     print(f"access_error_pct = {100 * abs(model_ns - spice_ns) / spice_ns:.2f}")

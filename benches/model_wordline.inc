@@ -1,6 +1,7 @@
 * model bench, clock to word line: a read of row 15 from a clear cycle latch
-* The run stops once the word line is up, before the replica fires, so the replica, SE driver and
-* columns are there as the loads they put on PREB, RWL, DET and word-line-off.
+* The run stops once the word line is up, before the replica fires, so the replica and SE driver are
+* there as the drivers and loads of PREB, RWL, DET and word-line-off. The data latches, idle rows and
+* columns are their gates, as on the critical read path.
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -18,70 +19,77 @@ xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
 xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
 xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
-xdrive_d 0 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
 
-* timing and addressing
+* clock buffer, control and the input latches
 xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
-xio len clk ckb a0 a1 a2 a3 wen tm0 tm1 dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin dpin a0l a0b a1l a1b a2l a2b a3l a3b wenl tms0 tms0b tms1 tms1b dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 io
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xenable len lenb leni vdd 0 latch_enable
+xa0 a0 leni lenb clk ckb a0l a0b vdd 0 in_latch
+xa1 a1 leni lenb clk ckb a1l a1b vdd 0 in_latch
+xa2 a2 leni lenb clk ckb a2l a2b vdd 0 in_latch
+xa3 a3 leni lenb clk ckb a3l a3b vdd 0 in_latch
+xwen wen leni lenb clk ckb wenl wenlb vdd 0 in_latch
+xtm tm0 tm1 leni lenb clk ckb wenl wenlb tms0 tms0b tms1 tms1b vdd 0 tm_select
+
+* sixteen data latches, as gates on the latch clocks and WEN
+xload_leni 0 leni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+xload_lenb vdd lenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
+xload_ckbn 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+xload_ckbp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=16
+xload_clkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
+xload_clkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=16
+xload_wenlb 0 wenlb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+xload_wenl vdd wenl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
+
+* decoder: row timing, the eight predecoders and row 15's driver
+xtiming wlen wloff det wlen_rows rwl wlvdd0 wlvdd1 wlvdd2 wlvdd3 vdd 0 row_timing
+xlower0 lower0 wlen_rows a1b a0b vdd 0 predecoder
+xlower1 lower1 wlen_rows a1b a0l vdd 0 predecoder
+xlower2 lower2 wlen_rows a1l a0b vdd 0 predecoder
+xlower3 lower3 wlen_rows a1l a0l vdd 0 predecoder
+xupper0 upper0 wlen_rows a3b a2b vdd 0 predecoder
+xupper1 upper1 wlen_rows a3b a2l vdd 0 predecoder
+xupper2 upper2 wlen_rows a3l a2b vdd 0 predecoder
+xupper3 upper3 wlen_rows a3l a2l vdd 0 predecoder
+xrow15 wl15 lower3 upper3 wloff wlvdd3 vdd 0 wl_driver
+
+* three idle rows on each of lower3 and upper3, and fifteen idle pull-downs on WLOFF
+* The idle rows on lower3 have their upper line high, so the stack under the upper pfet sits at
+* ground and the lower pfet never inverts.
+xload_lower3_n 0 lower3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
+xload_lower3_p 0 lower3 0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97 m=3
+xload_upper3_n 0 upper3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
+xload_upper3_p vdd upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94 m=3
+xload_wloff 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+
+* replica column and SE driver
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
 xse rbl wenl preb se wloff det vdd 0 se_driver
 
-* columns on precharged bitlines, loading PREB, WE and the data lines
-xcolumn0 vdd vdd preb we dl0 vdd 0 column
-xcolumn1 vdd vdd preb we dl1 vdd 0 column
-xcolumn2 vdd vdd preb we dl2 vdd 0 column
-xcolumn3 vdd vdd preb we dl3 vdd 0 column
-xcolumn4 vdd vdd preb we dl4 vdd 0 column
-xcolumn5 vdd vdd preb we dl5 vdd 0 column
-xcolumn6 vdd vdd preb we dl6 vdd 0 column
-xcolumn7 vdd vdd preb we dl7 vdd 0 column
-xcolumn8 vdd vdd preb we dl8 vdd 0 column
-xcolumn9 vdd vdd preb we dl9 vdd 0 column
-xcolumn10 vdd vdd preb we dl10 vdd 0 column
-xcolumn11 vdd vdd preb we dl11 vdd 0 column
-xcolumn12 vdd vdd preb we dl12 vdd 0 column
-xcolumn13 vdd vdd preb we dl13 vdd 0 column
-xcolumn14 vdd vdd preb we dl14 vdd 0 column
-xcolumn15 vdd vdd preb we dl15 vdd 0 column
+* sixteen columns on PREB and WE
+xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
+xload_we 0 we 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=32
 
-* row 15: its 16 cells on precharged bitlines and the array's word-line wire
-xrow0 vdd vdd wl15 vdda 0 bitcell
-xrow1 vdd vdd wl15 vdda 0 bitcell
-xrow2 vdd vdd wl15 vdda 0 bitcell
-xrow3 vdd vdd wl15 vdda 0 bitcell
-xrow4 vdd vdd wl15 vdda 0 bitcell
-xrow5 vdd vdd wl15 vdda 0 bitcell
-xrow6 vdd vdd wl15 vdda 0 bitcell
-xrow7 vdd vdd wl15 vdda 0 bitcell
-xrow8 vdd vdd wl15 vdda 0 bitcell
-xrow9 vdd vdd wl15 vdda 0 bitcell
-xrow10 vdd vdd wl15 vdda 0 bitcell
-xrow11 vdd vdd wl15 vdda 0 bitcell
-xrow12 vdd vdd wl15 vdda 0 bitcell
-xrow13 vdd vdd wl15 vdda 0 bitcell
-xrow14 vdd vdd wl15 vdda 0 bitcell
-xrow15 vdd vdd wl15 vdda 0 bitcell
+* row 15: its sixteen cells on precharged bitlines
+
+xr15c0 vdd vdd wl15 vdda 0 bitcell
+xr15c1 vdd vdd wl15 vdda 0 bitcell
+xr15c2 vdd vdd wl15 vdda 0 bitcell
+xr15c3 vdd vdd wl15 vdda 0 bitcell
+xr15c4 vdd vdd wl15 vdda 0 bitcell
+xr15c5 vdd vdd wl15 vdda 0 bitcell
+xr15c6 vdd vdd wl15 vdda 0 bitcell
+xr15c7 vdd vdd wl15 vdda 0 bitcell
+xr15c8 vdd vdd wl15 vdda 0 bitcell
+xr15c9 vdd vdd wl15 vdda 0 bitcell
+xr15c10 vdd vdd wl15 vdda 0 bitcell
+xr15c11 vdd vdd wl15 vdda 0 bitcell
+xr15c12 vdd vdd wl15 vdda 0 bitcell
+xr15c13 vdd vdd wl15 vdda 0 bitcell
+xr15c14 vdd vdd wl15 vdda 0 bitcell
+xr15c15 vdd vdd wl15 vdda 0 bitcell
+
+* wires of the top level at 0.15 fF per um, and the array's wire on row 15
 cw_wl15 wl15 0 7.2f
-
-* idle rows, held low
-cload_wl0 wl0 0 35f
-cload_wl1 wl1 0 35f
-cload_wl2 wl2 0 35f
-cload_wl3 wl3 0 35f
-cload_wl4 wl4 0 35f
-cload_wl5 wl5 0 35f
-cload_wl6 wl6 0 35f
-cload_wl7 wl7 0 35f
-cload_wl8 wl8 0 35f
-cload_wl9 wl9 0 35f
-cload_wl10 wl10 0 35f
-cload_wl11 wl11 0 35f
-cload_wl12 wl12 0 35f
-cload_wl13 wl13 0 35f
-cload_wl14 wl14 0 35f
-
-* wires of the top level at 0.15 fF per um
 cw_se se 0 10.2f
 cw_preb preb 0 10.2f
 cw_we we 0 10.2f
@@ -106,27 +114,10 @@ cw_tms0 tms0 0 4.5f
 cw_tms0b tms0b 0 4.5f
 cw_tms1 tms1 0 4.5f
 cw_tms1b tms1b 0 4.5f
-cw_dl0 dl0 0 1.5f
-cw_dl1 dl1 0 1.5f
-cw_dl2 dl2 0 1.5f
-cw_dl3 dl3 0 1.5f
-cw_dl4 dl4 0 1.5f
-cw_dl5 dl5 0 1.5f
-cw_dl6 dl6 0 1.5f
-cw_dl7 dl7 0 1.5f
-cw_dl8 dl8 0 1.5f
-cw_dl9 dl9 0 1.5f
-cw_dl10 dl10 0 1.5f
-cw_dl11 dl11 0 1.5f
-cw_dl12 dl12 0 1.5f
-cw_dl13 dl13 0 1.5f
-cw_dl14 dl14 0 1.5f
-cw_dl15 dl15 0 1.5f
 
-* idle state: cycle latch clear, latches holding the pins
+* idle state: cycle latch clear, latches at the pins, row 15's cells holding 0
 .ic v(xcontrol.cyc)=0 v(xcontrol.slaveb)={vdd}
-.ic v(xio.a0_store)={vdd} v(xio.a1_store)={vdd} v(xio.a2_store)={vdd} v(xio.a3_store)={vdd}
-.ic v(xio.wen_store)={vdd} v(xio.tm0_store)={vdd} v(xio.tm1_store)=0
-.ic v(xio.d0_store)=0 v(xio.d1_store)=0 v(xio.d2_store)=0 v(xio.d3_store)=0 v(xio.d4_store)=0 v(xio.d5_store)=0 v(xio.d6_store)=0 v(xio.d7_store)=0 v(xio.d8_store)=0 v(xio.d9_store)=0 v(xio.d10_store)=0 v(xio.d11_store)=0 v(xio.d12_store)=0 v(xio.d13_store)=0 v(xio.d14_store)=0 v(xio.d15_store)=0
-.ic v(xrow0.q)=0 v(xrow1.q)=0 v(xrow2.q)=0 v(xrow3.q)=0 v(xrow4.q)=0 v(xrow5.q)=0 v(xrow6.q)=0 v(xrow7.q)=0
-.ic v(xrow8.q)=0 v(xrow9.q)=0 v(xrow10.q)=0 v(xrow11.q)=0 v(xrow12.q)=0 v(xrow13.q)=0 v(xrow14.q)=0 v(xrow15.q)=0
+.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
+.ic v(xwen.store)={vdd} v(xtm.tm0_store)={vdd} v(xtm.tm1_store)=0
+.ic v(xr15c0.q)=0 v(xr15c1.q)=0 v(xr15c2.q)=0 v(xr15c3.q)=0 v(xr15c4.q)=0 v(xr15c5.q)=0 v(xr15c6.q)=0 v(xr15c7.q)=0
+.ic v(xr15c8.q)=0 v(xr15c9.q)=0 v(xr15c10.q)=0 v(xr15c11.q)=0 v(xr15c12.q)=0 v(xr15c13.q)=0 v(xr15c14.q)=0 v(xr15c15.q)=0
