@@ -183,6 +183,12 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Attempt 3: the rows' WLEN delayed by two inverters behind the replica row, and the function given the
   drawn blocks' wiring: it predicts 94 mV, and the extracted core gives 423 mV least of 40 (mismatch bench at
   tt, 40 samples).
+- Attempt 4: two more inverters (0.42/0.84) in the rows' WLEN lead, so the far-end word line opens later
+  behind the replica row: 70.5 mV least of 40 at tt (mismatch bench on the read path, drawn blocks
+  extracted), 764 mV at TM = 01, and 798 and 1017 mV least of 8 at fs and ss; the macro at tt read 0 errors
+  in 1.753 ns and 6.28 pJ. The sizing function, given the four-stage lead, asks for 20 um switches and
+  1.5/1.0 units in place of the drawn 17.65 um and 1.9/1.0, so the change waits for the function's refit
+  and a new drawing of the replica, and is not in the tree.
 - Open: the function's equations, calibrated on the schematic, do not follow the extracted core; they need
   their feedback ratios refitted to extracted runs. Listed as pending with the best figure.
 
