@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 GENERATED := build/netlists
 
-.PHONY: all netlists test signoff check macro bist energy setup-hold corners oppoint sizing-point
+.PHONY: all netlists test signoff check macro bist flow energy setup-hold corners oppoint sizing-point
 
 all: netlists
 
@@ -33,6 +33,11 @@ macro:
 # the sequencer's reset test and self-checking bench around the model, in Icarus
 bist:
 	$(SIGNOFF) sim signoff/blanktrack.toml bist --corner tt --out build/runs/bist
+
+# the sequencer through the kit's OpenROAD flow in build/flow, and a picture of its routed layout
+flow:
+	$(PYTHON) flow/flow.py
+	$(PYTHON_KLAYOUT) layout/plot.py build/flow/results/sky130hd/march_c/blanktrack/6_final.gds doc/march_c_layout.png
 
 # the macro with an ammeter in each block's supply (typical corner, outside CI)
 energy: netlists

@@ -40,7 +40,9 @@ SIGNOFF PASS for sense_amp and se_driver.
 | model access against transistors | 15 % | not built | | |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
-| sequencer's flow | 0 violations, slack 0 | not built | | |
+| sequencer's routing and DRC | 0 violations | 0 | | flow |
+| sequencer's worst slack, slow corner | 0 ns | -0.47 ns, not met | slow | flow |
+| sequencer's worst slack, fast corner | 0 ns | 0.23 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
 | sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
@@ -56,7 +58,9 @@ The mismatch bench also reads at TM = 00, the stress setting, and prints its fig
 | fs | 285 | 1343 to 1445 | 489 to 599 |
 
 The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --corner tt` on the tree that
-added the sequencer, and run on the real-number model (doc/datasheet_logic.md).
+added the sequencer, and run on the real-number model (doc/datasheet_logic.md). The three flow rows come from
+`signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the tree that added the flow,
+on the routed layout with the flow's extracted parasitics.
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -94,7 +98,8 @@ Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (
 ## Setting up and running
 
 The project needs the machine's EDA tools on the PATH: ngspice 45, Magic and netgen for the drawn blocks,
-Icarus Verilog 13 for the sequencer and the model, the SKY130 kit under `$PDK_ROOT`, and
+Icarus Verilog 13 for the sequencer and the model, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD,
+Yosys and KLayout for the sequencer's flow, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the locked limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list. Python 3 with pytest runs the tests.
@@ -102,6 +107,7 @@ pending list. Python 3 with pytest runs the tests.
 ```
 make macro       # the whole macro at the typical corner (signoff sim, about 4 minutes)
 make bist        # the sequencer's reset test and self-checking bench around the model (a few seconds)
+make flow        # the sequencer through OpenROAD on sky130hd in build/flow, and doc/march_c_layout.png (6 CPU minutes)
 make check       # tests, then signoff run on every configuration in signoff/
 make energy      # read energy of each block group at the typical corner (about 11 minutes)
 make setup-hold  # setup and hold of each input at every corner (86 CPU minutes, two runs at a time)

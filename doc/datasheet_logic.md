@@ -100,4 +100,30 @@ model starts it at 0.
 These figures come from the model, not from transistors, in the run `signoff sim signoff/blanktrack.toml
 bist --corner tt --out build/runs/bist` on this tree (failures = 0, reset_unknowns = 0). The planted fault
 tests/faults/march_down_elements.patch, applied to a copy of the tree, gives failures = 23 in the same run.
-The sequencer's OpenROAD flow has not been run.
+
+## Implementation
+
+march_c goes alone through the kit's stock OpenROAD flow on sky130hd (flow/flow.py, `make flow`) with a 6 ns
+clock. The flow repairs and times it at two Liberty corners with a 5% derate on early and late delays. The slow
+corner is ss at 1.60 V and -40 C, since at that supply the kit's -40 C library is slower than its 100 C one, and
+the fast corner is ff at 1.95 V and -40 C. The macro's pins are budgeted from its measured timing. A, D, WEN and
+CEN must settle 0.27 ns before the edge and hold 0.1 ns after it, and Q settles 3.0 ns after CLK and changes no
+sooner than 1.0 ns after it.
+
+| Figure | Value |
+|---|---|
+| routing DRC, antenna, KLayout DRC, slew, capacitance and fanout violations | 0 |
+| worst slack at the slow corner, a setup path | -0.47 ns |
+| worst slack at the fast corner, a hold path | 0.23 ns |
+| cells, fill and taps aside | 368 |
+| cell area | 3760 um2 |
+| CPU time of the flow | 5.7 min |
+
+The figures come from the routed layout with the flow's extracted parasitics, in the run `signoff sim
+signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on this tree. The slow corner misses. Q reaches
+FAILBITS, FAILCOUNT and FAIL through the 16-bit compare in the cycle after the read, and the worst such path
+(Q[11] to FAILBITS[11]) has 3.6 ns of logic in the 3.1 ns left after Q arrives. Registering Q ^ expected
+first, so that the results take the compare a cycle later, gave 0.18 ns at slow and 0.19 ns at fast in a
+trial run outside the tree.
+
+![Routed march_c](march_c_layout.png)
