@@ -122,9 +122,10 @@ module bist_tb;
         BIST = 0;
         clock_cycle();
 
-        // the first edge sees BIST rise, and the last read is compared one edge after the macro takes it
-        check({label, " DONE"}, edges - 1 == reference_count + 1,
-              $sformatf("DONE %0d edges after the start edge, expected %0d", edges - 1, reference_count + 1));
+        // The first edge sees BIST rise. The last read is compared one edge after the macro takes it, and the
+        // results take the registered compare at the next.
+        check({label, " DONE"}, edges - 1 == reference_count + 2,
+              $sformatf("DONE %0d edges after the start edge, expected %0d", edges - 1, reference_count + 2));
         check({label, " order"}, recorded == reference_count && order_errors == 0,
               $sformatf("%0d macro cycles, %0d out of March C- order, expected %0d and 0", recorded, order_errors,
                         reference_count));

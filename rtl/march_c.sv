@@ -29,6 +29,11 @@ module march_c (
     logic [15:0] expected;
     logic [3:0]  check_address;
 
+    logic        mismatch_valid;
+    logic        mismatch_last;
+    logic [15:0] mismatch;
+    logic [3:0]  mismatch_address;
+
     // position of the command launched at this edge
     logic       start;
     logic [2:0] element_now;
@@ -59,13 +64,11 @@ module march_c (
     end
 
     logic last_step, last_address, last_now, launching;
-    logic [15:0] mismatch;
 
     assign last_step = !two_steps || step_now;
     assign last_address = descending ? address_now == 4'd0 : address_now == 4'd15;
     assign last_now = last_step && last_address && element_now == LAST_ELEMENT;
     assign launching = BIST && (start || running);
-    assign mismatch = Q ^ expected;
 
     // position of the next command
     logic [2:0] element_next;
@@ -135,6 +138,22 @@ module march_c (
         end
     end
 
+    // Q settles late in the cycle after the read, so its compare is registered here and the results take
+    // it one edge later.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            mismatch_valid <= 1'b0;
+            mismatch_last <= 1'b0;
+            mismatch <= 16'd0;
+            mismatch_address <= 4'd0;
+        end else begin
+            mismatch_valid <= BIST && check;
+            mismatch_last <= BIST && check_last;
+            mismatch <= Q ^ expected;
+            mismatch_address <= check_address;
+        end
+    end
+
     // results
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -150,15 +169,15 @@ module march_c (
             FAILBITS <= 16'd0;
             FAILA <= 4'd0;
         end else begin
-            if (check && mismatch != 16'd0) begin
+            if (mismatch_valid && mismatch != 16'd0) begin
                 FAIL <= 1'b1;
                 if (FAILCOUNT != 8'd255)
                     FAILCOUNT <= FAILCOUNT + 8'd1;
                 FAILBITS <= FAILBITS | mismatch;
                 if (!FAIL)
-                    FAILA <= check_address;
+                    FAILA <= mismatch_address;
             end
-            if (check_last)
+            if (mismatch_last)
                 DONE <= 1'b1;
         end
     end

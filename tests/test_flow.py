@@ -10,7 +10,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 import flow  # noqa: E402
 
-# reports of the flow on rtl/march_c.sv, except where a test says otherwise
+# reports of the flow on march_c before its compare was registered, when the slow corner missed, except where
+# a test says otherwise
 SLACKS = CASES / "flow_corner_slack.rpt"
 SLOW_NS, FAST_NS = -0.47, 0.23
 CELLS, AREA_UM2 = 368, 3760.0

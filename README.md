@@ -41,8 +41,8 @@ SIGNOFF PASS for sense_amp and se_driver.
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
-| sequencer's worst slack, slow corner | 0 ns | -0.47 ns, not met | slow | flow |
-| sequencer's worst slack, fast corner | 0 ns | 0.23 ns | fast | flow |
+| sequencer's worst slack, slow corner | 0 ns | 0.19 ns | slow | flow |
+| sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
 | sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
@@ -58,8 +58,8 @@ The mismatch bench also reads at TM = 00, the stress setting, and prints its fig
 | fs | 285 | 1343 to 1445 | 489 to 599 |
 
 The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --corner tt` on the tree that
-added the sequencer, and run on the real-number model (doc/datasheet_logic.md). The three flow rows come from
-`signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the tree that added the flow,
+registered the sequencer's compare, and run on the real-number model (doc/datasheet_logic.md). The three flow
+rows come from `signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the same tree,
 on the routed layout with the flow's extracted parasitics.
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress

@@ -40,9 +40,9 @@ next. A write stores an all-0 or all-1 word, and a read expects one.
 
 A run takes 160 macro cycles, 80 of them reads. The first clock edge that finds BIST high clears the results
 and launches the first write, which the macro takes at the next edge. A read taken by the macro at one edge
-is compared with its expected word at the following edge, once Q has settled. DONE therefore rises at the
-161st edge after the one that found BIST high. FAILCOUNT counts failing reads, not failing bits, and a run
-of 80 reads cannot saturate it.
+is compared with its expected word at the following edge, once Q has settled, and the results take the
+registered compare at the edge after that. DONE therefore rises at the 162nd edge after the one that found
+BIST high. FAILCOUNT counts failing reads, not failing bits, and a run of 80 reads cannot saturate it.
 
 A cell fails only the reads of the value that it cannot hold or sense. A cell stuck at 1 fails the three
 r0 reads of its word, a cell stuck at 0 the two r1 reads, and a weak cell fails three or two reads in the
@@ -85,7 +85,7 @@ and 01 alone. The offset favours 0 there, so each failing cell fails its two r1 
 | weak cell 6 of column 1 | 2, 2, 0, 0 | 0002 at TM = 00 and 01 | 6 | weak cell |
 | no fault, after the faulty runs | 0, 0, 0, 0 | 0000 | 0 | pass |
 
-Every run also checks that DONE rises at the 161st edge, that the macro saw the 160 cycles in March C-
+Every run also checks that DONE rises at the 162nd edge, that the macro saw the 160 cycles in March C-
 order, and that Q and the results stay known. A reset in the middle of a failing run clears the results at
 once, without a clock edge, and idles the macro. Through the pins the bench checks a write and read, Q moving
 exactly the model's access time after CLK (1.750 ns at TM = 01), Q held through a write and an idle cycle,
@@ -113,17 +113,19 @@ sooner than 1.0 ns after it.
 | Figure | Value |
 |---|---|
 | routing DRC, antenna, KLayout DRC, slew, capacitance and fanout violations | 0 |
-| worst slack at the slow corner, a setup path | -0.47 ns |
-| worst slack at the fast corner, a hold path | 0.23 ns |
-| cells, fill and taps aside | 368 |
-| cell area | 3760 um2 |
-| CPU time of the flow | 5.7 min |
+| worst slack at the slow corner, the removal check of RST_N | 0.19 ns |
+| worst setup slack at the slow corner | 0.39 ns |
+| worst slack at the fast corner, a hold path | 0.20 ns |
+| cells, fill and taps aside | 367 |
+| cell area | 4379 um2 |
+| CPU time of the flow | 5.3 min |
 
 The figures come from the routed layout with the flow's extracted parasitics, in the run `signoff sim
-signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on this tree. The slow corner misses. Q reaches
-FAILBITS, FAILCOUNT and FAIL through the 16-bit compare in the cycle after the read, and the worst such path
-(Q[11] to FAILBITS[11]) has 3.6 ns of logic in the 3.1 ns left after Q arrives. Registering Q ^ expected
-first, so that the results take the compare a cycle later, gave 0.18 ns at slow and 0.19 ns at fast in a
-trial run outside the tree.
+signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on this tree, and the picture below from
+its final GDS. Q arrives 3.0 ns into the cycle after the read, which leaves too little of the cycle for the
+16-bit compare and the result logic behind it. march_c therefore registers Q ^ expected at that edge, with
+the read's valid flag, address and last-read flag, and the results take it at the next. The worst setup
+path at the slow corner then lies in the sequencer's address count, and the worst slack at each corner is
+a hold or removal path.
 
 ![Routed march_c](march_c_layout.png)
