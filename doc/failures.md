@@ -232,3 +232,18 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: the probe's pfet has drain, source and gate at VDD, where BSIM4 picks its source and drain by the
   sign of a vanishing Vds, so numerical noise of a different matrix order flips the charge partition.
 - Fix: none needed for the sizes (tests/test_sizing_cells.py still passes); the file was rebuilt.
+
+## Sequencer's compare missed the slow corner
+- Symptom: the flow missed setup at the slow corner by 0.47 ns (ss_n40C_1v60, 5% derate, 6 ns clock), on the
+  path from Q[11] to FAILBITS[11]; an or4_1 of fanout 1 took 1.46 ns there.
+- Cause: Q arrives 3.0 ns into the cycle after the read, and the 16-bit compare fed FAIL, FAILCOUNT, FAILBITS
+  and FAILA in that same cycle, which needed 3.6 ns in the 3.1 ns left. Leaving out the four-high stacks only
+  moved the miss to or3_1 (-0.14 ns).
+- Fix: Q ^ expected is registered with its valid, address and last-read flags, and the results follow one
+  edge later, so DONE rises at the 162nd edge. The flow then gave 0.19 ns at slow and 0.20 ns at fast.
+
+## Sequencer's first March runs
+- Symptom: every command came out of order, and a second run took 223 cycles instead of 160.
+- Cause: WEN was driven as the inverse of the read flag, and the start edge forced the position to zero only
+  through a mux, so the element register kept the previous run's last element.
+- Fix: WEN follows the read flag, and every launch writes the muxed position back.
