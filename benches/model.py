@@ -240,8 +240,8 @@ def main():
     comments = [
         f"blanktrack model parameters at {corner} ({settings['SIGNOFF_PROCESS']}, {settings['vdd']:g} V, "
         f"{settings['SIGNOFF_TEMP']} C)",
-        "clk_wl_ns to bitline_ff: the model bench's block runs at this corner (benches/model.py, extracted "
-        "sense amplifier, replica and SE driver)",
+        "clk_wl_ns to bitline_ff: block runs of the model bench at this corner, with the sense amplifier, replica "
+        "and SE driver from their extracted layouts and the other blocks from their schematics",
         f"offset_sigma_mv: {sources['offset']}",
         f"cycle_ns: {sources['cycle']}",
         f"setup and hold: {sources['input_timing']}",

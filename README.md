@@ -37,7 +37,7 @@ SIGNOFF PASS for sense_amp and se_driver.
 | read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
 | least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
 | energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
-| model access against transistors | 15 % | not built | | |
+| model access against transistors, TM = 01 | 15 % | 0.05 % worst (tt 0.03, ss 0.01, ff 0.02, fs 0.02) | sf | model |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
@@ -61,6 +61,8 @@ The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --cor
 registered the sequencer's compare, and run on the real-number model (doc/datasheet_logic.md). The three flow
 rows come from `signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the same tree,
 on the routed layout with the flow's extracted parasitics.
+
+The model row comes from `make model-params` on the tree of commit MODELRUN (section Model).
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -114,6 +116,7 @@ make setup-hold  # setup and hold of each input at every corner (86 CPU minutes,
 make layout      # the drawn blocks' GDS under build/layout, and make layout-plot their pictures in doc/
 make sizing-point # the read path's operating point, sizing/oppoint.txt, for sizing/replica.py
 make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 6 minutes on two cores)
+make model-params # the model's parameter table model/params_CORNER.txt at each corner (about 3.5 CPU minutes)
 ```
 
 `make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
@@ -255,6 +258,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | sense_amp, se_driver, rbl_fall | each drawn block alone, in its own configuration, extracted | decide_ps, se_ps, fall_ps_tm01 and step_min_ps, and their error counts | 3 corners at -20, 27 and 85 C each | under 1 min |
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
+| model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
 the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
@@ -299,6 +303,39 @@ The mismatch bench
 holds the critical row and column (row 15 and column 15, which sit at the far end of the predecode, word-line and
 SE routes) with the rest of the array as loads, and prints the split at SE, the failures and the offset of one
 more sense amplifier swept by a ramp.
+
+## Model
+
+model/blanktrack.sv is the real-number model of the macro that the sequencer's bench runs around. Its
+access time is clk_wl_ns + wl_se_tmN_ns + se_q_ns and its split cell_ua x wl_se_tmN_ns / bitline_ff. The model
+bench makes the timed parameters from two block decks at the corner and types in the rest, writes the table,
+reads row 15 with the model in Icarus at the macro bench's 6 ns period and TM = 01, and reads the critical cell
+once on transistors. `make model-params` runs it at each corner in turn and copies each table to
+model/params_CORNER.txt, with the command and commit that made it on its first line.
+
+| Parameter | Block | Taken as |
+|---|---|---|
+| clk_wl_ns | CLK from a clkbuf_8, control, the address, WEN and TM latches, row timing, the eight predecoders and row 15's driver with its 16 cells; the replica, SE driver and the gates of the data latches, idle rows and columns as loads | CLK pin to WL15, both at VDD/2 |
+| wl_se_tm0_ns to wl_se_tm3_ns | WLEN and PREB from buffers, TM through its latches, row 15's decoder, replica, SE driver, two real sense amplifiers and the gates of 14 more; one run for each TM setting | WL15 to SE at VDD/2 |
+| se_q_ns | the same block at TM = 01, with two columns whose row-15 cells read 0 and 1 through sense amplifier, output latch and a Q pin with its inv_1 and 5 fF | SE to Q at VDD/2, the slower of the two |
+| cell_ua, bitline_ff | the column reading 0 in the same run, its cell fed through a 0 V source | the cell's charge from WL15 to SE, over that window and over the bitline's swing in it |
+| offset_sigma_mv, cycle_ns, setup and hold | benches/model_typed.toml, which names the run of each | typed, not rerun in CI |
+
+The transistor read reads the critical cell holding 0 on benches/read_path.inc from a clear cycle latch and
+times CLK to Q15 falling. A read of 0 passes one more stage of the output latch than a read of 1, so it is the
+later bit of a word that flips every bit (se_q_read0_ns against se_q_read1_ns below).
+
+| Corner | clk_wl_ns | wl_se_tm0..3_ns | se_q_ns (0, 1) | cell_ua | bitline_ff | model_access_ns | spice_access_ns | error % |
+|---|---|---|---|---|---|---|---|---|
+MODELTABLE
+
+These come from `make model-params` on commit MODELRUN, with the sense amplifier, replica and SE driver
+extracted and the other blocks from their schematics. The blocks cut the read at WL15, which on the critical
+read path carries a capacitor for fifteen of its cells and crosses VDD/2 13 to 31 ps later than in the block,
+whose row has all sixteen. SE follows the replica row rather than WL15, so the sum is unchanged. Because
+cell_ua and bitline_ff come from the same window, the split equation gives the block's own bitline swing at TM
+= 01 (1.36 to 1.66 V). The equation is linear, so at TM = 10 and 11 it runs past VDD; only small splits, where
+the offset decides a read, depend on it.
 
 ## Sign-off
 
