@@ -62,7 +62,7 @@ registered the sequencer's compare, and run on the real-number model (doc/datash
 rows come from `signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the same tree,
 on the routed layout with the flow's extracted parasitics.
 
-The model row comes from `make model-params` on the tree of commit MODELRUN (section Model).
+The model row comes from `make model-params` on the tree of commit 29cfb40 (section Model).
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -327,12 +327,16 @@ later bit of a word that flips every bit (se_q_read0_ns against se_q_read1_ns be
 
 | Corner | clk_wl_ns | wl_se_tm0..3_ns | se_q_ns (0, 1) | cell_ua | bitline_ff | model_access_ns | spice_access_ns | error % |
 |---|---|---|---|---|---|---|---|---|
-MODELTABLE
+| tt | 0.873 | 0.321, 0.461, 0.581, 0.727 | 0.379 (0.379, 0.295) | 74.5 | 22.3 | 1.712 | 1.7125 | 0.03 |
+| ss | 1.361 | 0.513, 0.717, 0.889, 1.101 | 0.617 (0.617, 0.485) | 45.5 | 21.6 | 2.696 | 2.6958 | 0.01 |
+| ff | 0.652 | 0.233, 0.332, 0.418, 0.522 | 0.276 (0.276, 0.215) | 108.3 | 21.6 | 1.260 | 1.2598 | 0.02 |
+| sf | 1.084 | 0.397, 0.557, 0.694, 0.862 | 0.455 (0.455, 0.348) | 54.2 | 21.1 | 2.096 | 2.0970 | 0.05 |
+| fs | 1.103 | 0.413, 0.583, 0.724, 0.894 | 0.505 (0.505, 0.399) | 53.4 | 22.9 | 2.192 | 2.1915 | 0.02 |
 
-These come from `make model-params` on commit MODELRUN, with the sense amplifier, replica and SE driver
+These come from `make model-params` on commit 29cfb40, with the sense amplifier, replica and SE driver
 extracted and the other blocks from their schematics. The blocks cut the read at WL15, which on the critical
-read path carries a capacitor for fifteen of its cells and crosses VDD/2 13 to 31 ps later than in the block,
-whose row has all sixteen. SE follows the replica row rather than WL15, so the sum is unchanged. Because
+read path carries a capacitor for fifteen of its cells and crosses VDD/2 13 to 32 ps later than in the block,
+whose row has all sixteen. SE follows the replica row rather than WL15, so the sum moves by 1 ps at most. Because
 cell_ua and bitline_ff come from the same window, the split equation gives the block's own bitline swing at TM
 = 01 (1.36 to 1.66 V). The equation is linear, so at TM = 10 and 11 it runs past VDD; only small splits, where
 the offset decides a read, depend on it.
