@@ -14,7 +14,7 @@ vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 vio vio 0 {vdd}
 
-* precharge ends, then WLEN rises; two buffers give WLEN the edge of control's driver
+* precharge ends, then WLEN rises; two buffers in parallel drive WLEN about as hard as control does
 vpreb preb_src 0 pwl(0 0 0.02n 0 0.12n {vdd})
 vwlen wlen_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 xdrive_preb preb_src 0 0 vio vio preb sky130_fd_sc_hd__buf_2
