@@ -19,9 +19,13 @@ xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 tm0_src 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
 xdrive_d d_src 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
 
-* pins held for the whole run: enabled, TM1 low
-vcen cen 0 0
-vtm1 tm1 0 0
+* pins held for the whole run: enabled, TM1 low, row 15
+xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
+xdrive_tm1 0 0 0 vio vio tm1 sky130_fd_sc_hd__buf_2
+xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
 * offset of one more sense amplifier: its split ramps from -60 to +60 mV while SE fires once a ns
 * SE is low for only 0.65 ns between firings here, against a whole precharge phase in the macro, so
@@ -42,6 +46,7 @@ cload_saob_offset saob_offset 0 2f
 
 * power-up state: cycle latch set, input latches at the pins' first levels, cells in a checkerboard
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0
+.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
 .ic v(xwen.store)=0 v(xtm.tm0_store)=0 v(xtm.tm1_store)=0 v(xd15.store)=0
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)={0*vdd} v(xr15c15.qb)={1*vdd}

@@ -16,9 +16,14 @@ xdrive_wen vio 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 vio 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
 xdrive_tm1 0 0 0 vio vio tm1 sky130_fd_sc_hd__buf_2
 xdrive_d vio 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
+xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
 * idle state: cycle latch clear, latches at the pins, Q15 at 1, the column in a checkerboard
 .ic v(xcontrol.cyc)=0 v(xcontrol.slaveb)={vdd}
+.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
 .ic v(xwen.store)={vdd} v(xtm.tm0_store)={vdd} v(xtm.tm1_store)=0 v(xd15.store)={vdd}
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}

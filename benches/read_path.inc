@@ -5,36 +5,39 @@
 * lines, which makes them the latest once resistance is extracted.
 * Every block on the path is the product's own leaf cell. The rest of the macro is a load of the same
 * kit devices at the same sizes, so each shared net keeps the gates it drives in the whole macro. The
-* address pins hold row 15, so the predecoders' address inputs sit at the rails, and the idle word
-* lines of column 15 are held low as their drivers hold them.
+* idle word lines of column 15 are held low as their drivers hold them.
 
 * timing and latches
 xcontrol clk cen wenl det preb wlen we len ckb vdd 0 control
 xenable len lenb leni vdd 0 latch_enable
+xa0 a0 leni lenb clk ckb a0l a0b vdd 0 in_latch
+xa1 a1 leni lenb clk ckb a1l a1b vdd 0 in_latch
+xa2 a2 leni lenb clk ckb a2l a2b vdd 0 in_latch
+xa3 a3 leni lenb clk ckb a3l a3b vdd 0 in_latch
 xwen wen leni lenb clk ckb wenl wenlb vdd 0 in_latch
 xtm tm0 tm1 leni lenb clk ckb wenl wenlb tms0 tms0b tms1 tms1b vdd 0 tm_select
 xd15 dpin leni lenb clk ckb wenl wenlb dl15 vdd 0 data_latch
 
-* four address latches and fifteen data latches, as gates on the latch clocks and WEN
-xload_leni 0 leni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=19
-xload_lenb vdd lenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=19
-xload_ckbn 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=19
-xload_ckbp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=19
-xload_clkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=19
-xload_clkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=19
+* fifteen data latches, as gates on the latch clocks and WEN
+xload_leni 0 leni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xload_lenb vdd lenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=15
+xload_ckbn 0 ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xload_ckbp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=15
+xload_clkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=15
+xload_clkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=15
 xload_wenlb 0 wenlb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
 xload_wenl vdd wenl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=15
 
 * row 15 and the replica row
 xtiming wlen wloff det wlen_rows rwl wlvdd0 wlvdd1 wlvdd2 wlvdd3 vdd 0 row_timing
-xlower0 lower0 wlen_rows 0 0 vdd 0 predecoder
-xlower1 lower1 wlen_rows 0 vdd vdd 0 predecoder
-xlower2 lower2 wlen_rows vdd 0 vdd 0 predecoder
-xlower3 lower3 wlen_rows vdd vdd vdd 0 predecoder
-xupper0 upper0 wlen_rows 0 0 vdd 0 predecoder
-xupper1 upper1 wlen_rows 0 vdd vdd 0 predecoder
-xupper2 upper2 wlen_rows vdd 0 vdd 0 predecoder
-xupper3 upper3 wlen_rows vdd vdd vdd 0 predecoder
+xlower0 lower0 wlen_rows a1b a0b vdd 0 predecoder
+xlower1 lower1 wlen_rows a1b a0l vdd 0 predecoder
+xlower2 lower2 wlen_rows a1l a0b vdd 0 predecoder
+xlower3 lower3 wlen_rows a1l a0l vdd 0 predecoder
+xupper0 upper0 wlen_rows a3b a2b vdd 0 predecoder
+xupper1 upper1 wlen_rows a3b a2l vdd 0 predecoder
+xupper2 upper2 wlen_rows a3l a2b vdd 0 predecoder
+xupper3 upper3 wlen_rows a3l a2l vdd 0 predecoder
 xrow15 wl15 lower3 upper3 wloff wlvdd3 vdd 0 wl_driver
 
 * three idle rows on each of lower3 and upper3, and fifteen idle pull-downs on WLOFF

@@ -246,7 +246,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
 | macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 3.6 min |
-| mismatch | the critical read path of benches/read_path.inc (control, the WEN, TM and one data latch, the row enable, 8 predecoders and row 15's driver, replica, se_driver, the critical column's 16 cells, column, sense amplifier and output latch, the rest of the macro as gate loads of the same kit devices), one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 21 s |
+| mismatch | the critical read path of benches/read_path.inc (control, the A, WEN and TM latches and one data latch, the row enable, 8 predecoders and row 15's driver, replica, se_driver, the critical column's 16 cells, column, sense amplifier and output latch, the rest of the macro as gate loads of the same kit devices), one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 25 s |
 | tm | the critical read path of benches/read_path.inc; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 37 s |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
@@ -265,7 +265,7 @@ the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatc
 
 The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
 expansion of SKY130's MOS subcircuits grows with the square of the device count (about 47 s for 1,600
-devices on one thread). The path holds about 640 devices against the macro's 2,864, and each shared net
+devices on one thread). The path holds about 620 devices against the macro's 2,864, and each shared net
 keeps the gates that the whole macro hangs on it (doc/failures.md, "CI over its CPU budget").
 
 The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times

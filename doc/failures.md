@@ -219,7 +219,7 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   predecoder, wl_driver, row_timing; netgen matches each level to its old flat netlist), and
   benches/read_path.inc builds the critical row and column from those leaves, with the rest of the macro
   as kit-device gate loads at the same sizes and the drawn sense amplifier's wiring as a capacitor. The
-  mismatch bench then holds about 640 devices and takes about 21 s a sample; the tm bench uses the same
+  mismatch bench then holds about 720 devices and takes about 25 s a sample; the tm bench uses the same
   path (37 s a corner against about 3 minutes). Every configuration sets num_threads=1.
 - Check: without mismatch at tt the new path gives 1448 mV of split at TM = 01 and 566 mV at TM = 00
   against 1486 and 639 mV on the old bench, which lacked the fifteen idle columns' precharge and write
