@@ -116,3 +116,73 @@ crossings: layout
 		grep -v '^Not a sign-off' build/crossings/$$config.log; \
 	done
 	$(PYTHON) benches/crossings.py build/crossings doc/corners.md
+
+# datasheet runs and figures (outside CI)
+# A run that misses a row makes signoff sim exit 1, and the tables still record it, so only a missing or
+# unreadable figure stops these targets, in the scripts.
+PYTHON_PLOT ?= $(PYTHON_KLAYOUT)
+SIM_JOBS ?= 4
+MARGIN := build/margin
+CHAIN := build/chain
+PLOTS := build/plots
+
+.PHONY: margin margin-table chain plots
+
+# the macro at each TM setting and corner, four runs a corner
+# Each corner runs at its own supply, given with --at, so that the macro's 1.45 V stretch row, which the
+# corner list would otherwise repeat at every corner, shares the corner's run.
+margin: layout
+	rm -rf $(MARGIN)
+	mkdir -p $(MARGIN)/logs
+	@for corner in $(CORNERS); do \
+		vdd=$$($(PYTHON) plots/runs.py supply signoff/blanktrack.limits.toml $$corner) || exit 1; \
+		echo "signoff sim signoff/blanktrack.toml macro --corner $$corner --at vdd=$$vdd --at tm0_level=0,1 --at tm1_level=0,1"; \
+		$(SIGNOFF) sim signoff/blanktrack.toml macro --corner $$corner --at vdd=$$vdd \
+			--at tm0_level=0,1 --at tm1_level=0,1 -j $(SIM_JOBS) --out $(MARGIN)/sim/$$corner \
+			> $(MARGIN)/sim.$$corner.log 2>&1; \
+		echo "exit $$?" >> $(MARGIN)/sim.$$corner.log; \
+		grep -v '^Not a sign-off' $(MARGIN)/sim.$$corner.log; \
+		for tm1 in 0 1; do for tm0 in 0 1; do \
+			run=$$(ls -d $(MARGIN)/sim/$$corner/spec/macro/*tm0_level_$${tm0}*tm1_level_$${tm1}* 2>/dev/null); \
+			for kind in run post; do \
+				cp $$run/$$kind.log $(MARGIN)/logs/macro.$$corner.tm$$tm1$$tm0.$$kind.log 2>/dev/null || \
+					echo "no $$kind log for $$corner at TM = $$tm1$$tm0"; \
+			done; \
+		done; done; \
+	done
+	$(MAKE) margin-table
+
+# the table and plot again from the logs of the last make margin
+margin-table:
+	$(PYTHON_PLOT) plots/margin.py $(MARGIN)/logs $(MARGIN)/table.md doc/margin.png
+
+# the replica's SE against a fixed inverter chain at every corner
+chain: layout
+	rm -rf $(CHAIN)
+	mkdir -p $(CHAIN)/logs
+	-$(SIGNOFF) sim signoff/blanktrack.toml chain --corner tt,ss,ff,sf,fs -j $(SIM_JOBS) --out $(CHAIN)/sim \
+		> $(CHAIN)/sim.log 2>&1
+	-@grep -v '^Not a sign-off' $(CHAIN)/sim.log
+	@for corner in $(CORNERS); do \
+		cp $(CHAIN)/sim/spec/chain/$$corner/run.log $(CHAIN)/logs/chain.$$corner.run.log 2>/dev/null || \
+			echo "no run log for $$corner"; \
+	done
+	$(PYTHON_PLOT) plots/replica_chain.py $(CHAIN)/logs $(CHAIN)/table.md doc/replica_chain.png
+
+# read butterfly at 1.6 V at every corner, and the split histogram of the 40 mismatch samples at tt
+# The histogram reads an existing mismatch run (about 20 CPU minutes), which MISMATCH_RUN names;
+# make mismatch-tt makes one.
+MISMATCH_RUN ?= build/runs/mismatch_tt
+
+.PHONY: mismatch-tt
+mismatch-tt: layout
+	$(SIGNOFF) sim signoff/blanktrack.toml mismatch --corner tt -j $(SIM_JOBS) --out $(MISMATCH_RUN)
+
+plots:
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	$(SIGNOFF) sim signoff/blanktrack.toml snm --corner tt,ss,ff,sf,fs --at vdd=1.6 -j $(SIM_JOBS) \
+		--out $(PLOTS)/snm > $(PLOTS)/snm.log 2>&1 || { cat $(PLOTS)/snm.log; exit 1; }
+	-@grep -v '^Not a sign-off' $(PLOTS)/snm.log
+	$(PYTHON_PLOT) plots/butterfly.py $(PLOTS)/snm/spec/snm $(PLOTS)/snm.md doc/butterfly.png
+	$(PYTHON_PLOT) plots/split_histogram.py $(MISMATCH_RUN)/spec/mismatch $(PLOTS)/split.md doc/split_histogram.png

@@ -70,7 +70,10 @@ echo "lobe_one = $&lobe_one"
 echo "lobe_two = $&lobe_two"
 echo "read_snm_mv = $&read_snm_mv"
 
-* butterfly curves, x = qb and y = q
+* butterfly curves, x = qb and y = q, also as a table in the run folder for the datasheet's plot
 print v(xleft.qb) v(xleft.q) v(xright.qb) v(xright.q)
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.dat v(xleft.qb) v(xleft.q) v(xright.qb) v(xright.q)
 .endc
 .end

@@ -108,9 +108,17 @@ make setup-hold  # setup and hold of each input at every corner (86 CPU minutes,
 make layout      # the drawn blocks' GDS under build/layout, and make layout-plot their pictures in doc/
 make sizing-point # the read path's operating point, sizing/oppoint.txt, for sizing/replica.py
 make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 6 minutes on two cores)
+make margin      # the macro at each TM setting and corner, the margin table and doc/margin.png (20 runs, four at a time)
+make chain       # the replica's SE against a fixed inverter chain at every corner, doc/replica_chain.png (under a minute)
+make mismatch-tt # the 40 mismatch samples at tt that make plots reads (about 20 CPU minutes)
+make plots       # read butterfly curves at 1.6 V and the split histogram at tt, doc/butterfly.png and doc/split_histogram.png
 ```
 
 `make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
+
+The datasheet's plots are drawn with KLayout's Python module (plots/chart.py), which also renders the layout
+plots, since the machine has no plotting package. `make margin`, `make chain` and `make plots` write their
+tables under build/ and their plots under doc/, and doc/datasheet.md records the figures.
 
 ## Ports
 
@@ -231,7 +239,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 2.5 min |
 | mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 1.5 min |
 | tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
-| snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv | 5 | about 1 s |
+| snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv, and the two curves in butterfly.dat | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
 | energy | the macro bench on a top level with a 0 V source in the supply of each block group, on the sparse solver | energy per toggling read of each group, total_pj, supply_pj | none (`make energy`) | about 11 min |
@@ -240,6 +248,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | oppoint | the read path at its operating point: read stack, replica cell, detector, a switch pair, decoder drive, capacitance probes | the figures of sizing/oppoint.txt | none (`make sizing-point`, 5 runs) | about 10 s |
 | sense_amp, se_driver, rbl_fall | each drawn block alone, in its own configuration, extracted | decide_ps, se_ps, fall_ps_tm01 and step_min_ps, and their error counts | 3 corners at -20, 27 and 85 C each | under 1 min |
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
+| chain | the critical read path of the mismatch bench and an inverter chain of 31 sky130_fd_sc_hd__inv_1 from WLEN, one read of 0 at TM = 01 (7 ns) | se_ps, chain_ps, split_replica_mv, split_chain_mv, wl_close_ps, failures | none (`make chain`, 5 runs) | about 15 s |
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
@@ -251,7 +260,9 @@ as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same 
 
 The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
 sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. The inputs take the next
-cycle's levels 0.1 ns after each clock edge (INPUT_DELAY_NS), so every cycle tests the hold time. Its cycle list
+cycle's levels 0.1 ns after each clock edge (INPUT_DELAY_NS), so every cycle tests the hold time. The TM pins
+hold one setting through the run, from the deck parameters tm0_level and tm1_level, which default to TM = 01
+and which `make margin` sets with `--at`. Its cycle list
 lives in benches/sequence.py, which also types out the stimulus, and benches/macro_post.py reads the run's
 waveform table and prints the errors, the access time, the read energy and the lowest bitline. errors adds five
 counts: wrong Q bits at the end of each read, word lines that rose when they should not have or did not rise
@@ -290,6 +301,8 @@ cells, the benches and the rebuilt views. `.ci/run` installs pytest and runs `ma
 
 - doc/design_review.rst: the review of the plan, with the runs that cover each finding.
 - doc/failures.md: the design failures met so far, with cause and fix.
+- doc/datasheet.md: the macro's datasheet, with the TM margin table, the replica against an inverter chain, the
+  split histogram, the read butterfly curves and the run behind each figure.
 - doc/datasheet_logic.md: the March C- sequencer, its ports and the test-mode diagnosis rule, with the bench's
   figures.
 - doc/corners.md: the bitcell's device thresholds at each corner, and each block's shortest bench at the

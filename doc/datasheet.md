@@ -1,0 +1,357 @@
+# blanktrack datasheet
+
+blanktrack is a 16-word by 16-bit single-port SRAM macro for SKY130, built from the kit's 1.8 V devices
+(sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under logic design rules. A rising clock edge starts a
+self-timed cycle. Sense enable (SE) comes from a replica bitline whose four cells track the array's cells over
+process, supply and temperature, and the test-mode pins TM[1:0] add or remove replica load on reads, so that a
+tester can step SE and measure each die's timing margin. The test wrapper blanktrack_bist places a March C-
+sequencer beside the macro and reports what a tester needs to tell a bad cell from a die that lacks timing
+margin.
+
+Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
+the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
+extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
+named "on this tree" was made on the tree that added this datasheet. Figures taken from the README name the run
+that made them there.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | rising edge samples the inputs and starts a cycle |
+| CEN | input | low enables the cycle, high makes the edge do nothing |
+| WEN | input | low writes D, high reads into Q |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| TM[1:0] | input | SE step on reads: 00 earliest (stress), 01 default, 10 and 11 later |
+| VDD | supply | periphery |
+| VDDA | supply | array, replica and dummy cells, tied to VDD on the chip and kept apart to measure array leakage |
+| VSS | ground | every nfet body |
+
+blanktrack_bist adds the ports below. While BIST is high the sequencer drives A, D, WEN and CEN from flip-flops
+on CLK, and TM still comes from the pins. With BIST low the pins reach the macro directly.
+
+| Port | Direction | Function |
+|---|---|---|
+| RST_N | input | asynchronous reset, active low: clears every result and leaves the macro idle (CEN high) |
+| BIST | input | rising edge clears the results and starts March C- at the next clock, low gives the macro back to the pins |
+| DONE | output | high once the last read of the last element has been compared |
+| FAIL | output | high after any read returned a wrong word |
+| FAILCOUNT[7:0] | output | failing reads, saturating at 255 |
+| FAILBITS[15:0] | output | OR of the failing bit positions |
+| FAILA[3:0] | output | address of the first failing read |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD = VDDA | 1.6 to 1.95 V |
+| Temperature | -20 to 85 C |
+| Default TM | 01 |
+
+The figures are given at five corners. The kit's sf section holds a fast nfet and a slow pfet, so sf is taken
+hot as the read-stability corner and fs cold as the write corner.
+
+| Corner | Process | VDD (V) | Temperature (C) | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss | ss | 1.60 | -20 | high |
+| ff | ff | 1.95 | -20 | low |
+| sf | sf | 1.60 | 85 | typical |
+| fs | fs | 1.60 | -20 | typical |
+
+## Operation
+
+In idle the bitlines and the replica bitline are precharged, every word line is low and the input latches are
+transparent. CLK rising with CEN low starts a cycle. Every input latch shuts on CLK and stays shut until the
+cycle ends, so the inputs may change 0.1 ns after the edge, as from flip-flops on the same edge. A read (WEN
+high) raises the addressed word line, and the replica word line shortly before it, so that SE follows the far-
+end word line by the replica bitline's own delay. When the replica bitline falls through the detector's trip,
+the detector's latch closes the word line and fires SE, and each output latch takes its sense amplifier's
+decision. Q changes only on a read and holds until the next one. A write (WEN low) drives D onto the bitlines
+and closes its word line after a write extension that follows the same replica event at the default load.
+
+TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
+macro has no reset pin, since the cycle latch clears itself from either power-up state.
+
+## Timing
+
+### Access
+
+Read access runs from CLK at the macro pin to the last Q pin crossing VDD/2, at TM = 01, with each Q loaded by a
+sky130_fd_sc_hd__inv_1 and 5 fF and the inputs driven through sky130_fd_sc_hd__buf_2 cells. The figures are the
+macro bench's TM = 01 runs of `make margin` on this tree, the worst of seven reads whose Q toggles every bit.
+They equal those of the README's results table from the CI run of commit 81c31a6.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| access (ns) | 1.75 | 2.74 | 1.30 | 2.14 | 2.24 |
+
+The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. Reads also pass at 1.45 V at tt at every
+TM setting, with an access of 2.74 ns at TM = 01 (macro bench at tt and 1.45 V, TM swept, on this tree).
+
+### Cycle
+
+A cycle ends when the cycle latch clears. The clock period must exceed the cycle time. The macro bench runs a 6
+ns period at every corner, which is therefore the period verified on the whole macro.
+
+| Cycle, TM = 01 | tt (ns) | ss (ns) |
+|---|---|---|
+| CLK to WLEN | 0.63 | 1.02 |
+| read, CLK to the cycle latch clear | 2.90 | 4.43 |
+| write, CLK to the cycle latch clear | 2.64 | 4.08 |
+
+These come from the README's timing table (`signoff sim signoff/blanktrack.toml addressing replica --corner
+tt,ss` on commit 4eef6c6).
+
+### Setup and hold
+
+Times are in ns from the clock edge, taken between the source edges of the pin drivers and resolved to 15.6 ps.
+Setup counts before the edge and hold after it, so a negative figure means that the input may still change
+after, or stop changing before, the edge. The table is the README's input timing table, from `make setup-hold`
+on commit 123bb11, whose input latches and clocks later changes did not touch.
+
+| Input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A[3:0] | 0.109 | 0.016 | 0.188 | 0.000 | 0.078 | 0.016 | 0.141 | 0.016 | 0.125 | 0.000 |
+| D[15:0] | 0.125 | -0.031 | 0.266 | -0.062 | 0.078 | 0.000 | 0.156 | -0.031 | 0.172 | -0.047 |
+| WEN | 0.109 | 0.016 | 0.188 | 0.000 | 0.078 | 0.016 | 0.141 | 0.016 | 0.125 | 0.000 |
+| CEN | 0.000 | 0.047 | 0.016 | 0.062 | 0.000 | 0.047 | 0.031 | 0.062 | -0.016 | 0.047 |
+| TM[1:0] | 0.062 | 0.016 | 0.141 | 0.016 | 0.047 | 0.031 | 0.078 | 0.031 | 0.094 | 0.016 |
+
+## Test mode
+
+### SE steps
+
+Each TM setting switches load units onto the replica bitline and moves SE later. The table gives SE after the
+CLK pin for a read at row 15, from `signoff sim signoff/blanktrack.toml tm --corner tt,ss,ff,sf,fs -j 4` on this
+tree (tm bench on the critical read path). The specification asks for steps of at least 80 ps, monotonic, at
+every corner.
+
+| Corner | TM = 00 (ps) | TM = 01 (ps) | TM = 10 (ps) | TM = 11 (ps) | least step (ps) |
+|---|---|---|---|---|---|
+| tt | 1195 | 1337 | 1458 | 1604 | 120.7 |
+| ss | 1875 | 2085 | 2257 | 2469 | 171.6 |
+| ff | 885 | 986 | 1072 | 1177 | 85.4 |
+| sf | 1483 | 1646 | 1783 | 1950 | 136.4 |
+| fs | 1517 | 1691 | 1832 | 2002 | 140.6 |
+
+### Margin table
+
+`make margin` runs the whole macro bench at each TM setting and corner, 20 runs in all. The bench writes and
+reads rows 0, 5, 10 and 15 with every bit both ways, and its error count adds wrong Q bits, wrong or extra word
+lines, double word-line pulses and word lines open during precharge. A run passes with no error, and the
+earliest passing setting is the earliest SE at which the corner still reads and writes correctly. The TM pins
+take their setting from the deck parameters tm0_level and tm1_level, which default to TM = 01, so the locked
+rows still run at the default.
+
+| Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | Earliest passing |
+|---|---|---|---|---|---|
+| tt | 1.61 ns, 0 errors | 1.75 ns, 0 errors | 1.87 ns, 0 errors | 2.02 ns, 0 errors | 00 |
+| ss | 2.52 ns, 0 errors | 2.74 ns, 0 errors | 2.89 ns, 0 errors | 3.10 ns, 0 errors | 00 |
+| ff | 1.21 ns, 0 errors | 1.30 ns, 0 errors | 1.39 ns, 0 errors | 1.49 ns, 0 errors | 00 |
+| sf | 1.98 ns, 0 errors | 2.14 ns, 0 errors | 2.28 ns, 0 errors | 2.43 ns, 0 errors | 00 |
+| fs | 2.08 ns, 0 errors | 2.24 ns, 0 errors | 2.38 ns, 0 errors | 2.54 ns, 0 errors | 00 |
+
+![Read access at each TM setting and corner](margin.png)
+
+The plot shows the same runs (`make margin` on this tree, extracted sense amplifier, replica and SE driver).
+Every corner passes at every setting, TM = 00 included. The macro bench has no mismatch, and even the least
+split of 40 mismatch samples at TM = 00 lies far above the sense amplifier's offset (see the split histogram
+below), so the stress setting does not yet reach the failures that it is meant to provoke on a marginal die.
+That case stands in signoff/pending (tm00_stress_split).
+
+### Diagnosis
+
+The tester runs March C- once at each TM setting, from 00 to 11, and reads FAILCOUNT, FAILBITS and FAILA after
+DONE. TM moves read sensing only, so a write is the same at every setting. Few failures means one to three, the
+most that one cell can give in a run.
+
+| Results over TM = 00, 01, 10, 11 | Diagnosis |
+|---|---|
+| no failure at any setting | pass |
+| the same few failures, in one bit of FAILBITS, with the same FAILA, at every setting | bad cell |
+| few failures in one bit with one FAILA from TM = 00 up, and none at the later settings | weak cell |
+| more than a few failures at TM = 00, falling as TM rises | timing margin |
+| anything else | unclassified |
+
+A weak cell's failures vanish at later settings like a timing failure, but they stay at one address and bit, so
+a die whose count falls from two or three to none is taken for a weak cell. The sequencer, its element order and
+its bench results on the model are described in doc/datasheet_logic.md.
+
+## Replica against a fixed inverter chain
+
+The chain bench holds the critical read path (row 15, column 15, the replica and the timing, built from the
+macro's leaf cells) and one read of 0 at TM = 01. Beside it, a chain of 31 sky130_fd_sc_hd__inv_1 cells runs
+from WLEN, the control's word-line enable, with two more inverters as fanout on its last node. The stage count
+and the fanout were set at tt so that the chain fires within a stage (about 27 ps there) of SE. The chain then
+keeps its own delay at every corner, while SE follows the replica cells. The bench prints both times after the
+CLK pin, the far-end word line's fall and the critical column's split (BLB - BL) at each firing. The figures
+come from `make chain` on this tree.
+
+| Corner | SE (ps) | chain (ps) | chain - SE (ps) | split at SE (mV) | split at chain (mV) | word line closed (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1340 | 1336 | -3 | 1457 | 1456 | 1236 |
+| ss | 2088 | 2145 | +57 | 1451 | 1454 | 1922 |
+| ff | 988 | 1027 | +39 | 1564 | 1574 | 901 |
+| sf | 1650 | 1677 | +27 | 1376 | 1380 | 1515 |
+| fs | 1694 | 1654 | -40 | 1257 | 1243 | 1573 |
+
+![SE against the inverter chain at each corner](replica_chain.png)
+
+The chain fires 57 ps after SE at ss and 40 ps before it at fs, about a third of a TM step at those corners. The
+split at the two firings differs by no more than 14 mV, because the replica's word-line-off closes the word line
+87 to 166 ps before SE at every corner, and the bitlines hold their split from then on, whichever of the two
+fires first. A chain would have to time the word line's close as well as SE to replace the replica, and at TM =
+01 the bitline has fallen to between 0.18 and 0.42 V by then at every corner, so this bench does not show the
+split that such a chain would leave. Every read returned 0.
+
+## Bitline split and sense amplifier
+
+The mismatch bench holds the critical read path with the kit's mismatch models and writes and reads both values
+in the critical cell, at TM = 00 and at TM = 01. Each sample's split is the lesser of the reads of 0 and of 1,
+taken at SE. The figures come from `signoff sim signoff/blanktrack.toml mismatch --corner tt -j 4 --out
+build/runs/mismatch_tt` on this tree, 40 samples with the fixed seed, and the histogram from `make plots`, which
+reads that run.
+
+| Setting | Samples | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
+|---|---|---|---|---|---|
+| TM = 01 | 40 | 1152 | 1393 | 110.6 | 1594 |
+| TM = 00 | 40 | 382 | 539 | 84.3 | 769 |
+
+![Split at SE at TM = 00 and TM = 01, 40 mismatch samples at tt](split_histogram.png)
+
+The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The README's
+results table gives the least split at every corner from the CI run of commit 81c31a6 (916 mV at fs, the worst).
+No sample failed a read or a write at either setting.
+
+The sense amplifier has no trim. One more sense amplifier in the same bench sees a split that ramps from -60 to
++60 mV while SE fires once a ns, and the split at which it first reads 1 is its offset, resolved to 6.7 mV. At
+tt the 40 samples give a sigma of 12.6 mV (mean 2.0 mV, from -20 to +20 mV) in the run above. SE is low for only
+0.65 ns between firings there, so the latch keeps a lean of about 11 mV towards its last decision, which the
+figure carries. The README's results table gives the sigma at every corner from the CI run of commit 81c31a6, on
+the bench before it moved to the critical read path (15.3 mV at tt, 15.7 mV at most).
+
+## Read stability
+
+Read SNM is taken at 1.6 V at every corner, without mismatch, from two copies of the bitcell at read bias, each
+with one storage node forced along Seevinck's rotated axes. The figures and curves come from `make plots` on
+this tree (snm bench on the bitcell's schematic). The specification asks for at least 150 mV.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| read SNM at 1.6 V (mV) | 426.2 | 447.8 | 417.7 | 365.6 | 469.3 |
+
+![Read butterfly curves at 1.6 V at the five corners](butterfly.png)
+
+## Power
+
+Read energy is the supply energy over a read whose Q toggles every bit, averaged over seven such reads of the
+macro bench, VDD and VDDA together. The VDDA share is under 0.001 pJ, since no cell flips on a read. The table
+comes from the same `make margin` runs as the margin table, so each corner is at its own supply.
+
+| Corner | TM = 00 (pJ) | TM = 01 (pJ) | TM = 10 (pJ) | TM = 11 (pJ) |
+|---|---|---|---|---|
+| tt | 5.83 | 6.41 | 6.68 | 6.85 |
+| ss | 4.53 | 4.96 | 5.13 | 5.25 |
+| ff | 6.71 | 7.46 | 7.83 | 8.05 |
+| sf | 4.60 | 5.03 | 5.24 | 5.35 |
+| fs | 4.53 | 4.96 | 5.19 | 5.30 |
+
+The specification's limit is 3.5 pJ at tt and TM = 01, which the macro does not meet (signoff/pending,
+read_energy). Each read still swings a bitline close to ground, and SE, word-line-off and the SE driver's latch
+node are charged every read. The energy bench splits a toggling read at tt by block group (README, `make energy`
+on the tree before control's last two precharge-wait stages, 6.39 pJ in all):
+
+| Block group | pJ |
+|---|---|
+| control | 0.871 |
+| io | 0.278 |
+| decoder | 0.470 |
+| array (VDDA) | 0.000 |
+| 16 columns | 1.421 |
+| 16 sense amplifiers | 0.833 |
+| 16 output latches | 0.565 |
+| replica (VDD and VDDA) | 0.456 |
+| se_driver | 1.493 |
+
+Standby array leakage at ff and 85 C is 31.6 nA, the array and 16 columns in a transient at 1.95 V (README
+results table, CI run of commit 81c31a6).
+
+## Drawn blocks
+
+The sense amplifier, the replica column and the SE driver are drawn in Magic from the kit's device generators,
+one Tcl script each under layout/, and `make layout` builds their GDS. Each has its own configuration of kind
+analog (signoff/sense_amp.toml, replica.toml and se_driver.toml), with DRC, LVS, capacitance extraction and a
+row on the block alone, and the macro's configuration simulates their extracted netlists. The CI run of commit
+81c31a6 ended SIGNOFF PASS for sense_amp and se_driver, and SIGNOFF OPEN for replica, whose own fall guard at ss
+and 85 C is pending. The plots come from `make layout-plot` on this tree, which rendered them unchanged from the
+committed pictures.
+
+| Block | Size (um) | Contents |
+|---|---|---|
+| sense_amp | 6.00 x 12.43 | latch pairs on one diffusion with a dummy at each end, pfet isolation, footer on SE, SE-gated outputs |
+| replica | 19.87 x 64.00 | 4 replica and 12 dummy cells at the array's 3.0 by 4.0 um pitch, RBL precharge, TM switches and load units |
+| se_driver | 30.89 x 9.88 | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer |
+
+![sense_amp layout](sense_amp_layout.png)
+
+![replica layout](replica_layout.png)
+
+![se_driver layout](se_driver_layout.png)
+
+## Model parameters
+
+model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split. Its
+parameters are meant to come from block runs at each corner, written to model/params_CORNER.txt by the model
+bench. That bench had not written them when this datasheet was made, so the table below is empty. Its rows are
+the model's parameter names. The model's only table so far, model/params_tt.txt, is a first typical table typed
+from the README's figures, not from block runs, and is not repeated here.
+
+| Parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| clk_wl_ns | | | | | |
+| wl_se_tm0_ns | | | | | |
+| wl_se_tm1_ns | | | | | |
+| wl_se_tm2_ns | | | | | |
+| wl_se_tm3_ns | | | | | |
+| se_q_ns | | | | | |
+| cell_ua | | | | | |
+| bitline_ff | | | | | |
+| offset_sigma_mv | | | | | |
+| cycle_ns | | | | | |
+
+The model's agreement with the transistors, which the specification bounds at 15 % on access time, has not been
+measured (signoff/pending, model_agreement).
+
+## Views
+
+| View | Files | Made by |
+|---|---|---|
+| SPICE netlists | cells/*.sp, one subcircuit a leaf cell or level, with the array in cells/array.sp and the top level in cells/blanktrack.sp | array and top level typed out by cells/array.py and cells/blanktrack.py, and held equal to fresh output by signoff's rebuilt check |
+| layouts | layout/sense_amp.tcl, replica.tcl, se_driver.tcl on layout/draw.tcl | `make layout`, which writes the GDS under build/layout (no GDS is shipped) |
+| behavioural model | model/blanktrack.sv | real-number SystemVerilog |
+| test sequencer | rtl/march_c.sv, rtl/blanktrack_bist.sv | synthesisable SystemVerilog |
+| benches | benches/*.sp, benches/*.sv and their scripts | plain ngspice decks and Icarus benches, run through `signoff sim` |
+| sign-off | signoff/blanktrack.toml and the block configurations | signoff/blanktrack.limits.toml holds the specification's locked limits |
+
+## Open items
+
+The rows below are not met and stand in signoff/pending with their reasons: the read energy (6.41 pJ against 3.5
+pJ), the least split at TM = 00 (382 mV at tt against the 60 to 120 mV window that the stress setting aims at),
+the model's agreement with the transistors, the sequencer's OpenROAD flow, the detector-to-DET and word-line-off
+delays against their targets, and the replica block's own fall guard at ss and 85 C.
+
+## Figures
+
+| Figure | Run | Netlist |
+|---|---|---|
+| margin.png | `make margin` on this tree (macro bench, 20 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
+| replica_chain.png | `make chain` on this tree (chain bench, 5 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
+| split_histogram.png | `make plots` on this tree, from the 40-sample mismatch run at tt named above | schematic, with the sense amplifier, replica and SE driver extracted |
+| butterfly.png | `make plots` on this tree (snm bench at 1.6 V, 5 runs) | schematic of the bitcell |
+| sense_amp_layout.png, replica_layout.png, se_driver_layout.png | `make layout-plot` on this tree | drawn layout |
+
+The plots are drawn by plots/chart.py with KLayout's Python module, which also renders the layout plots, because
+the machine has no plotting package.
