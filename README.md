@@ -37,10 +37,12 @@ SIGNOFF PASS for sense_amp and se_driver.
 | read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
 | least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
 | energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
-| model access against transistors | 15 % | not built | | |
+| model access against transistors, TM = 01 | 15 % | 0.05 % worst (tt 0.03, ss 0.01, ff 0.02, fs 0.02) | sf | model |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
-| sequencer's flow | 0 violations, slack 0 | not built | | |
+| sequencer's routing and DRC | 0 violations | 0 | | flow |
+| sequencer's worst slack, slow corner | 0 ns | 0.19 ns | slow | flow |
+| sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
 | sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
@@ -56,7 +58,11 @@ The mismatch bench also reads at TM = 00, the stress setting, and prints its fig
 | fs | 285 | 1343 to 1445 | 489 to 599 |
 
 The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --corner tt` on the tree that
-added the sequencer, and run on the real-number model (doc/datasheet_logic.md).
+registered the sequencer's compare, and run on the real-number model (doc/datasheet_logic.md). The three flow
+rows come from `signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the same tree,
+on the routed layout with the flow's extracted parasitics.
+
+The model row comes from `make model-params` on the tree of commit 29cfb40 (section Model).
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -94,7 +100,8 @@ Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (
 ## Setting up and running
 
 The project needs the machine's EDA tools on the PATH: ngspice 45, Magic and netgen for the drawn blocks,
-Icarus Verilog 13 for the sequencer and the model, the SKY130 kit under `$PDK_ROOT`, and
+Icarus Verilog 13 for the sequencer and the model, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD,
+Yosys and KLayout for the sequencer's flow, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the locked limits. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list. Python 3 with pytest runs the tests.
@@ -102,6 +109,7 @@ pending list. Python 3 with pytest runs the tests.
 ```
 make macro       # the whole macro at the typical corner (signoff sim, about 4 minutes)
 make bist        # the sequencer's reset test and self-checking bench around the model (a few seconds)
+make flow        # the sequencer through OpenROAD on sky130hd in build/flow, and doc/march_c_layout.png (6 CPU minutes)
 make check       # tests, then signoff run on every configuration in signoff/
 make energy      # read energy of each block group at the typical corner (about 11 minutes)
 make setup-hold  # setup and hold of each input at every corner (86 CPU minutes, two runs at a time)
@@ -112,6 +120,7 @@ make margin      # the macro at each TM setting and corner, the margin table and
 make chain       # the replica's SE against a fixed inverter chain at every corner, doc/replica_chain.png (under a minute)
 make mismatch-tt # the 40 mismatch samples at tt that make plots reads (about 20 CPU minutes)
 make plots       # read butterfly curves at 1.6 V and the split histogram at tt, doc/butterfly.png and doc/split_histogram.png
+make model-params # the model's parameter table model/params_CORNER.txt at each corner (about 3.5 CPU minutes)
 ```
 
 `make corners` prints the thresholds of the bitcell's devices at each corner (doc/corners.md).
@@ -194,7 +203,8 @@ TM = 01 load and a TM setting never shortens a write.
 ## Blocks
 
 Each leaf is one SPICE subcircuit of transistors under cells/, with every device given its junction areas and
-perimeters. The array and the top level are typed out by the scripts beside them, and signoff's rebuilt check
+perimeters. The decoder and io are levels that place their leaves, so a bench can hold a slice of them. The
+array and the top level are typed out by the scripts beside them, and signoff's rebuilt check
 holds the committed netlists equal to fresh ones. Wire loads between blocks sit in the top level at 0.15 fF per
 um of route.
 
@@ -204,9 +214,16 @@ um of route.
 | array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
 | column | cells/column.sp | precharge and equalize, write driver | 9 |
 | sense_amp | cells/sense_amp.sp, layout/sense_amp.tcl | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
-| decoder | cells/decoder.sp | WLEN lead stages, NAND3 predecode, NOR2 rows, two-stage WL drivers under word-line-off headers, replica row closed by DET | 210 |
+| row_timing | cells/row_timing.sp | WLEN lead stages to the rows, word-line-off headers, replica row closed by DET | 18 |
+| predecoder | cells/predecoder.sp | NAND3 of the row enable and two address bits | 6 |
+| wl_driver | cells/wl_driver.sp | NOR2 of two predecode lines, two-stage WL driver under its group's header, WLOFF pull-down | 9 |
+| decoder | cells/decoder.sp | level: row_timing, 8 predecoders, 16 wl_drivers | 210 |
 | control | cells/control.sp | clock buffer, CKB, cycle latch, PREB, WLEN, WE, LEN, write extension | 82 |
-| io | cells/io.sp | clocked input latches for A, WEN, TM and D, TM select | 324 |
+| latch_enable | cells/latch_enable.sp | LEN buffer for the input latches | 4 |
+| in_latch | cells/in_latch.sp | clocked input latch with keeper, true and complement outputs (A, WEN) | 12 |
+| tm_select | cells/tm_select.sp | two TM latches and the read-only TM select | 36 |
+| data_latch | cells/data_latch.sp | clocked data latch, open only on writes through a series gate on the latched WEN | 14 |
+| io | cells/io.sp | level: latch_enable, 5 in_latches, tm_select, 16 data_latches | 324 |
 | out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
 | replica | cells/replica.sp, layout/replica.tcl | 4 replica and 12 dummy cells, RBL precharge, TM switches and load units | 110 |
 | se_driver | cells/se_driver.sp, layout/se_driver.tcl | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer | 26 |
@@ -236,9 +253,9 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 
 | Bench | Holds | Figures | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 2.5 min |
-| mismatch | control, io, decoder with its replica row, replica, se_driver, the critical column's 16 cells, column and sense amplifier, 15 more sense amplifiers on SE, one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 1.5 min |
-| tm | control, io, decoder, replica, se_driver and 16 sense amplifiers; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 1 min |
+| macro | the whole macro, 16 cycles from a set cycle latch, and a second decoder stepped through all 16 addresses (99.5 ns) | errors and its five counts, access_ns, read_energy_pj and its VDD and VDDA shares, bitline_min_v | 6 (5 corners, and 1.45 V at tt) | about 3.6 min |
+| mismatch | the critical read path of benches/read_path.inc (control, the WEN, TM and one data latch, the row enable, 8 predecoders and row 15's driver, replica, se_driver, the critical column's 16 cells, column, sense amplifier and output latch, the rest of the macro as gate loads of the same kit devices), one more sense amplifier for the offset; six 6 ns cycles: write 0, read at TM = 00 and 01, write 1, read at TM = 00 and 01 (38.2 ns) | split_mv, split_tm00_mv, failures, failures_tm00, se_width_tm00_ps, latch_set_tm00_ps, sa_offset_mv | 200 (40 samples at 5 corners) | about 21 s |
+| tm | the critical read path of benches/read_path.inc; TM stepped 00 to 11 through its latch, then a write with the TM pins at 00 (32 ns) | se_ps_tm00 to se_ps_tm11, step_min_ps, det_ps_read_tm01, det_ps_write_tm00 | 5 | about 37 s |
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv, and the two curves in butterfly.dat | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
@@ -250,9 +267,15 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
 | chain | the critical read path of the mismatch bench and an inverter chain of 31 sky130_fd_sc_hd__inv_1 from WLEN, one read of 0 at TM = 01 (7 ns) | se_ps, chain_ps, split_replica_mv, split_chain_mv, wl_close_ps, failures | none (`make chain`, 5 runs) | about 15 s |
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
+| model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
 the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
+
+The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
+expansion of SKY130's MOS subcircuits grows with the square of the device count (about 47 s for 1,600
+devices on one thread). The path holds about 640 devices against the macro's 2,864, and each shared net
+keeps the gates that the whole macro hangs on it (doc/failures.md, "CI over its CPU budget").
 
 The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times
 as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same errors and read energy
@@ -291,6 +314,43 @@ The mismatch bench
 holds the critical row and column (row 15 and column 15, which sit at the far end of the predecode, word-line and
 SE routes) with the rest of the array as loads, and prints the split at SE, the failures and the offset of one
 more sense amplifier swept by a ramp.
+
+## Model
+
+model/blanktrack.sv is the real-number model of the macro that the sequencer's bench runs around. Its
+access time is clk_wl_ns + wl_se_tmN_ns + se_q_ns and its split cell_ua x wl_se_tmN_ns / bitline_ff. The model
+bench makes the timed parameters from two block decks at the corner and types in the rest, writes the table,
+reads row 15 with the model in Icarus at the macro bench's 6 ns period and TM = 01, and reads the critical cell
+once on transistors. `make model-params` runs it at each corner in turn and copies each table to
+model/params_CORNER.txt, with the command and commit that made it on its first line.
+
+| Parameter | Block | Taken as |
+|---|---|---|
+| clk_wl_ns | CLK from a clkbuf_8, control, the address, WEN and TM latches, row timing, the eight predecoders and row 15's driver with its 16 cells; the replica, SE driver and the gates of the data latches, idle rows and columns as loads | CLK pin to WL15, both at VDD/2 |
+| wl_se_tm0_ns to wl_se_tm3_ns | WLEN and PREB from buffers, TM through its latches, row 15's decoder, replica, SE driver, two real sense amplifiers and the gates of 14 more; one run for each TM setting | WL15 to SE at VDD/2 |
+| se_q_ns | the same block at TM = 01, with two columns whose row-15 cells read 0 and 1 through sense amplifier, output latch and a Q pin with its inv_1 and 5 fF | SE to Q at VDD/2, the slower of the two |
+| cell_ua, bitline_ff | the column reading 0 in the same run, its cell fed through a 0 V source | the cell's charge from WL15 to SE, over that window and over the bitline's swing in it |
+| offset_sigma_mv, cycle_ns, setup and hold | benches/model_typed.toml, which names the run of each | typed, not rerun in CI |
+
+The transistor read reads the critical cell holding 0 on benches/read_path.inc from a clear cycle latch and
+times CLK to Q15 falling. A read of 0 passes one more stage of the output latch than a read of 1, so it is the
+later bit of a word that flips every bit (se_q_read0_ns against se_q_read1_ns below).
+
+| Corner | clk_wl_ns | wl_se_tm0..3_ns | se_q_ns (0, 1) | cell_ua | bitline_ff | model_access_ns | spice_access_ns | error % |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.873 | 0.321, 0.461, 0.581, 0.727 | 0.379 (0.379, 0.295) | 74.5 | 22.3 | 1.712 | 1.7125 | 0.03 |
+| ss | 1.361 | 0.513, 0.717, 0.889, 1.101 | 0.617 (0.617, 0.485) | 45.5 | 21.6 | 2.696 | 2.6958 | 0.01 |
+| ff | 0.652 | 0.233, 0.332, 0.418, 0.522 | 0.276 (0.276, 0.215) | 108.3 | 21.6 | 1.260 | 1.2598 | 0.02 |
+| sf | 1.084 | 0.397, 0.557, 0.694, 0.862 | 0.455 (0.455, 0.348) | 54.2 | 21.1 | 2.096 | 2.0970 | 0.05 |
+| fs | 1.103 | 0.413, 0.583, 0.724, 0.894 | 0.505 (0.505, 0.399) | 53.4 | 22.9 | 2.192 | 2.1915 | 0.02 |
+
+These come from `make model-params` on commit 29cfb40, with the sense amplifier, replica and SE driver
+extracted and the other blocks from their schematics. The blocks cut the read at WL15, which on the critical
+read path carries a capacitor for fifteen of its cells and crosses VDD/2 13 to 32 ps later than in the block,
+whose row has all sixteen. SE follows the replica row rather than WL15, so the sum moves by 1 ps at most. Because
+cell_ua and bitline_ff come from the same window, the split equation gives the block's own bitline swing at TM
+= 01 (1.36 to 1.66 V). The equation is linear, so at TM = 10 and 11 it runs past VDD; only small splits, where
+the offset decides a read, depend on it.
 
 ## Sign-off
 

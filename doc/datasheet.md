@@ -11,7 +11,8 @@ margin.
 Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
 the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
 extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
-named "on this tree" was made on the tree that added this datasheet. Figures taken from the README name the run
+named "on this tree" was made on the tree of the commit that added this datasheet, and the later changes that
+this document records touched none of the circuits or benches behind it. Figures taken from the README name the run
 that made them there.
 
 ## Ports
@@ -303,27 +304,32 @@ committed pictures.
 
 ## Model parameters
 
-model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split. Its
-parameters are meant to come from block runs at each corner, written to model/params_CORNER.txt by the model
-bench. That bench had not written them when this datasheet was made, so the table below is empty. Its rows are
-the model's parameter names. The model's only table so far, model/params_tt.txt, is a first typical table typed
-from the README's figures, not from block runs, and is not repeated here.
+model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split, which the
+sequencer's bench runs around. Its access is clk_wl_ns + wl_se_tmN_ns + se_q_ns, and its split is cell_ua x
+wl_se_tmN_ns / bitline_ff. The table gives its parameters from model/params_CORNER.txt, written by `make
+model-params` on commit 29cfb40. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
+runs at each corner, with the sense amplifier, replica and SE driver extracted and the other blocks on their
+schematics. It types in offset_sigma_mv, cycle_ns and the input timing from the runs that
+benches/model_typed.toml names, and the input timing equals the setup and hold table above.
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| clk_wl_ns | | | | | |
-| wl_se_tm0_ns | | | | | |
-| wl_se_tm1_ns | | | | | |
-| wl_se_tm2_ns | | | | | |
-| wl_se_tm3_ns | | | | | |
-| se_q_ns | | | | | |
-| cell_ua | | | | | |
-| bitline_ff | | | | | |
-| offset_sigma_mv | | | | | |
-| cycle_ns | | | | | |
+| clk_wl_ns | 0.873 | 1.361 | 0.652 | 1.084 | 1.103 |
+| wl_se_tm0_ns | 0.321 | 0.513 | 0.233 | 0.397 | 0.413 |
+| wl_se_tm1_ns | 0.461 | 0.717 | 0.332 | 0.557 | 0.583 |
+| wl_se_tm2_ns | 0.581 | 0.889 | 0.418 | 0.694 | 0.724 |
+| wl_se_tm3_ns | 0.727 | 1.101 | 0.522 | 0.862 | 0.894 |
+| se_q_ns | 0.379 | 0.617 | 0.276 | 0.455 | 0.505 |
+| cell_ua | 74.5 | 45.5 | 108.3 | 54.2 | 53.4 |
+| bitline_ff | 22.30 | 21.63 | 21.58 | 21.09 | 22.93 |
+| offset_sigma_mv | 15.3 | 15.4 | 15.7 | 14.9 | 15.4 |
+| cycle_ns | 2.895 | 4.428 | 2.192 | 3.601 | 3.676 |
 
-The model's agreement with the transistors, which the specification bounds at 15 % on access time, has not been
-measured (signoff/pending, model_agreement).
+The model's access at TM = 01 agrees with a read of the critical path on transistors within 0.05 % at every
+corner (README, the same `make model-params` runs), against the specification's 15 %. Against the whole macro's
+access in the access table above, the model reads 1.5 to 2.9 % early (1.712 against 1.754 ns at tt). The macro
+bench takes the last of 16 Q bits over seven reads, and the model's transistor read times one bit of the
+critical path.
 
 ## Views
 
@@ -332,7 +338,7 @@ measured (signoff/pending, model_agreement).
 | SPICE netlists | cells/*.sp, one subcircuit a leaf cell or level, with the array in cells/array.sp and the top level in cells/blanktrack.sp | array and top level typed out by cells/array.py and cells/blanktrack.py, and held equal to fresh output by signoff's rebuilt check |
 | layouts | layout/sense_amp.tcl, replica.tcl, se_driver.tcl on layout/draw.tcl | `make layout`, which writes the GDS under build/layout (no GDS is shipped) |
 | behavioural model | model/blanktrack.sv | real-number SystemVerilog |
-| test sequencer | rtl/march_c.sv, rtl/blanktrack_bist.sv | synthesisable SystemVerilog |
+| test sequencer | rtl/march_c.sv, rtl/blanktrack_bist.sv | synthesisable SystemVerilog, put through the kit's OpenROAD flow on sky130hd by flow/flow.py (`make flow`, routed picture doc/march_c_layout.png) |
 | benches | benches/*.sp, benches/*.sv and their scripts | plain ngspice decks and Icarus benches, run through `signoff sim` |
 | sign-off | signoff/blanktrack.toml and the block configurations | signoff/blanktrack.limits.toml holds the specification's locked limits |
 
@@ -340,8 +346,8 @@ measured (signoff/pending, model_agreement).
 
 The rows below are not met and stand in signoff/pending with their reasons: the read energy (6.41 pJ against 3.5
 pJ), the least split at TM = 00 (382 mV at tt against the 60 to 120 mV window that the stress setting aims at),
-the model's agreement with the transistors, the sequencer's OpenROAD flow, the detector-to-DET and word-line-off
-delays against their targets, and the replica block's own fall guard at ss and 85 C.
+the detector-to-DET and word-line-off delays against their targets, and the replica block's own fall guard at ss
+and 85 C.
 
 ## Figures
 
