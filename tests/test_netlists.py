@@ -123,3 +123,12 @@ def test_energy_netlist_refuses_unknown_supply_loads(monkeypatch):
     monkeypatch.setattr(blanktrack, "netlist", lambda: plain.replace(".ends", "cdecap VDD VSS 1p\n.ends"))
     with pytest.raises(ValueError):
         blanktrack.energy_netlist()
+
+
+def test_macro_stimulus_holds_tm_at_the_default_unless_set():
+    lines = sequence.stimulus().splitlines()
+    assert ".param tm0_level=1 tm1_level=0" in lines
+    assert "vtm0 tm0_src 0 pwl(0n {tm0_level*vdd})" in lines
+    assert "vtm1 tm1_src 0 pwl(0n {tm1_level*vdd})" in lines
+    assert ".ic v(xbt.xio.xtm.tm0_store)={tm0_level*vdd}" in lines
+    assert ".ic v(xbt.xio.xtm.tm1_store)={tm1_level*vdd}" in lines
