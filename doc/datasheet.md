@@ -90,7 +90,8 @@ They equal those of the README's results table from the CI run of commit 81c31a6
 | access (ns) | 1.75 | 2.74 | 1.30 | 2.14 | 2.24 |
 
 The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. Reads also pass at 1.45 V at tt at every
-TM setting, with an access of 2.74 ns at TM = 01 (macro bench at tt and 1.45 V, TM swept, on this tree).
+TM setting, with an access of 2.74 ns at TM = 01 (the macro bench's 1.45 V stretch row at tt with TM swept through
+tm0_level and tm1_level, on this tree).
 
 ### Cycle
 
@@ -111,7 +112,7 @@ tt,ss` on commit 4eef6c6).
 Times are in ns from the clock edge, taken between the source edges of the pin drivers and resolved to 15.6 ps.
 Setup counts before the edge and hold after it, so a negative figure means that the input may still change
 after, or stop changing before, the edge. The table is the README's input timing table, from `make setup-hold`
-on commit 123bb11, whose input latches and clocks later changes did not touch.
+on commit 123bb11. Later changes did not touch the input latches or their clocks.
 
 | Input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
 |---|---|---|---|---|---|---|---|---|---|---|
