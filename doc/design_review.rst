@@ -32,8 +32,11 @@ named here is a `signoff sim` of the schematic unless it says otherwise.
    * - 3
      - A TM load unit and its switch lose the 80 ps step at ff on the cap-low corner.
      - high
-     - Load units sized for about 110 ps at ff with the switch included, TM1's gate twice TM0's.
-     - tm bench at every corner: the least step is 133 ps, at ff.
+     - Load units sized by the sizing function for 90 to 100 ps at ff with the switch included, TM1's
+       gate twice TM0's.
+     - tm bench at every corner, drawn blocks extracted: the least step is 85.4 ps, at ff (120.7 at tt).
+       The planted fault with the replica cells' access devices at l = 0.15 brings it to 76.6 ps, and the
+       row catches it.
    * - 4
      - TM = 00 never reached a sense failure, and TM also shortened writes, so a hard-to-write cell read as a
        timing failure.

@@ -247,3 +247,18 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: WEN was driven as the inverse of the read flag, and the start edge forced the position to zero only
   through a mux, so the element register kept the previous run's last element.
 - Fix: WEN follows the read flag, and every launch writes the muxed position back.
+
+## Word line closed before SE
+- Symptom: in the chain bench an inverter-chain SE, tuned to fire with the replica's SE at tt, sees the same
+  split as SE within 14 mV at every corner, although it fires 57 ps late at ss and 40 ps early at fs.
+- Cause: word-line-off closes the far-end word line 87 to 166 ps before SE rises, so the split is frozen by
+  DET's word-line-off branch while the bitline already sits at 0.18 to 0.42 V, and SE only samples it.
+- Fix: none yet. The same timing is behind the read-energy overrun and the stress split's distance from its
+  window; the datasheet says so beside the chain table.
+
+## Operating point of the model's block runs at ff
+- Symptom: at ff and -20 C every block deck of the model bench went through dynamic gmin stepping, and the
+  replica deck's four operating points took 41 s.
+- Cause: the latch loops of control and the DET latch start near their metastable points.
+- Fix: `.option gminsteps=0 srcsteps=0` goes straight to the transient operating point, 25 s, with no delay
+  moving by more than 2 ps.
