@@ -253,8 +253,8 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   split as SE within 14 mV at every corner, although it fires 57 ps late at ss and 40 ps early at fs.
 - Cause: word-line-off closes the far-end word line 87 to 166 ps before SE rises, so the split is frozen by
   DET's word-line-off branch while the bitline already sits at 0.18 to 0.42 V, and SE only samples it.
-- Fix: none yet. The same timing is behind the read-energy overrun and the stress split's distance from its
-  window; the datasheet says so beside the chain table.
+- Fix: none yet. The bitlines swing that far on every read, which is most of the read-energy overrun; the
+  datasheet says so beside the chain table.
 
 ## Operating point of the model's block runs at ff
 - Symptom: at ff and -20 C every block deck of the model bench went through dynamic gmin stepping, and the
