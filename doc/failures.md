@@ -253,7 +253,7 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   split as SE within 14 mV at every corner, although it fires 57 ps late at ss and 40 ps early at fs.
 - Cause: word-line-off closes the far-end word line 87 to 166 ps before SE rises, so the split is frozen by
   DET's word-line-off branch while the bitline already sits at 0.18 to 0.42 V, and SE only samples it.
-- Fix: none yet. The bitlines swing that far on every read, which is most of the read-energy overrun; the
+- Fix: none yet. The bitlines swing that far on every read (the columns draw 1.42 of the 6.39 pJ a read); the
   datasheet says so beside the chain table.
 
 ## Operating point of the model's block runs at ff
