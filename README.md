@@ -23,46 +23,46 @@ can step sense enable and measure each die's timing margin.
 The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
 their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree
-(commit "Mismatch bench clocked at the macro bench's 6 ns period, which the cycle at ss now needs"), which ran 2627 s
-of wall time and 311.5 CPU minutes on 8 cores. Its verdicts were SIGNOFF OPEN for blanktrack and replica and
-SIGNOFF PASS for sense_amp and se_driver.
+(commit "Merge branch 'datasheet'", with an empty HOME), which ran 1507 s of wall time and 148.7 CPU minutes on
+8 cores; its 144 tests passed. Its verdicts were SIGNOFF OPEN for blanktrack (read_energy) and replica
+(fall_tm01), SIGNOFF PASS for sense_amp and se_driver, and its three planted faults in the macro's
+configuration and the one in sense_amp's were all caught.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
 | read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | macro |
 | read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.75 ns | tt | macro |
 | read access at every corner | 6.0 ns | 2.74 ns worst (tt 1.75, ff 1.30, sf 2.14, fs 2.24) | ss | macro |
-| bitline split at SE, least of 40 mismatch samples | 120 mV | 916 mV worst (tt 1205, ss 1181, ff 1311, sf 1188) | fs | mismatch |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 841 mV worst (tt 1141, ss 1092, ff 1155, sf 1088) | fs | mismatch |
 | read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
 | read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
 | least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
 | energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
-| model access against transistors, TM = 01 | 15 % | 0.05 % worst (tt 0.03, ss 0.01, ff 0.02, fs 0.02) | sf | model |
-| sequencer's self-checking bench, on the model | 0 failed checks | 0 of 176 | tt | bist |
+| model access against transistors, TM = 01 | 15 % | 0.06 % worst (tt 0.04, ss 0.01, ff 0.01, fs 0.01) | sf | model |
+| sequencer's self-checking bench, on the model | 0 failed checks | 0 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
 | sequencer's worst slack, slow corner | 0 ns | 0.19 ns | slow | flow |
 | sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
-| sense-amplifier offset sigma, untrimmed (stretch) | reported | 15.3 mV at tt (ss 15.4, ff 15.7, sf 14.9, fs 15.4) | tt | mismatch |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | 16.8 mV at tt (ss 15.8, ff 16.0, sf 15.9, fs 14.9) | tt | mismatch |
 
 The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's:
 
 | Corner | split_tm00_mv, least of 40 | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) |
 |---|---|---|---|
-| tt | 425 | 1100 to 1168 | 381 to 442 |
-| ss | 377 | 1597 to 1741 | 605 to 734 |
-| ff | 410 | 837 to 888 | 277 to 320 |
-| sf | 405 | 1288 to 1371 | 450 to 524 |
-| fs | 285 | 1343 to 1445 | 489 to 599 |
+| tt | 343 | 1127 to 1211 | 372 to 426 |
+| ss | 321 | 1658 to 1796 | 604 to 687 |
+| ff | 302 | 863 to 917 | 274 to 307 |
+| sf | 306 | 1325 to 1432 | 445 to 502 |
+| fs | 278 | 1388 to 1513 | 482 to 571 |
 
-The two sequencer rows come from `signoff sim signoff/blanktrack.toml bist --corner tt` on the tree that
-registered the sequencer's compare, and run on the real-number model (doc/datasheet_logic.md). The three flow
-rows come from `signoff sim signoff/blanktrack.toml flow --corner tt --out build/runs/flow` on the same tree,
-on the routed layout with the flow's extracted parasitics.
-
-The model row comes from `make model-params` on the tree of commit 29cfb40 (section Model).
+No sample failed a read at TM = 00 at any corner. The model rows' access times were 1.712 ns on the model
+against 1.713 ns on the read path's transistors at tt (2.696 and 2.696 at ss, 1.260 and 1.260 at ff, 2.096
+and 2.097 at sf, 2.192 and 2.192 at fs). The flow's figures are those of its own run in CI, on the routed
+layout with the flow's extracted parasitics, and the sequencer's bench runs on the real-number model
+(doc/datasheet_logic.md).
 
 The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
 (signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
@@ -269,8 +269,9 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
 | model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
-The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted. CI runs
-the row benches in parallel, 311.5 CPU minutes in all, most of it in the mismatch samples.
+The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted, on one
+ngspice thread each. CI runs the row benches in parallel, 148.7 CPU minutes in all in its last run, against the
+160 that a 2-core machine allows in its 120 minutes; the 200 mismatch samples take about half of it.
 
 The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
 expansion of SKY130's MOS subcircuits grows with the square of the device count (about 47 s for 1,600

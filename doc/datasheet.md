@@ -83,7 +83,7 @@ macro has no reset pin, since the cycle latch clears itself from either power-up
 Read access runs from CLK at the macro pin to the last Q pin crossing VDD/2, at TM = 01, with each Q loaded by a
 sky130_fd_sc_hd__inv_1 and 5 fF and the inputs driven through sky130_fd_sc_hd__buf_2 cells. The figures are the
 macro bench's TM = 01 runs of `make margin` on this tree, the worst of seven reads whose Q toggles every bit.
-They equal those of the README's results table from the CI run of commit 81c31a6.
+They equal those of the CI run of commit "Merge branch 'datasheet'".
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -213,27 +213,26 @@ split that such a chain would leave. Every read returned 0.
 
 The mismatch bench holds the critical read path with the kit's mismatch models and writes and reads both values
 in the critical cell, at TM = 00 and at TM = 01. Each sample's split is the lesser of the reads of 0 and of 1,
-taken at SE. The figures come from `signoff sim signoff/blanktrack.toml mismatch --corner tt -j 4 --out
-build/runs/mismatch_tt` on this tree, 40 samples with the fixed seed, and the histogram from `make plots`, which
-reads that run.
+taken at SE. The figures come from the 40 samples at tt of the CI run of commit "Merge branch 'datasheet'"
+(the mismatch row of `signoff run`, fixed seeds), and the histogram from plots/split_histogram.py, which read
+that run's sample folders.
 
 | Setting | Samples | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
-| TM = 01 | 40 | 1152 | 1393 | 110.6 | 1594 |
-| TM = 00 | 40 | 382 | 539 | 84.3 | 769 |
+| TM = 01 | 40 | 1141 | 1391 | 90.8 | 1543 |
+| TM = 00 | 40 | 343 | 535 | 65.7 | 653 |
 
 ![Split at SE at TM = 00 and TM = 01, 40 mismatch samples at tt](split_histogram.png)
 
-The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The README's
-results table gives the least split at every corner from the CI run of commit 81c31a6 (916 mV at fs, the worst).
+The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The same CI run
+gave 1141 mV at tt, 1092 at ss, 1155 at ff, 1088 at sf and 841 mV at fs, the worst.
 No sample failed a read or a write at either setting.
 
 The sense amplifier has no trim. One more sense amplifier in the same bench sees a split that ramps from -60 to
-+60 mV while SE fires once a ns, and the split at which it first reads 1 is its offset, resolved to 6.7 mV. At
-tt the 40 samples give a sigma of 12.6 mV (mean 2.0 mV, from -20 to +20 mV) in the run above. SE is low for only
-0.65 ns between firings there, so the latch keeps a lean of about 11 mV towards its last decision, which the
-figure carries. The README's results table gives the sigma at every corner from the CI run of commit 81c31a6, on
-the bench before it moved to the critical read path (15.3 mV at tt, 15.7 mV at most).
++60 mV while SE fires once a ns, and the split at which it first reads 1 is its offset, resolved to 6.7 mV. In
+the CI run of commit "Merge branch 'datasheet'" the 40 samples give a sigma of 16.8 mV at tt, 15.8 at ss, 16.0 at ff, 15.9 at sf and
+14.9 mV at fs. SE is low for only 0.65 ns between firings there, so the latch keeps a lean of about 11 mV
+towards its last decision, which the figure carries.
 
 ## Read stability
 
@@ -278,16 +277,16 @@ on the tree before control's last two precharge-wait stages, 6.39 pJ in all):
 | replica (VDD and VDDA) | 0.456 |
 | se_driver | 1.493 |
 
-Standby array leakage at ff and 85 C is 31.6 nA, the array and 16 columns in a transient at 1.95 V (README
-results table, CI run of commit 81c31a6).
+Standby array leakage at ff and 85 C is 31.6 nA, the array and 16 columns in a transient at 1.95 V (CI run of
+commit "Merge branch 'datasheet'").
 
 ## Drawn blocks
 
 The sense amplifier, the replica column and the SE driver are drawn in Magic from the kit's device generators,
 one Tcl script each under layout/, and `make layout` builds their GDS. Each has its own configuration of kind
 analog (signoff/sense_amp.toml, replica.toml and se_driver.toml), with DRC, LVS, capacitance extraction and a
-row on the block alone, and the macro's configuration simulates their extracted netlists. The CI run of commit
-81c31a6 ended SIGNOFF PASS for sense_amp and se_driver, and SIGNOFF OPEN for replica, whose own fall guard at ss
+row on the block alone, and the macro's configuration simulates their extracted netlists. The CI run of
+commit "Merge branch 'datasheet'" ended SIGNOFF PASS for sense_amp and se_driver, and SIGNOFF OPEN for replica, whose own fall guard at ss
 and 85 C is pending. The plots come from `make layout-plot` on this tree, which rendered them unchanged from the
 committed pictures.
 
@@ -326,8 +325,8 @@ benches/model_typed.toml names, and the input timing equals the setup and hold t
 | offset_sigma_mv | 15.3 | 15.4 | 15.7 | 14.9 | 15.4 |
 | cycle_ns | 2.895 | 4.428 | 2.192 | 3.601 | 3.676 |
 
-The model's access at TM = 01 agrees with a read of the critical path on transistors within 0.05 % at every
-corner (README, the same `make model-params` runs), against the specification's 15 %. Against the whole macro's
+The model's access at TM = 01 agrees with a read of the critical path on transistors within 0.06 % at every
+corner (model row of the CI run of commit "Merge branch 'datasheet'"), against the specification's 15 %. Against the whole macro's
 access in the access table above, the model reads 1.5 to 2.9 % early (1.712 against 1.754 ns at tt). The macro
 bench takes the last of 16 Q bits over seven reads, and the model's transistor read times one bit of the
 critical path.
@@ -356,7 +355,7 @@ and 85 C.
 |---|---|---|
 | margin.png | `make margin` on this tree (macro bench, 20 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
 | replica_chain.png | `make chain` on this tree (chain bench, 5 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
-| split_histogram.png | `make plots` on this tree, from the 40-sample mismatch run at tt named above | schematic, with the sense amplifier, replica and SE driver extracted |
+| split_histogram.png | plots/split_histogram.py on the CI run's 40 mismatch samples at tt, named above | schematic, with the sense amplifier, replica and SE driver extracted |
 | butterfly.png | `make plots` on this tree (snm bench at 1.6 V, 5 runs) | schematic of the bitcell |
 | sense_amp_layout.png, replica_layout.png, se_driver_layout.png | `make layout-plot` on this tree | drawn layout |
 
