@@ -11,9 +11,10 @@ margin.
 Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
 the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
 extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
-named "on this tree" was made on the tree of the commit that added this datasheet, and the later changes that
-this document records touched none of the circuits or benches behind it. Figures taken from the README name the run
-that made them there.
+named "on this tree" was made on the tree of the commit that added this datasheet. After it, the critical read
+path of benches/read_path.inc gained its four address latches and pin drivers in place of tied predecoder
+inputs, which the chain figures predate; the macro bench and the snm bench did not change. Figures taken from
+the README name the run that made them there.
 
 ## Ports
 
