@@ -28,6 +28,8 @@ def read_table(path):
     if len(lines) < 3:
         raise BenchError(f"{path} holds no waveform")
     names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path} repeats a column name in its header")
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

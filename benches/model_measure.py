@@ -2,48 +2,13 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from macro_post import BenchError, column, integral, read_table, value_at  # noqa: E402,F401
 
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no waveform")
-    names = lines[0].split()
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path} does not start with a header of distinct names after time")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path} line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
-
-
-def column(table, name):
-    if name not in table:
-        raise MeasureError(f"the table has no column {name} (it has {', '.join(table)})")
-    return table[name]
+MeasureError = BenchError
 
 
 def crossing(time, values, level, edge, after=0.0):
@@ -67,26 +32,6 @@ def delay(table, start, end, level):
     """Seconds from the start edge to the first end edge after it; start and end are (column, edge)."""
     begin = crossing(table["time"], column(table, start[0]), level, start[1])
     return crossing(table["time"], column(table, end[0]), level, end[1], after=begin) - begin
-
-
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{at:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            span = time[index] - time[index - 1]
-            return values[index - 1] + (values[index] - values[index - 1]) * (at - time[index - 1]) / span
-    return values[-1]
-
-
-def integral(time, values, start, stop):
-    """Trapezoidal integral of values over time from start to stop."""
-    if stop <= start:
-        raise MeasureError(f"empty window {start:g} to {stop:g} s")
-    points = [(start, value_at(time, values, start))]
-    points += [(at, value) for at, value in zip(time, values) if start < at < stop]
-    points.append((stop, value_at(time, values, stop)))
-    return sum((right[0] - left[0]) * (left[1] + right[1]) / 2 for left, right in zip(points, points[1:]))
 
 
 def charge_over_swing(time, current, voltage, start, stop):
