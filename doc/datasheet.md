@@ -76,7 +76,7 @@ and closes its word line after a write extension that follows the same replica e
 
 TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
 macro has no reset pin, since the cycle latch clears itself from either power-up state. At ff the addressing
-bench shows a control block powered up clear leaving idle once, which is still open (signoff/pending,
+bench shows a control block powered up clear leaving its idle state, which is still open (signoff/pending,
 addressing_ff).
 
 ## Timing
