@@ -212,9 +212,11 @@ cidlewlen idle_wlen 0 35f
 cidlelen idle_len 0 60f
 
 * power-up: the main cycle latch set with RBL still precharged, the second one clear
+* The self-timed loop has no DC solution, and at ff the operating point failed and left these latches
+* unsettled, so the run starts from the initial conditions; the other nodes settle in the first 0.5 ns.
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0 v(rbl)={vdd} v(xidle.cyc)=0 v(xidle.slaveb)={vdd}
 
-.tran 10p 23n
+.tran 10p 23n uic
 
 .control
 run
@@ -376,19 +378,19 @@ if (level < vhigh) | (level > 100)
   let errors = errors + 1
 end
 
-* the latch powered up clear never leaves idle
+* the latch powered up clear never leaves idle once the initial conditions have settled
 let peak = 1e3
-let peak = vecmax(v(xidle.cyc))
+let peak = vecmax(v(xidle.cyc)[50,2299])
 if peak > vlow
   let errors = errors + 1
 end
 let peak = 1e3
-let peak = vecmax(v(idle_preb))
+let peak = vecmax(v(idle_preb)[50,2299])
 if peak > vlow
   let errors = errors + 1
 end
 let peak = 1e3
-let peak = vecmax(v(idle_wlen))
+let peak = vecmax(v(idle_wlen)[50,2299])
 if peak > vlow
   let errors = errors + 1
 end

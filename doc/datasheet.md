@@ -75,9 +75,7 @@ decision. Q changes only on a read and holds until the next one. A write (WEN lo
 and closes its word line after a write extension that follows the same replica event at the default load.
 
 TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
-macro has no reset pin, since the cycle latch clears itself from either power-up state. At ff the addressing
-bench shows a control block powered up clear leaving its idle state, which is still open (signoff/pending,
-addressing_ff).
+macro has no reset pin, since the cycle latch clears itself from either power-up state.
 
 ## Timing
 

@@ -262,3 +262,14 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: the latch loops of control and the DET latch start near their metastable points.
 - Fix: `.option gminsteps=0 srcsteps=0` goes straight to the transient operating point, 25 s, with no delay
   moving by more than 2 ps.
+
+## Addressing bench's power-up case at ff
+- Symptom: the addressing bench counted 3 errors at ff under signoff's settings: the control block powered up
+  clear left idle, and the one powered up set cleared only 4268 ps into the run (43.7 ps at tt).
+- Cause: the bench took an operating point through the self-timed loop, which has none; at ff gmin and
+  source stepping failed, and the transient operating point left the power-up latches unsettled. Started
+  from the initial conditions, the only excursions were in the first 0.5 ns, while the other nodes settled.
+- Fix: the bench starts from its initial conditions (uic) and judges the idle block from 0.5 ns on. It then
+  counts 0 errors at tt and ff, with every timing figure as before (DET to word line falling 133.35 ps at tt),
+  and the block powered up set clears at 1320 ps at tt and 966 ps at ff, after its first replica event
+  (addressing bench, tt and ff).
