@@ -44,27 +44,11 @@ xoffset bl_offset blb_offset se_offset sao_offset saob_offset vdd 0 sense_amp
 cload_sao_offset sao_offset 0 2f
 cload_saob_offset saob_offset 0 2f
 
-* power-up state: cycle latch set, input latches at the pins' first levels, cells in a checkerboard
+* power-up state: cycle latch set, input latches at the pins' first levels, the critical cell holding 0
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0
-.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
 .ic v(xwen.store)=0 v(xtm.tm0_store)=0 v(xtm.tm1_store)=0 v(xd15.store)=0
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)={0*vdd} v(xr15c15.qb)={1*vdd}
-.ic v(xr0c15.q)={1*vdd} v(xr0c15.qb)={0*vdd}
-.ic v(xr1c15.q)={0*vdd} v(xr1c15.qb)={1*vdd}
-.ic v(xr2c15.q)={1*vdd} v(xr2c15.qb)={0*vdd}
-.ic v(xr3c15.q)={0*vdd} v(xr3c15.qb)={1*vdd}
-.ic v(xr4c15.q)={1*vdd} v(xr4c15.qb)={0*vdd}
-.ic v(xr5c15.q)={0*vdd} v(xr5c15.qb)={1*vdd}
-.ic v(xr6c15.q)={1*vdd} v(xr6c15.qb)={0*vdd}
-.ic v(xr7c15.q)={0*vdd} v(xr7c15.qb)={1*vdd}
-.ic v(xr8c15.q)={1*vdd} v(xr8c15.qb)={0*vdd}
-.ic v(xr9c15.q)={0*vdd} v(xr9c15.qb)={1*vdd}
-.ic v(xr10c15.q)={1*vdd} v(xr10c15.qb)={0*vdd}
-.ic v(xr11c15.q)={0*vdd} v(xr11c15.qb)={1*vdd}
-.ic v(xr12c15.q)={1*vdd} v(xr12c15.qb)={0*vdd}
-.ic v(xr13c15.q)={0*vdd} v(xr13c15.qb)={1*vdd}
-.ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
 
 .option klu
 .tran 50p 38.2n

@@ -21,14 +21,8 @@ xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
 xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
-* idle state: cycle latch clear, latches at the pins, Q15 at 1, the column in a checkerboard
+* idle state: cycle latch clear, latches at the pins, Q15 at 1, the critical cell holding 0
 .ic v(xcontrol.cyc)=0 v(xcontrol.slaveb)={vdd}
-.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
 .ic v(xwen.store)={vdd} v(xtm.tm0_store)={vdd} v(xtm.tm1_store)=0 v(xd15.store)={vdd}
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}
-.ic v(xr0c15.q)={vdd} v(xr0c15.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd} v(xr2c15.q)={vdd} v(xr2c15.qb)=0
-.ic v(xr3c15.q)=0 v(xr3c15.qb)={vdd} v(xr4c15.q)={vdd} v(xr4c15.qb)=0 v(xr5c15.q)=0 v(xr5c15.qb)={vdd}
-.ic v(xr6c15.q)={vdd} v(xr6c15.qb)=0 v(xr7c15.q)=0 v(xr7c15.qb)={vdd} v(xr8c15.q)={vdd} v(xr8c15.qb)=0
-.ic v(xr9c15.q)=0 v(xr9c15.qb)={vdd} v(xr10c15.q)={vdd} v(xr10c15.qb)=0 v(xr11c15.q)=0 v(xr11c15.qb)={vdd}
-.ic v(xr12c15.q)={vdd} v(xr12c15.qb)=0 v(xr13c15.q)=0 v(xr13c15.qb)={vdd} v(xr14c15.q)={vdd} v(xr14c15.qb)=0

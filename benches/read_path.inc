@@ -76,6 +76,24 @@ xout15 sao15 saob15 q15 vdd 0 out_latch
 xload_q15 q15 0 0 vdd vdd qn15 sky130_fd_sc_hd__inv_1
 cload_q15 q15 0 5f
 
+* the address latches hold row 15, and the column's other cells a checkerboard
+.ic v(xa0.store)={vdd} v(xa1.store)={vdd} v(xa2.store)={vdd} v(xa3.store)={vdd}
+.ic v(xr0c15.q)={1*vdd} v(xr0c15.qb)={0*vdd}
+.ic v(xr1c15.q)={0*vdd} v(xr1c15.qb)={1*vdd}
+.ic v(xr2c15.q)={1*vdd} v(xr2c15.qb)={0*vdd}
+.ic v(xr3c15.q)={0*vdd} v(xr3c15.qb)={1*vdd}
+.ic v(xr4c15.q)={1*vdd} v(xr4c15.qb)={0*vdd}
+.ic v(xr5c15.q)={0*vdd} v(xr5c15.qb)={1*vdd}
+.ic v(xr6c15.q)={1*vdd} v(xr6c15.qb)={0*vdd}
+.ic v(xr7c15.q)={0*vdd} v(xr7c15.qb)={1*vdd}
+.ic v(xr8c15.q)={1*vdd} v(xr8c15.qb)={0*vdd}
+.ic v(xr9c15.q)={0*vdd} v(xr9c15.qb)={1*vdd}
+.ic v(xr10c15.q)={1*vdd} v(xr10c15.qb)={0*vdd}
+.ic v(xr11c15.q)={0*vdd} v(xr11c15.qb)={1*vdd}
+.ic v(xr12c15.q)={1*vdd} v(xr12c15.qb)={0*vdd}
+.ic v(xr13c15.q)={0*vdd} v(xr13c15.qb)={1*vdd}
+.ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
+
 * fifteen idle columns on PREB and WE
 xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=45
 xload_we 0 we 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=30
