@@ -15,7 +15,13 @@ xdrive_wen vio 0 0 vio vio wen sky130_fd_sc_hd__buf_2
 xdrive_tm0 vio 0 0 vio vio tm0 sky130_fd_sc_hd__buf_2
 xdrive_tm1 0 0 0 vio vio tm1 sky130_fd_sc_hd__buf_2
 xdrive_d 0 0 0 vio vio dpin sky130_fd_sc_hd__buf_2
-vcen cen 0 0
+
+* pins held for the whole run: enabled, row 15
+xdrive_cen 0 0 0 vio vio cen sky130_fd_sc_hd__buf_2
+xdrive_a0 vio 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
 * inverter chain from WLEN
 * Stage count and fanout are set at tt so that the chain fires within a stage of SE there; the chain
@@ -54,27 +60,11 @@ xchain31 chain30 0 0 vdd vdd chain_out sky130_fd_sc_hd__inv_1
 xfanout1 chain_out 0 0 vdd vdd fanout1 sky130_fd_sc_hd__inv_1
 xfanout2 chain_out 0 0 vdd vdd fanout2 sky130_fd_sc_hd__inv_1
 
-* cycle latch clear, latches at the pins' levels, Q at 1, the critical cell holding 0 and the column in a
-* checkerboard
+* cycle latch clear, latches at the pins' levels, Q at 1, the critical cell holding 0
 .ic v(xcontrol.cyc)=0 v(xcontrol.slaveb)={vdd}
 .ic v(xwen.store)={vdd} v(xtm.tm0_store)={vdd} v(xtm.tm1_store)=0 v(xd15.store)=0
 .ic v(xout15.qb)=0
 .ic v(xr15c15.q)=0 v(xr15c15.qb)={vdd}
-.ic v(xr0c15.q)={1*vdd} v(xr0c15.qb)={0*vdd}
-.ic v(xr1c15.q)={0*vdd} v(xr1c15.qb)={1*vdd}
-.ic v(xr2c15.q)={1*vdd} v(xr2c15.qb)={0*vdd}
-.ic v(xr3c15.q)={0*vdd} v(xr3c15.qb)={1*vdd}
-.ic v(xr4c15.q)={1*vdd} v(xr4c15.qb)={0*vdd}
-.ic v(xr5c15.q)={0*vdd} v(xr5c15.qb)={1*vdd}
-.ic v(xr6c15.q)={1*vdd} v(xr6c15.qb)={0*vdd}
-.ic v(xr7c15.q)={0*vdd} v(xr7c15.qb)={1*vdd}
-.ic v(xr8c15.q)={1*vdd} v(xr8c15.qb)={0*vdd}
-.ic v(xr9c15.q)={0*vdd} v(xr9c15.qb)={1*vdd}
-.ic v(xr10c15.q)={1*vdd} v(xr10c15.qb)={0*vdd}
-.ic v(xr11c15.q)={0*vdd} v(xr11c15.qb)={1*vdd}
-.ic v(xr12c15.q)={1*vdd} v(xr12c15.qb)={0*vdd}
-.ic v(xr13c15.q)={0*vdd} v(xr13c15.qb)={1*vdd}
-.ic v(xr14c15.q)={1*vdd} v(xr14c15.qb)={0*vdd}
 .tran 10p 7n
 
 * SE and the chain's firing from the clock pin
