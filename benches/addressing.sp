@@ -7,23 +7,25 @@ addressing and timing: control, decoder and io
 
 vdd vdd 0 {vdd}
 
-* pins: write row 5 at 3 ns, CEN high at 8 ns, read row 10 at 13 ns (TM 11), read row 15 at 18 ns (TM 00)
-vclk sclk 0 pulse(0 {vdd} 3n 100p 100p 2.4n 5n)
-vcen scen 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0)
-vwen swen 0 pwl(0 0 5n 0 5.1n {vdd})
-va0 sa0 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0 15.5n 0 15.6n {vdd})
-va1 sa1 0 pwl(0 0 5.5n 0 5.6n {vdd})
-va2 sa2 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0 15.5n 0 15.6n {vdd})
-va3 sa3 0 pwl(0 0 5.5n 0 5.6n {vdd})
-vtm stm 0 pwl(0 {vdd} 15.5n {vdd} 15.6n 0)
+* pins: write row 5 at 5 ns, CEN high at 10 ns, read row 10 at 15 ns (TM 11), read row 15 at 20 ns (TM 00)
+* The first edge waits 5 ns for the read cycle the macro runs from the power-up state with the cycle latch
+* set: at ss it ends, and precharge clears DET, only about 3 ns after the supply is up.
+vclk sclk 0 pulse(0 {vdd} 5n 100p 100p 2.4n 5n)
+vcen scen 0 pwl(0 0 7.5n 0 7.6n {vdd} 12.5n {vdd} 12.6n 0)
+vwen swen 0 pwl(0 0 7n 0 7.1n {vdd})
+va0 sa0 0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0 17.5n 0 17.6n {vdd})
+va1 sa1 0 pwl(0 0 7.5n 0 7.6n {vdd})
+va2 sa2 0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0 17.5n 0 17.6n {vdd})
+va3 sa3 0 pwl(0 0 7.5n 0 7.6n {vdd})
+vtm stm 0 pwl(0 {vdd} 17.5n {vdd} 17.6n 0)
 
 * data toggles while the WEN pin is high, which the data latches must ignore
-vdeven sdeven 0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0)
-vdodd sdodd 0 pwl(0 0 7.5n 0 7.6n {vdd})
+vdeven sdeven 0 pwl(0 {vdd} 9.5n {vdd} 9.6n 0)
+vdodd sdodd 0 pwl(0 0 9.5n 0 9.6n {vdd})
 
 * sense amplifier outputs: row 10 reads even bits 1, row 15 reads odd bits 1
-vsfirst sfirst 0 pwl(0 0 13.9n 0 14n {vdd} 14.4n {vdd} 14.5n 0)
-vssecond ssecond 0 pwl(0 0 18.9n 0 19n {vdd} 19.4n {vdd} 19.5n 0)
+vsfirst sfirst 0 pwl(0 0 15.9n 0 16n {vdd} 16.4n {vdd} 16.5n 0)
+vssecond ssecond 0 pwl(0 0 20.9n 0 21n {vdd} 21.4n {vdd} 21.5n 0)
 
 * pin drivers
 xbclk sclk 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_8
@@ -216,26 +218,26 @@ cidlelen idle_len 0 60f
 * unsettled, so the run starts from the initial conditions; the other nodes settle in the first 0.5 ns.
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0 v(rbl)={vdd} v(xidle.cyc)=0 v(xidle.slaveb)={vdd}
 
-.tran 10p 23n uic
+.tran 10p 25n uic
 
 .control
 run
 let half = v(vdd)[0]/2
 
 * timing of the read of row 10
-meas tran clk_to_wlen trig v(clk) val=$&half rise=1 td=12.5n targ v(wlen) val=$&half rise=1 td=12.5n
-meas tran wlen_to_wl trig v(wlen) val=$&half rise=1 td=12.5n targ v(wl10) val=$&half rise=1 td=12.5n
-meas tran t_rwl when v(rwl)=$&half rise=1 td=12.5n
-meas tran t_wl when v(wl10)=$&half rise=1 td=12.5n
-meas tran preb_to_wlen trig v(preb) val=$&half rise=1 td=12.5n targ v(wlen) val=$&half rise=1 td=12.5n
-meas tran det_to_se trig v(det) val=$&half rise=1 td=12.5n targ v(se) val=$&half rise=1 td=12.5n
-meas tran det_to_wl_fall trig v(det) val=$&half rise=1 td=12.5n targ v(wl10) val=$&half fall=1 td=12.5n
-meas tran det_to_wlen trig v(det) val=$&half rise=1 td=12.5n targ v(wlen) val=$&half fall=1 td=12.5n
-meas tran read_cycle trig v(clk) val=$&half rise=1 td=12.5n targ v(xcontrol.clear) val=$&half fall=1 td=13.05n
+meas tran clk_to_wlen trig v(clk) val=$&half rise=1 td=14.5n targ v(wlen) val=$&half rise=1 td=14.5n
+meas tran wlen_to_wl trig v(wlen) val=$&half rise=1 td=14.5n targ v(wl10) val=$&half rise=1 td=14.5n
+meas tran t_rwl when v(rwl)=$&half rise=1 td=14.5n
+meas tran t_wl when v(wl10)=$&half rise=1 td=14.5n
+meas tran preb_to_wlen trig v(preb) val=$&half rise=1 td=14.5n targ v(wlen) val=$&half rise=1 td=14.5n
+meas tran det_to_se trig v(det) val=$&half rise=1 td=14.5n targ v(se) val=$&half rise=1 td=14.5n
+meas tran det_to_wl_fall trig v(det) val=$&half rise=1 td=14.5n targ v(wl10) val=$&half fall=1 td=14.5n
+meas tran det_to_wlen trig v(det) val=$&half rise=1 td=14.5n targ v(wlen) val=$&half fall=1 td=14.5n
+meas tran read_cycle trig v(clk) val=$&half rise=1 td=14.5n targ v(xcontrol.clear) val=$&half fall=1 td=15.05n
 
 * write extension and cycle of the write of row 5
-meas tran det_to_we trig v(det) val=$&half rise=1 td=2.5n targ v(we) val=$&half fall=1 td=2.5n
-meas tran write_cycle trig v(clk) val=$&half rise=1 td=2.5n targ v(xcontrol.clear) val=$&half fall=1 td=3.05n
+meas tran det_to_we trig v(det) val=$&half rise=1 td=4.5n targ v(we) val=$&half fall=1 td=4.5n
+meas tran write_cycle trig v(clk) val=$&half rise=1 td=4.5n targ v(xcontrol.clear) val=$&half fall=1 td=5.05n
 
 * power-up from a set cycle latch
 meas tran powerup_clear when v(xcontrol.cyc)=$&half fall=1
@@ -277,18 +279,18 @@ let vhigh = 0.9*v(vdd)[0]
 let vlow = 0.1*v(vdd)[0]
 let vmid = 0.5*v(vdd)[0]
 let errors = 0
-if length(time) < 2301
+if length(time) < 2501
   let errors = errors + 1000
 end
 
 * A read at TM = 00 closes its word line from DET before the far end reaches full swing, so that
 * row need only pass VDD/2.
-let wl_tm00_peak = vecmax(v(wl15)[1790,2290])
+let wl_tm00_peak = vecmax(v(wl15)[1990,2490])
 echo "wl_tm00_peak_v = $&wl_tm00_peak"
 
 * windows of the four edges, each from 0.1 ns before the edge to 0.1 ns before the next
-let start = 290
-let stop = 790
+let start = 490
+let stop = 990
 let window = 0
 while window < 4
   if window = 0
@@ -368,61 +370,61 @@ end
 
 * power-up: the set latch is clear and idle before the first edge
 let level = 1e3
-let level = v(xcontrol.cyc)[280]
+let level = v(xcontrol.cyc)[480]
 if level > vlow
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(len)[280]
+let level = v(len)[480]
 if (level < vhigh) | (level > 100)
   let errors = errors + 1
 end
 
 * the latch powered up clear never leaves idle once the initial conditions have settled
 let peak = 1e3
-let peak = vecmax(v(xidle.cyc)[50,2299])
+let peak = vecmax(v(xidle.cyc)[50,2499])
 if peak > vlow
   let errors = errors + 1
 end
 let peak = 1e3
-let peak = vecmax(v(idle_preb)[50,2299])
+let peak = vecmax(v(idle_preb)[50,2499])
 if peak > vlow
   let errors = errors + 1
 end
 let peak = 1e3
-let peak = vecmax(v(idle_wlen)[50,2299])
+let peak = vecmax(v(idle_wlen)[50,2499])
 if peak > vlow
   let errors = errors + 1
 end
 
 * TM select: 01 forced on the write, 11 and 00 on the reads
 let level = 1e3
-let level = v(tms0)[400]
+let level = v(tms0)[600]
 if (level < vhigh) | (level > 100)
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(tms1)[400]
+let level = v(tms1)[600]
 if level > vlow
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(tms0)[1400]
+let level = v(tms0)[1600]
 if (level < vhigh) | (level > 100)
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(tms1)[1400]
+let level = v(tms1)[1600]
 if (level < vhigh) | (level > 100)
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(tms0)[1900]
+let level = v(tms0)[2100]
 if level > vlow
   let errors = errors + 1
 end
 let level = 1e3
-let level = v(tms1)[1900]
+let level = v(tms1)[2100]
 if level > vlow
   let errors = errors + 1
 end
@@ -435,13 +437,13 @@ while bit < 16
     let even = 0
   end
   let level = 1e3
-  let level = v(dl{$&bit})[490]
+  let level = v(dl{$&bit})[690]
   let late = 1e3
-  let late = v(dl{$&bit})[1250]
+  let late = v(dl{$&bit})[1450]
   let first = 1e3
-  let first = v(q{$&bit})[1750]
+  let first = v(q{$&bit})[1950]
   let second = 1e3
-  let second = v(q{$&bit})[2250]
+  let second = v(q{$&bit})[2450]
   if (level > 100) | (late > 100) | (first > 100) | (second > 100)
     let errors = errors + 1
   end

@@ -108,19 +108,19 @@ xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 * TMS0 switch, one load unit
 * each switch is drawn as four fingers with RBL on the two inner diffusions it shares
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
-xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
-xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
+xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
+xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
 * nfet gates stay inverted from VDD down past the detector trip
-xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
+xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
 
 * TMS1 switch, two load units
-xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
-xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
-xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
-xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=17.65 l=0.15 ad=2.56 as=3.84 pd=1.16 ps=10.56
-xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
+xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
+xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
+xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 ad=2.26 as=3.4 pd=1.16 ps=9.55
+xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
+xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
+xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
+xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
 .ends

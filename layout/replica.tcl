@@ -10,9 +10,9 @@ set pu_l 0.25
 set pre_w 2.0
 set pre_l 0.15
 set pre_count 2
-set switch_w 17.65
+set switch_w 15.62
 set switch_l 0.15
-set cap_w 1.9
+set cap_w 2.24
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
@@ -196,6 +196,10 @@ vrail psd psc $x_tap 0 $column_h
 
 # bitline and replica word line
 set y_bl [expr {($pgl_bot + $pgl_top) / 2}]
+set bl_vias {}
+for {set i 0} {$i < $cells} {incr i} {
+    lappend bl_vias [expr {$i % 2 ? ($i + 1) * $cell_h - $y_bl : $i * $cell_h + $y_bl}]
+}
 vwire m2 $x_bl $y_bl [expr {$column_h - $y_bl}] 0.14
 set y_rwl1 [expr {$first * $cell_h + ($first % 2 ? $cell_h - $v_rwl : $v_rwl)}]
 set y_rwl2 [expr {$last * $cell_h + ($last % 2 ? $cell_h - $v_rwl : $v_rwl)}]
@@ -252,6 +256,15 @@ proc load_band {y count} {
         gatecon $x $y_g
     }
     hwire m2 [expr {$y + $v_rbl}] [expr {$x_bl - 0.07}] [sd_x $x_p $switch_l $nf [expr {$nf - 1}]] 0.14
+    # a stub that lands beside a bitline via leaves a notch of RBL's own metal 2 under the spacing rule,
+    # so the gap between them is filled
+    foreach y_via $::bl_vias {
+        set gap [expr {abs($y_via - ($y + $v_rbl))}]
+        if {$gap > 1e-6 && $gap < 0.5} {
+            rect m2 [expr {$x_bl - 0.16}] [expr {min($y_via, $y + $v_rbl) - 0.07}] [expr {$x_bl + 0.16}] \
+                [expr {max($y_via, $y + $v_rbl) + 0.07}]
+        }
+    }
 
     # capacitors: gates on the load bar, diffusions up to the VSS bar
     set nc [expr {$count * $unit_caps * $cap_nf}]

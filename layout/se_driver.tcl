@@ -1,4 +1,5 @@
-# sizes (um), as in cells/se_driver.sp; a NOR's and the last stage's widths are per device
+# sizes (um), as in cells/se_driver.sp; a NOR's and the last stage's widths are per device, and a NOR's
+# header is its pfet on wenlb
 set det_n_w 2.82
 set det_n_l 0.15
 set det_p_w 5.64
@@ -15,9 +16,9 @@ set clear_p_w 3.0
 set clear_p_l 0.15
 set keep_p_w 0.42
 set keep_p_l 0.5
-set out_n_w 4.5
+set out_n_w 5
 set out_n_l 0.15
-set out_p_w 9
+set out_p_w 10
 set out_p_l 0.15
 set wenl_n_w 0.42
 set wenl_n_l 0.15
@@ -27,10 +28,14 @@ set wloff_n_w 1.5
 set wloff_n_l 0.15
 set wloff_p_w 20
 set wloff_p_l 0.15
+set wloffh_p_w 40
+set wloffh_p_l 0.15
 set se_n_w 0.42
 set se_n_l 0.15
 set se_p_w 1.68
 set se_p_l 0.15
+set seh_p_w 3.36
+set seh_p_l 0.15
 set buf1_n_w 1.3
 set buf1_n_l 0.15
 set buf1_p_w 2.6
@@ -41,18 +46,18 @@ set buf2_p_w 5.2
 set buf2_p_l 0.15
 
 # Each device takes the fewest fingers of at most finger_max, which sets the rows' height. Where that
-# split is off the 5 nm grid, up to three more fingers are tried.
+# split is off the 5 nm grid, up to four more fingers are tried.
 set finger_max 2.7
 proc fingers {w} {
     set least [expr {max(1, int(ceil($w / $::finger_max - 1e-9)))}]
-    for {set nf $least} {$nf <= $least + 3} {incr nf} {
+    for {set nf $least} {$nf <= $least + 4} {incr nf} {
         set f [expr {double($w) / $nf}]
         if {abs($f / 0.005 - round($f / 0.005)) < 1e-6 && $f >= 0.42 - 1e-9} {return $nf}
     }
-    error "se_driver.tcl: $w um has no split into $least to [expr {$least + 3}] fingers on the 5 nm grid"
+    error "se_driver.tcl: $w um has no split into $least to [expr {$least + 4}] fingers on the 5 nm grid"
 }
 foreach name {det_n det_p det_foot_n set_n foot_n keep_n clear_p keep_p out_n out_p wenl_n wenl_p
-    wloff_n wloff_p se_n se_p buf1_n buf1_p buf2_n buf2_p} {
+    wloff_n wloff_p wloffh_p se_n se_p seh_p buf1_n buf1_p buf2_n buf2_p} {
     set ${name}_nf [fingers [set ${name}_w]]
 }
 
@@ -71,7 +76,7 @@ foreach name {det det_foot set foot keep out wenl wloff se buf1 buf2} {
     set n_h [expr {max($n_h, [finger [set ${name}_n_w] [set ${name}_n_nf]])}]
 }
 set p_h 0
-foreach name {det clear keep out wenl wloff se buf1 buf2} {
+foreach name {det clear keep out wenl wloff wloffh se seh buf1 buf2} {
     set p_h [expr {max($p_h, [finger [set ${name}_p_w] [set ${name}_p_nf]])}]
 }
 set vss_y 0.385
@@ -223,22 +228,23 @@ proc inverter {left n_w n_l n_nf p_w p_l p_nf in out} {
     return [expr {max([right_edge $nx $n_l $n_nf], [right_edge $px $p_l $p_nf])}]
 }
 
-# NOR from its left edge: the pfet pair in series, b_in's at the output on the left and a_in's at VDD
-# on the right, joined by an m2 strap; below them one nfet with b_in's fingers first, kept clear of
-# the pfets' gate stubs
-proc nor {left n_w n_l n_nf p_w p_l p_nf a_in b_in out} {
+# NOR from its left edge: the pfet pair in series, b_in's at the output on the left and a_in's (the
+# header, a_w wide in a_nf fingers) at VDD on the right, joined by an m2 strap; below them one nfet with
+# b_in's fingers first, kept clear of the pfets' gate stubs
+proc nor {left n_w n_l n_nf p_w p_l p_nf a_w a_nf a_in b_in out} {
     set nw [finger $n_w $n_nf]
     set pw [finger $p_w $p_nf]
+    set aw [finger $a_w $a_nf]
     set nn [expr {2 * $n_nf}]
     set pb [place pfet $pw $p_l $p_nf $left]
     set n_left [expr {max([right_edge $pb $p_l $p_nf] + 0.15 - [half_width $n_l $nn], $left + 0.55)}]
     set nx [place nfet $nw $n_l $nn $n_left]
     set p_left [expr {max([right_edge $pb $p_l $p_nf] + 0.3,
-        [sd_x $nx $n_l $nn $nn] + 0.55 + 0.145 - 2 * [half_width $p_l $p_nf])}]
-    set pa [place pfet $pw $p_l $p_nf $p_left]
+        [sd_x $nx $n_l $nn $nn] + 0.55 + 0.145 - 2 * [half_width $p_l $a_nf])}]
+    set pa [place pfet $aw $p_l $a_nf $p_left]
 
-    to_rail pfet $pa $p_l $p_nf $pw [even $p_nf]
-    strap [expr {$::p_bot + $pw / 2}] [concat [strips $pb $p_l $p_nf [even $p_nf]] [strips $pa $p_l $p_nf [odd $p_nf]]]
+    to_rail pfet $pa $p_l $a_nf $aw [even $a_nf]
+    strap [expr {$::p_bot + min($pw, $aw) / 2}] [concat [strips $pb $p_l $p_nf [even $p_nf]] [strips $pa $p_l $a_nf [odd $a_nf]]]
     to_rail nfet $nx $n_l $nn $nw [even $nn]
     set x_out [sd_x $nx $n_l $nn 1]
     to_bar nfet $nx $n_l $nn [odd $nn]
@@ -249,8 +255,8 @@ proc nor {left n_w n_l n_nf p_w p_l p_nf a_in b_in out} {
     set s [sd_x $pb $p_l $p_nf 0]
     gate_bar pfet $pb $p_l $p_nf 0 [expr {$p_nf - 1}] $s
     stub pfet $s $b_in
-    set s [sd_x $pa $p_l $p_nf $p_nf]
-    gate_bar pfet $pa $p_l $p_nf 0 [expr {$p_nf - 1}] $s
+    set s [sd_x $pa $p_l $a_nf $a_nf]
+    gate_bar pfet $pa $p_l $a_nf 0 [expr {$a_nf - 1}] $s
     stub pfet $s $a_in
     set s [sd_x $nx $n_l $nn 0]
     gate_bar nfet $nx $n_l $nn 0 [expr {$n_nf - 1}] $s
@@ -258,7 +264,7 @@ proc nor {left n_w n_l n_nf p_w p_l p_nf a_in b_in out} {
     set s [sd_x $nx $n_l $nn $nn]
     gate_bar nfet $nx $n_l $nn $n_nf [expr {$nn - 1}] $s
     stub nfet $s $a_in
-    return [expr {max([right_edge $pa $p_l $p_nf], [right_edge $nx $n_l $nn])}]
+    return [expr {max([right_edge $pa $p_l $a_nf], [right_edge $nx $n_l $nn])}]
 }
 
 # The kit's libraries may hold another cell of this name on the search path.
@@ -339,8 +345,9 @@ set x [expr {max([right_edge $kx $keep_n_l 1], [right_edge $qx $keep_p_l 1])}]
 
 # DET out, the word-line-off and SE NORs, the SE buffer
 set x [inverter [expr {$x + $gap}] $out_n_w $out_n_l $out_n_nf $out_p_w $out_p_l $out_p_nf detb DET]
-set x [nor [expr {$x + $gap}] $wloff_n_w $wloff_n_l $wloff_n_nf $wloff_p_w $wloff_p_l $wloff_p_nf wenlb detb WLOFF]
-set x [nor [expr {$x + $gap}] $se_n_w $se_n_l $se_n_nf $se_p_w $se_p_l $se_p_nf wenlb detb se_a]
+set x [nor [expr {$x + $gap}] $wloff_n_w $wloff_n_l $wloff_n_nf $wloff_p_w $wloff_p_l $wloff_p_nf \
+    $wloffh_p_w $wloffh_p_nf wenlb detb WLOFF]
+set x [nor [expr {$x + $gap}] $se_n_w $se_n_l $se_n_nf $se_p_w $se_p_l $se_p_nf $seh_p_w $seh_p_nf wenlb detb se_a]
 set x [inverter [expr {$x + $gap}] $buf1_n_w $buf1_n_l $buf1_n_nf $buf1_p_w $buf1_p_l $buf1_p_nf se_a se_b]
 # the last stage's two devices a side are drawn as one, which LVS merges back
 set x [inverter [expr {$x + $gap}] [expr {2 * $buf2_n_w}] $buf2_n_l [expr {2 * $buf2_n_nf}] \

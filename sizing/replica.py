@@ -50,6 +50,12 @@ DEVICE_L_UM = 0.15
 STEP_S = 1e-12
 HORIZON_S = 4e-9
 
+# The read-only pfet of word-line-off's and SE's NORs, on wenlb, settles at the clock and adds only its
+# resistance to the path, so it is drawn at this multiple of its switching partner's width. The latch's
+# footer on PREB stays at the set device's width: PREB also starts every column's precharge, and a 40 um
+# footer beside a 20 um set device made the read cycle 0.13 ns longer at tt (addressing bench).
+SETTLED_RATIO = 2.0
+
 # expected least of 40 normal samples, in sigma
 LEAST_OF_40 = 2.25
 
@@ -77,12 +83,19 @@ class Targets:
     fanout: float = 4.0
     k_choices: tuple = (4, 5, 6, 7, 8)
 
-    # simulated over predicted, from the schematic runs of the first sizes these equations gave (Section
-    # III-C); each aim is divided by its ratio, and each target is checked on the prediction times it
-    split_feedback: float = 0.96
+    # simulated over predicted (Section III-C); each aim is divided by its ratio, and each target is checked
+    # on the prediction times it. The step's aim holds on the schematic, so its ratio comes from the
+    # schematic runs of the first sizes these equations gave. The split window and the two closing times
+    # are judged on the drawn core, so their ratios come from the extracted runs of the sizes before these
+    # (switch 17.65 um, units 1.9/1, latch 12/12, word-line-off 20/20): least split at TM = 00 343 mV of
+    # 93.9 predicted (mismatch bench, 40 samples at tt), DET 89.2 ps after the detector of 67.7 (replica
+    # bench) and the word line falling 133.3 ps after DET of 117.1 (replica bench), all at tt. The word
+    # line's ratio takes in a second run, with the 20 um word-line-off pfet behind a 40 um header and the
+    # 3 um row pull-downs: 101.2 ps of 87.4 predicted.
+    split_feedback: float = 3.65
     step_feedback: float = 0.93
-    det_feedback: float = 1.13
-    wl_off_feedback: float = 1.10
+    det_feedback: float = 1.32
+    wl_off_feedback: float = 1.16
 
 
 @dataclass(frozen=True)
@@ -456,6 +469,11 @@ def stage(figure, load, current):
     return load * figure.vdd / (2 * current)
 
 
+def series(*widths):
+    """Width of one device that drives as the given devices in series."""
+    return 1.0 / sum(1.0 / width for width in widths)
+
+
 def stage_loads(figure, design, loads):
     """Load of each node of the SE driver and the decoder's word-line path, and its drive current."""
     n, p = figure.ieff_n, figure.ieff_p
@@ -494,10 +512,10 @@ def stage_loads(figure, design, loads):
         "predecode": stage(figure, predecode, n * loads.predecode_n_w_um / 3),
         "lead1": stage(figure, lead1, n * loads.lead1_n_w_um),
         "lead2": stage(figure, lead2, p * loads.lead2_p_w_um),
-        "detb": stage(figure, detb, n * design.latch_n_w_um / 2),
+        "detb": stage(figure, detb, n * series(design.latch_n_w_um, design.latch_n_w_um)),
         "det": stage(figure, det, p * design.det_p_w_um),
-        "wloff": stage(figure, wloff, p * design.wloff_p_w_um / 2),
-        "se_a": stage(figure, se_a, p * design.se_nor_p_w_um / 2),
+        "wloff": stage(figure, wloff, p * series(design.wloff_p_w_um, SETTLED_RATIO * design.wloff_p_w_um)),
+        "se_a": stage(figure, se_a, p * series(design.se_nor_p_w_um, SETTLED_RATIO * design.se_nor_p_w_um)),
         "se_b": stage(figure, se_b, n * design.se1_n_w_um),
         "se": stage(figure, se, p * design.se2_p_w_um),
         "select": stage(figure, select, p * loads.select_p_w_um / 2),
@@ -724,17 +742,20 @@ def se_chain(figure, loads, targets):
 
 def size_latch(figure, design, loads, targets):
     """The smallest latch, DET driver and word-line-off pull-up on a grid that meet both closing times at
-    TM = 00 and 01; when none does, the one that misses by least."""
+    TM = 00 and 01; when none does, the one whose two misses add up to least, so that a DET out of reach
+    does not leave word-line-off at its smallest. The grid stops at a 12 um set device and a 5/10 DET
+    driver: a 20 um set device and a 7/14 driver brought DET only from 89 to 80 ps after the detector and
+    made the read 0.33 pJ dearer at tt (replica and macro benches, drawn blocks extracted)."""
     best = None
     for latch in range(4, 13):
         for det_p in range(4, 11):
-            for wloff_p in range(8, 22, 2):
+            for wloff_p in range(8, 32, 2):
                 trial = replace(design, latch_n_w_um=float(latch), det_p_w_um=float(det_p), det_n_w_um=det_p / 2,
                                 wloff_p_w_um=float(wloff_p))
                 first, second = (read_cycle(figure, trial, loads, tm) for tm in (0, 1))
                 det = max(first.det - first.trip, second.det - second.trip) * 1e12 * targets.det_feedback
                 off = (second.wl_fall - second.det) * 1e12 * targets.wl_off_feedback
-                miss = max(det / targets.det_ps, off / targets.wl_off_ps, 1.0)
+                miss = max(det / targets.det_ps, 1.0) + max(off / targets.wl_off_ps, 1.0)
                 score = (miss, 2 * latch + 1.5 * det_p + wloff_p)
                 if best is None or score < best[0]:
                     best = (score, trial)
@@ -838,12 +859,15 @@ def size(oppoint, loads=Loads(), targets=Targets()):
         "detector_n_w_um": to_grid(design.detector_n_w_um),
         "detector_p_w_um": to_grid(design.detector_p_w_um),
         "latch_n_w_um": to_grid(design.latch_n_w_um),
+        "latch_foot_n_w_um": to_grid(design.latch_n_w_um),
         "det_n_w_um": to_grid(design.det_n_w_um),
         "det_p_w_um": to_grid(design.det_p_w_um),
         "wloff_n_w_um": to_grid(design.wloff_n_w_um),
         "wloff_p_w_um": to_grid(design.wloff_p_w_um),
+        "wloff_header_p_w_um": to_grid(SETTLED_RATIO * design.wloff_p_w_um),
         "se_stages": [
-            {"n_w_um": to_grid(design.se_nor_n_w_um), "p_w_um": to_grid(design.se_nor_p_w_um)},
+            {"n_w_um": to_grid(design.se_nor_n_w_um), "p_w_um": to_grid(design.se_nor_p_w_um),
+             "header_p_w_um": to_grid(SETTLED_RATIO * design.se_nor_p_w_um)},
             {"n_w_um": to_grid(design.se1_n_w_um), "p_w_um": to_grid(design.se1_p_w_um)},
             {"n_w_um": to_grid(design.se2_n_w_um), "p_w_um": to_grid(design.se2_p_w_um)},
         ],
@@ -947,6 +971,8 @@ def report(sizes, predicted, misses):
             for stage_number, widths in enumerate(value):
                 lines.append(f"  se_stage{stage_number}_n_w_um = {widths['n_w_um']:g}")
                 lines.append(f"  se_stage{stage_number}_p_w_um = {widths['p_w_um']:g}")
+                if "header_p_w_um" in widths:
+                    lines.append(f"  se_stage{stage_number}_header_p_w_um = {widths['header_p_w_um']:g}")
         else:
             lines.append(f"  {name} = {value:g}")
     corners = predicted["corners"]

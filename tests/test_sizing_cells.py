@@ -96,11 +96,11 @@ def test_se_driver_follows_sizing():
     nor, first, second = target["se_stages"]
     expected = {
         r"xdn": target["detector_n_w_um"], r"xdp": target["detector_p_w_um"],
-        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_n_w_um"],
+        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_foot_n_w_um"],
         r"xon": target["det_n_w_um"], r"xop": target["det_p_w_um"],
-        r"xwp0": target["wloff_p_w_um"], r"xwp1": target["wloff_p_w_um"],
+        r"xwp0": target["wloff_header_p_w_um"], r"xwp1": target["wloff_p_w_um"],
         r"xwn0": target["wloff_n_w_um"], r"xwn1": target["wloff_n_w_um"],
-        r"xep0": nor["p_w_um"], r"xep1": nor["p_w_um"], r"xen0": nor["n_w_um"], r"xen1": nor["n_w_um"],
+        r"xep0": nor["header_p_w_um"], r"xep1": nor["p_w_um"], r"xen0": nor["n_w_um"], r"xen1": nor["n_w_um"],
         r"xbn1_\d+": first["n_w_um"], r"xbp1_\d+": first["p_w_um"],
         r"xbn2_\d+": second["n_w_um"], r"xbp2_\d+": second["p_w_um"],
     }

@@ -73,6 +73,13 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   current. Reaching 3.5 pJ needs a smaller word-line-off net (driven from DET's buffer, not from the latch
   node) and a weaker cell, which lowers the swing of each step; both change the array and the replica
   together and are listed as pending.
+- Attempt 4: a faster close (see "Closing chain slower than planned" below). The latch, DET driver and
+  word-line-off at their largest (20 um set device, 7/14 DET driver, 22 um word-line-off pfet behind a 44 um
+  header, 3 um row pull-downs, SE stages a fanout of four with the drawn loads) read 6.74 pJ (macro bench at
+  tt): the SE driver took 1.86 pJ against 1.49, and the columns 1.36 against 1.42. The tree keeps the
+  12 um set device and 5/10 DET driver, with only the settled headers and the pull-downs widened: 6.42 pJ,
+  1.58 SE driver and 1.35 columns (energy bench at tt). Closing the word line about 45 ps sooner saves
+  less in the columns than the wider close path costs.
 
 ## Offset sweep voided every sample at ss
 - Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
@@ -189,15 +196,24 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   in 1.753 ns and 6.28 pJ. The sizing function, given the four-stage lead, asks for 20 um switches and
   1.5/1.0 units in place of the drawn 17.65 um and 1.9/1.0, so the change waits for the function's refit
   and a new drawing of the replica, and is not in the tree.
-- Open: the function's equations, calibrated on the schematic, do not follow the extracted core; they need
-  their feedback ratios refitted to extracted runs. Listed as pending with the best figure.
+- Attempt 5: the closing chain made faster (below), and the function's split, DET and word-line-off ratios
+  refitted to the extracted runs of attempt 3's sizes (least split 343 mV of 93.9 predicted, ratio 3.65).
+  The function then gave 15.61 um switches and 2.24/1.0 units (drawn at 15.62 um, four fingers on the 5 nm
+  grid): 233 mV least of 40 at tt (mismatch bench, drawn blocks extracted), 922 mV at TM = 01. The
+  function predicted 25 mV for these sizes, so the ratio moved from 3.65 to 9.3 between two runs.
+- Open: near the window the function's predicted split is a small difference of two large times, so a
+  ratio does not carry it from one set of sizes to the next; measured less predicted was 249 and 208 mV in
+  the two runs, and an offset of that size puts the window out of the switch's reach (the function's
+  least split at TM = 00 is under 25 mV for any switch up to the drawn width). The lead of attempt 4 is the
+  lever that reached the window; it needs the function to size the lead as well. Listed as pending with the
+  best figure in the tree.
 
 ## Replica fall guard missed at ss and 85 C
 - Symptom: the replica block's own row fall_tm01 reads 457.8 ps at ss and 85 C against its 450 ps guard,
   extracted.
 - Cause: the function's wider switches (17.65 um) carry more RBL-side capacitance at TM = 01.
-- Fix: none yet; the guard came from the access budget's segment from the far-end word line to SE, which the
-  rows' extra WLEN lead now shortens, and the case stays in signoff/pending.
+- Fix: the refitted sizing function narrowed the switches to 15.61 um (drawn 15.62 um) with 2.24/1.0 units;
+  the row reads 438.1 ps at ss and 85 C (replica configuration, extracted), and its pending row is gone.
 
 ## Mismatch bench clocked faster than the cycle at ss
 - Symptom: the CI run on the tree with the rows' lead stages failed the split row at ss (every sample at
@@ -273,3 +289,52 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   counts 0 errors at tt and ff, with every timing figure as before (DET to word line falling 133.35 ps at tt),
   and the block powered up set clears at 1320 ps at tt and 966 ps at ff, after its first replica event
   (addressing bench, tt and ff).
+
+## Closing chain slower than planned
+- Symptom: at tt (replica bench, SE driver extracted) DET rose 89 ps after the detector's output, SE 193 ps
+  after DET, and the far-end word line fell 133 ps after DET, against about 60, 60 and 100 ps.
+- Cause: all three hang on the latch node, which drives DET's inverter, word-line-off's NOR (20 um pfets on
+  detb and wenlb in series) and SE's NOR; once word-line-off rose, the row's 2 um pull-down fought the
+  driver's pfet until the header turned off and drained the header node through it, 102 ps from
+  word-line-off to the far-end word line (schematic).
+- Attempt 1 (schematic sweeps, replica bench at tt): the latch, footer, DET driver and word-line-off widths
+  gave at best DET 66.8 ps after the detector (a 16 um set device) and the word line 88 ps after DET (24 um
+  word-line-off pfet, 48 um wenlb pfet, 24 um footer, 3 um row pull-downs; 4 um pull-downs gained 4 ps
+  more). Wider SE stages, up to a 6.72 um wenlb pfet, 3.36 um detb pfet and three 3.5/7 last stages,
+  brought SE to 119 ps after DET.
+- Attempt 2: the sizing function with the NORs' wenlb pfets at twice their detb partners (that gate settles
+  at the clock), its latch grid opened to a 20 um set device and a 7/14 DET driver, the SE stages a fanout
+  of four with the drawn loads, and 3 um row pull-downs: DET 79.8 ps, SE 162 ps and the word line 99.3 ps
+  after DET at tt (replica bench, extracted), but the read took 6.74 pJ against 6.41. A footer at twice the
+  set device had also lengthened the read cycle by 0.13 ns (addressing bench), since PREB starts every
+  column's precharge.
+- Attempt 3, in the tree: the grid back to a 12 um set device and a 5/10 DET driver, the footer equal to the
+  set device, SE's stages as before, the wenlb pfets at twice width (40 um for word-line-off, 3.36 um for
+  SE) and 3 um row pull-downs: DET 89.6 ps, SE 172 ps and the word line 101.2 ps after DET at tt (replica
+  bench), 101.6 and 141.2 ps at tt and ss in the addressing bench, 6.42 pJ a read.
+- Why they stay open: DET is two stages from a trip node that must stay light, through a latch node that
+  carries about 70 fF extracted; SE is three stages into about 165 fF of sense-amplifier inputs and wire
+  from that same node, which puts it near 110 ps after DET at tt even with its first input doubled; and
+  every width that shortens them is charged on every read. det_delay, se_delay and wl_off_delay stay in
+  signoff/pending with these figures.
+
+## Wider switches split by the layout generator
+- Symptom: the replica drawn with 20 um switches in four fingers failed LVS (4 more nfets and pfets, RBL
+  short of four diffusions); at 18 and 19 um each switch came out 16 um wide.
+- Cause: not found; fingers up to 4.41 um draw as expected, and eight 2.5 um fingers came out 2 um each.
+- Fix: none needed for the sizes in the tree (15.62 um in four 3.905 um fingers).
+
+## RBL stub beside a bitline via
+- Symptom: with 15.6 to 15.72 um switches the replica failed DRC on metal 2 spacing (met2.2, m2.2) at the
+  second load band's RBL stub.
+- Cause: the stub landed 0.14 um from a replica cell's bitline via, both RBL, leaving a notch under the
+  spacing rule.
+- Fix: replica.tcl fills the gap between a stub and a bitline via closer than 0.5 um.
+
+## Addressing bench's first edge inside the power-up cycle at ss
+- Symptom: since the bench started from its initial conditions, it counted 15 errors at ss: the first write
+  ended 0.6 ns after its edge, and the det_to_we figure was missing.
+- Cause: the cycle latch powered up set runs a read cycle, which at ss clears the latch at 2.0 ns, returns
+  precharge at 3.2 ns and drops SE at 4.1 ns; the first edge came at 3 ns, inside it.
+- Fix: every pin event and window moves 2 ns later, so the first edge comes at 5 ns; 0 errors at tt, ss
+  and ff. The datasheet asks for 5 ns from a settled supply to the first edge.

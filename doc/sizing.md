@@ -80,16 +80,22 @@ that bench judges them.
    has no base capacitor: it is set for the least TM = 00 split of 40 at tt on its aim. Inside that, the unit is
    set for the least step at ff on its aim.
 4. The latch's set pair, the DET driver and the word-line-off pull-up are the smallest on a grid that meet the
-   detector-to-DET and DET-to-word-line-off times at tt, or that miss them by least.
+   detector-to-DET and DET-to-word-line-off times at tt, or whose two misses add up to least. The grid stops at
+   a 12 um set pair and a 5/10 DET driver, since wider ones cost more read energy than they save (doc/failures.md,
+   "Closing chain slower than planned"). The pfet on wenlb in each NOR is twice its partner on the latch node:
+   its gate settles at the clock, so only its resistance is in the path.
 5. Steps 3 and 4 are repeated once, since each moves the other's timing. k is the least of 4 to 8 whose TM = 00
    split fits its window and whose least step at ff reaches the low end of its aim, so that a lagging switch
    cannot buy the window with steps that the tm_step row would fail.
 
-The feedback ratios (simulated over predicted) come from the schematic runs of earlier sizes the equations
-gave: step 0.93 (replica bench, ff), detector to DET 1.13 and DET to word line off 1.10 (replica bench, tt), on
-the second sizes (switch 12.75 um, unit capacitors 2.42/1); split 0.96 (mismatch bench, TM = 00, tt, nominal),
-on the third (switch 12.26 um, unit capacitors 2.85/1). Each aim is divided by its ratio, and each target is
-checked on the prediction times its ratio.
+The feedback ratios are simulated over predicted. The step's aim holds on the schematic, so its ratio, 0.93,
+comes from the replica bench at ff on the second sizes (switch 12.75 um, unit capacitors 2.42/1). The split
+window and the closing times are judged on the drawn core, so their ratios come from extracted runs of the
+sizes before the present ones (switch 17.65 um, units 1.9/1, 12 um set pair, 20 um word-line-off pfets): split
+3.65 (343 mV least of 40 at TM = 00 of 93.9 predicted, mismatch bench at tt), detector to DET 1.32 (89.2 of
+67.7 ps) and DET to word line off 1.16 (133.3 ps of 117.1, and 101.2 of 87.4 on the present sizes), replica
+bench at tt. Each aim is divided by its ratio, and each target is checked on the prediction times its ratio.
+The split's ratio did not hold: the present sizes, predicted at 25 mV, gave 233 mV.
 
 ## Sizes
 
@@ -99,19 +105,19 @@ cells/replica.sp and cells/se_driver.sp, and held equal to them by tests/test_si
 | Part | Devices | Size (W/L, um) |
 |---|---|---|
 | replica cells, dummy cells | xpdl/xpgl/xpul0 to 3, 4 to 15 | k = 4, 12 dummies |
-| TM[0] switch | xsn0_0, xsp0_0 | 3.79/0.15 each |
-| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 3.79/0.15 each |
-| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 6.94/1 each |
+| TM[0] switch | xsn0_0, xsp0_0 | 15.62/0.15 each (the function's 15.61, in four fingers on the 5 nm grid) |
+| TM[1] switch | xsn1_0, xsp1_0, xsn1_1, xsp1_1 | 15.62/0.15 each |
+| TM[0] unit, TM[1] units | xcap0_0 to 1, xcap1_0 to 3 | 2.24/1 each |
 | base load | none | the switches' RBL side |
-| detector | xdn, xdp | 2.62/0.15, 5.24/0.15 |
+| detector | xdn, xdp | 2.82/0.15, 5.64/0.15 |
 | latch set pair | xsn, xsf | 12/0.15 each |
-| DET driver | xon, xop | 3.5/0.15, 7/0.15 |
-| word-line-off NOR | xwp0, xwp1; xwn0, xwn1 | 20/0.15 each; 1.5/0.15 each |
-| SE NOR | xep0, xep1; xen0, xen1 | 1.68/0.15 each; 0.42/0.15 each |
+| DET driver | xon, xop | 5/0.15, 10/0.15 |
+| word-line-off NOR | xwp0 (wenlb), xwp1 (detb); xwn0, xwn1 | 40/0.15, 20/0.15; 1.5/0.15 each |
+| SE NOR | xep0 (wenlb), xep1 (detb); xen0, xen1 | 3.36/0.15, 1.68/0.15; 0.42/0.15 each |
 | SE stage 1 | xbn1_0, xbp1_0 | 1.3/0.15, 2.6/0.15 |
 | SE stage 2 | xbn2_0 and xbn2_1, xbp2_0 and xbp2_1 | 2.6/0.15 each, 5.2/0.15 each |
 
-Three devices are not the function's: the detector's footer xdf (5.24/0.15, twice the detector nfet, so the
+Three devices are not the function's: the detector's footer xdf (5.64/0.15, twice the detector nfet, so the
 trip moves little), which cuts the detector's crowbar current once DET is set; the DET latch's clear pfet xcp
 (3/0.15), which the function takes as a fixed load and which must charge detb within the precharge window at
 ss and -20 C; and the keepers. The unit and switch sizes follow the decoder's word-line-off headers (6 um) and
@@ -208,6 +214,8 @@ The sizes above:
 | switch 3.88 um, units 6.75/1, wider decoder headers, schematic | 927.9 mV | 113.0 mV | 68 mV |
 | the same, replica and SE driver drawn, extracted | 1253.3 mV | 540.4 mV | 68 mV |
 | switch 17.65 um, units 1.9/1, rows' WLEN lead, drawn wiring in the loads, extracted | 1263.0 mV | 423.2 mV | 94 mV |
+| the same, read path bench (CI run of commit "Merge branch 'datasheet'") | 1141 mV | 343 mV | 94 mV |
+| switch 15.62 um, units 2.24/1, faster close, ratios refitted, extracted | 921.9 mV | 233.0 mV | 25 mV (91 with the ratio) |
 
 The split row (at least 120 mV) holds with room. The stress setting lands in its 60 to 120 mV window on the
 schematic, but the drawn core moves it far above: RBL carries about 15 fF more than its schematic at TM = 00,
@@ -217,11 +225,11 @@ cells.
 
 ## Open
 
-- The stress split on the extracted core (423 mV least of 40 at tt) lies far outside the 60 to 120 mV window
-  that the function aims at. Its feedback ratios need refitting to extracted runs.
-- DET comes 89 ps after the detector and the word line falls 133 ps after DET at tt (replica and addressing
-  benches, extracted), against about 60 and 100 ps. Both hang on the latch node: a wider word-line-off
-  pull-up loads it and slows DET, and the latch's set pair is at the top of its grid. Meeting both needs a
-  change of topology, such as word-line-off driven from DET's own buffer.
-- No base capacitor exists, so the stress setting's load is the switches' RBL-side capacitance, which makes the
-  switches 17.65 um wide.
+- The stress split on the extracted core (233 mV least of 40 at tt) lies above the 60 to 120 mV window. The
+  function's split ratio, refitted to the drawn core, moved from 3.65 to 9.3 between two sets of sizes, and
+  an offset of the measured size (208 to 249 mV) puts the window beyond the switch's reach; the rows' WLEN
+  lead, which reached the window once, is not yet one of the function's variables.
+- DET comes 89.6 ps after the detector, SE 172 ps after DET and the word line falls 101.2 ps after DET at tt
+  (replica bench, extracted), against about 60, 60 and 100 ps; the widths that shorten them cost read energy
+  (doc/failures.md).
+- No base capacitor exists, so the stress setting's load is the switches' RBL-side capacitance.
