@@ -134,23 +134,24 @@ its schematic.
      - The detector, not the replica load, set SE: it reached 0.9 V 210 ps after RBL's trip, at RBL = 0.35 V.
      - high
      - The detector drives only the DET latch's set device, and DET's own inverter drives everything else.
-       Detector to DET is 89 ps at tt, against a target of about 60 ps, and stays in
-       signoff/pending.
+       Detector to DET is 89.6 ps at tt and SE follows DET by 172 ps, against about 60 ps each; both stay
+       in signoff/pending (det_delay, se_delay) with three recorded attempts each (doc/failures.md).
      - replica bench at every corner (trip_v_00 to trip_v_11, detector_to_det_ps, det_to_se_ps):
-       trip at TM = 01, detector to DET, DET to SE: tt 0.63 V, 89 ps, 193 ps; ss 0.40 V, 142 ps, 290 ps; ff 0.66 V, 63 ps, 151 ps; sf 0.52 V, 112 ps, 244 ps; fs 0.54 V, 129 ps, 231 ps
+       trip at TM = 01, detector to DET, DET to SE: tt 0.63 V, 90 ps, 172 ps; ss 0.40 V, 141 ps, 253 ps; ff 0.66 V, 64 ps, 136 ps; sf 0.52 V, 112 ps, 217 ps; fs 0.54 V, 130 ps, 204 ps
    * - 14
      - The word line closed 405 ps after the detector, through WLEN, the predecoder, the row NOR and the driver.
      - high
      - Word-line-off switches off a shared header over each group of four drivers' pull-ups and turns on a small
-       pull-down in each row, and DET closes the replica row. The far-end word line falls 133 ps after
-       DET at tt (184 ps at ss) against a target of 100 ps, which stays in signoff/pending.
-     - addressing bench at tt and ss (det_to_wl_fall_ps); macro bench (bitline_min_v, 0.20 V at tt)
+       pull-down in each row, and DET closes the replica row. With 3 um pull-downs and the word-line-off
+       NOR's wenlb pfet at twice its detb partner, the far-end word line falls 101.6 ps after DET at tt
+       (141.2 ps at ss) against a target of 100 ps, which stays in signoff/pending (wl_off_delay).
+     - addressing bench at tt and ss (det_to_wl_fall_ps); macro bench (bitline_min_v, 0.37 V at tt)
    * - 15
      - Read energy 5.30 pJ against 3.5.
      - high
      - Smaller replica units, a replica column of four cells, RBL stopped by the closed replica row, smaller
        precharge devices and PREB driver, and a footer that ends the detector's crowbar current. The read
-       still takes 6.39 pJ at tt, and the row stays in signoff/pending with three recorded attempts
+       still takes 6.42 pJ at tt, and the row stays in signoff/pending with four recorded attempts
        (doc/failures.md).
      - read_energy row (macro bench); ``make energy`` for the block-by-block table in the README
    * - 16
@@ -158,9 +159,10 @@ its schematic.
      - high
      - The sizing function sets the switches' width (their RBL-side junctions are the base load) for a least
        split of 90 mV at TM = 00 at tt, and the unit for a 95 ps step at ff. On the schematic the least of 40
-       samples is 113 mV; with the replica drawn, RBL carries about 15 fF more and the least is
-       425 mV (CI run).
-     - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step 85 ps
+       samples is 113 mV; with the replica drawn, RBL carries about 15 fF more and the least was
+       425 mV. With the faster close and the function refitted to extracted runs it is 233 mV (CI run of
+       commit "Merge branch 'closing'"), still above the window; five attempts are in doc/failures.md.
+     - mismatch bench at every corner (split_tm00_mv beside split_mv); tm_step row (least step 88 ps
        at ff)
    * - 17
      - Inputs changing 0.25 ns after CLK at ss lost 59 of 128 read bits: the latches closed from LEN, 0.3 ns

@@ -23,22 +23,21 @@ can step sense enable and measure each die's timing margin.
 The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
 their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree
-(commit "Merge branch 'datasheet'", with an empty HOME), which ran 1507 s of wall time and 148.7 CPU minutes on
-8 cores; its 144 tests passed. Its verdicts were SIGNOFF OPEN for blanktrack (read_energy) and replica
-(fall_tm01), SIGNOFF PASS for sense_amp and se_driver, and its three planted faults in the macro's
-configuration and the one in sense_amp's were all caught.
+(commit "Merge branch 'closing'", with an empty HOME); its 144 tests passed. Its verdicts were SIGNOFF OPEN for
+blanktrack (read_energy), SIGNOFF PASS for replica, sense_amp and se_driver, and its three planted faults in the
+macro's configuration and the one in sense_amp's were all caught. CI_TIME_SENTENCE
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
 | read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | macro |
-| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.75 ns | tt | macro |
-| read access at every corner | 6.0 ns | 2.74 ns worst (tt 1.75, ff 1.30, sf 2.14, fs 2.24) | ss | macro |
-| bitline split at SE, least of 40 mismatch samples | 120 mV | 841 mV worst (tt 1141, ss 1092, ff 1155, sf 1088) | fs | mismatch |
+| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.73 ns | tt | macro |
+| read access at every corner | 6.0 ns | 2.67 ns worst (tt 1.73, ff 1.28, sf 2.10, fs 2.19) | ss | macro |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 704 mV worst (tt 922, ss 905, ff 872, sf 900) | fs | mismatch |
 | read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
 | read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
-| least TM step of SE | 80 ps | 85 ps worst (tt 121, ss 172, sf 136, fs 141) | ff | tm |
-| energy per 16-bit read | 3.5 pJ | 6.41 pJ, not met | tt | macro |
-| model access against transistors, TM = 01 | 15 % | 0.06 % worst (tt 0.04, ss 0.01, ff 0.01, fs 0.01) | sf | model |
+| least TM step of SE | 80 ps | 88 ps worst (tt 124, ss 178, sf 140, fs 144) | ff | tm |
+| energy per 16-bit read | 3.5 pJ | 6.42 pJ, not met | tt | macro |
+| model access against transistors, TM = 01 | 15 % | 0.06 % worst (tt 0.04, ss 0.01, ff 0.01, fs 0.04) | sf | model |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
@@ -46,56 +45,56 @@ configuration and the one in sense_amp's were all caught.
 | sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
-| sense-amplifier offset sigma, untrimmed (stretch) | reported | 16.8 mV at tt (ss 15.8, ff 16.0, sf 15.9, fs 14.9) | tt | mismatch |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | 16.0 mV at tt (ss 16.9, ff 15.5, sf 15.0, fs 14.9) | tt | mismatch |
 
 The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's:
 
 | Corner | split_tm00_mv, least of 40 | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) |
 |---|---|---|---|
-| tt | 343 | 1127 to 1211 | 372 to 426 |
-| ss | 321 | 1658 to 1796 | 604 to 687 |
-| ff | 302 | 863 to 917 | 274 to 307 |
-| sf | 306 | 1325 to 1432 | 445 to 502 |
-| fs | 278 | 1388 to 1513 | 482 to 571 |
+| tt | 233 | 1163 to 1245 | 378 to 416 |
+| ss | 206 | 1701 to 1852 | 596 to 677 |
+| ff | 179 | 892 to 937 | 278 to 305 |
+| sf | 222 | 1360 to 1467 | 451 to 493 |
+| fs | 153 | 1435 to 1549 | 485 to 550 |
 
-No sample failed a read at TM = 00 at any corner. The model rows' access times were 1.712 ns on the model
-against 1.713 ns on the read path's transistors at tt (2.696 and 2.696 at ss, 1.260 and 1.260 at ff, 2.096
-and 2.097 at sf, 2.192 and 2.192 at fs). The flow's figures are those of its own run in CI, on the routed
+No sample failed a read at TM = 00 at any corner. The model rows' access times were 1.680 ns on the model
+against 1.681 ns on the read path's transistors at tt (2.640 and 2.640 at ss, 1.237 and 1.237 at ff, 2.056
+and 2.057 at sf, 2.147 and 2.148 at fs). The flow's figures are those of its own run in CI, on the routed
 layout with the flow's extracted parasitics, and the sequencer's bench runs on the real-number model
 (doc/datasheet_logic.md).
 
-The least split at TM = 00 at tt lies far above the 60 to 120 mV window that TM = 00 is meant to stress
-(signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.24 V at tt
-(0.08 V at ss), so every read still swings a bitline close to ground, which is most of the energy overrun
-(signoff/pending, read_energy). The read energy splits into VDD and VDDA shares, and the VDDA share is under
-0.001 pJ, since no cell flips on a read.
+The least split at TM = 00 at tt lies above the 60 to 120 mV window that TM = 00 is meant to stress
+(signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.37 V at tt
+(0.16 V at ss), so every read still swings a bitline by more than 1.4 V, and the columns take about a fifth of
+the read energy (signoff/pending, read_energy). The read energy splits into VDD and VDDA shares, and the
+VDDA share is under 0.001 pJ, since no cell flips on a read.
 
-The energy bench splits the read energy at tt by block group (`make energy`, on the tree before control's
-last two precharge-wait stages, with the sense amplifier, replica and SE driver extracted; pJ per toggling
-read):
+The energy bench splits the read energy at tt by block group (`signoff sim signoff/blanktrack.toml energy
+--corner tt` on commit "Merge branch 'closing'", with the sense amplifier, replica and SE driver extracted; pJ
+per toggling read):
 
 | Block group | pJ |
 |---|---|
-| control | 0.871 |
-| io | 0.278 |
-| decoder | 0.470 |
+| control | 0.891 |
+| io | 0.279 |
+| decoder | 0.473 |
 | array (VDDA) | 0.000 |
-| 16 columns | 1.421 |
-| 16 sense amplifiers | 0.833 |
-| 16 output latches | 0.565 |
-| replica (VDD and VDDA) | 0.456 |
-| se_driver | 1.493 |
-| total | 6.388 |
+| 16 columns | 1.352 |
+| 16 sense amplifiers | 0.834 |
+| 16 output latches | 0.564 |
+| replica (VDD and VDDA) | 0.445 |
+| se_driver | 1.582 |
+| total | 6.419 |
 
 Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (ps):
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 |---|---|---|---|---|
-| tt | 1147 | 1289 | 1409 | 1556 |
-| ss | 1801 | 2011 | 2183 | 2395 |
-| ff | 850 | 950 | 1036 | 1141 |
-| sf | 1426 | 1589 | 1726 | 1894 |
-| fs | 1455 | 1628 | 1769 | 1939 |
+| tt | 1161 | 1305 | 1428 | 1576 |
+| ss | 1816 | 2029 | 2207 | 2422 |
+| ff | 861 | 963 | 1051 | 1158 |
+| sf | 1441 | 1606 | 1746 | 1916 |
+| fs | 1472 | 1647 | 1790 | 1961 |
 
 ## Setting up and running
 
@@ -181,21 +180,24 @@ DET also ends every cycle in control: a read at once, a write after the write ex
 closes through WLEN because WLOFF and SE act on reads only. The end clears the cycle latch and drops WLEN;
 PREB falls about one decoder delay later, lead stages included, so precharge never meets an open word line.
 PREB low clears DET, which drops SE and WLOFF, and the input latches reopen. The cycle latch clears itself from
-either power-up state, so the macro has no reset pin.
+either power-up state, so the macro has no reset pin. Powered up set, it runs one read cycle, which at ss
+returns precharge 3.2 ns and drops SE 4.1 ns after the supply has settled (addressing bench), so the first
+clock edge must come at least 5 ns after that.
 
 | Timing at TM = 01, addressing and replica benches, SE driver and replica extracted | tt (ps) | ss (ps) | target at tt (ps) |
 |---|---|---|---|
-| CLK to WLEN | 626 | 1021 | 300 |
-| RWL ahead of the far-end word line | 242 | 364 | detector plus SE delay |
-| DET after the detector's output (replica bench) | 89 | 142 | about 60 |
-| SE after DET (addressing bench) | 203 | 311 | about 60 |
-| far-end word line falling after DET | 133 | 184 | 100 |
-| read cycle, CLK to the cycle latch clear | 2895 | 4428 | |
-| write cycle | 2636 | 4076 | |
+| CLK to WLEN | 626 | 1022 | 300 |
+| RWL ahead of the far-end word line | 242 | 366 | detector plus SE delay |
+| DET after the detector's output (replica bench) | 90 | 141 | about 60 |
+| SE after DET (addressing bench) | 183 | 274 | about 60 |
+| far-end word line falling after DET | 102 | 141 | 100 |
+| read cycle, CLK to the cycle latch clear | 2943 | 4509 | |
+| write cycle | 2681 | 4154 | |
 
 These come from `signoff sim signoff/blanktrack.toml addressing replica --corner tt,ss` on this tree. The
-targets are the plan's; those missed stand in signoff/pending (det_delay, wl_off_delay). CLK to WLEN waits
-for PREB to rise and is noted only, since access has room.
+targets are the plan's; those missed stand in signoff/pending (det_delay, se_delay, wl_off_delay), with the
+attempts in doc/failures.md ("Closing chain slower than planned"). CLK to WLEN waits for PREB to rise and is
+noted only, since access has room.
 
 TM acts on reads only. TMS0 = TM0 or a write, TMS1 = TM1 and a read, so a write always sees the default
 TM = 01 load and a TM setting never shortens a write.

@@ -27,8 +27,8 @@ table below from the figures that the runs print. The benches of signoff/blanktr
 amplifier, replica and SE driver extracted and the other blocks on the schematic. The sense_amp and rbl_fall
 benches run on the extracted layouts of their own configurations (signoff/sense_amp.toml and
 signoff/replica.toml), whose rows already sweep -20, 27 and 85 C at ss and 1.6 V in CI, so only their ff
-column is new. The table comes from the `make crossings` run on the tree before the last change to control's
-precharge wait (two more inverter stages), on a machine shared with other runs.
+column is new. The table comes from the `make crossings` run on commit "Merge branch 'closing'", on a machine
+shared with other runs.
 
 | Block | Bench | Figure | Bar | ss, 85 C, 1.6 V | ff, 85 C, 1.6 V |
 |---|---|---|---|---|---|
@@ -40,13 +40,13 @@ precharge wait (two more inverter stages), on a machine shared with other runs.
 | sense_amp | sense_amp | wrong | at most 0 outputs (decisions) | 0 | 0 |
 | decoder | decoder | decoder_errors | 0 | 0 | 0 |
 | control, io, decoder, out_latch | addressing | addressing_errors | 0 | 0 | 0 |
-| control | addressing | clk_to_wlen_ps | none | 925.4 | 656.9 |
-| control | addressing | cycle_ns | none | 4.349 | 3.002 |
-| replica | rbl_fall | fall_ps_tm01 | at most 450 ps (fall_tm01) | 457.8 | 290.6 |
-| replica | rbl_fall | step_min_ps | at least 50 ps (step_min) | 160.9 | 105.9 |
+| control | addressing | clk_to_wlen_ps | none | 925.5 | 656.9 |
+| control | addressing | cycle_ns | none | 4.417 | 3.05 |
+| replica | rbl_fall | fall_ps_tm01 | at most 450 ps (fall_tm01) | 438.1 | 279.4 |
+| replica | rbl_fall | step_min_ps | at least 50 ps (step_min) | 161.7 | 107.6 |
 | replica, se_driver | replica | wrong | 0 | 0 | 0 |
-| se_driver | replica | det_to_se_ps | none | 274.4 | 204.8 |
-| replica, se_driver | tm | step_min_ps | at least 80 ps (tm_step) | 189.4 | 119.5 |
+| se_driver | replica | det_to_se_ps | none | 243.8 | 183.5 |
+| replica, se_driver | tm | step_min_ps | at least 80 ps (tm_step) | 192.3 | 122.2 |
 
 A bar of 0 is the bench's own error count. A figure without a bar is shown for comparison with the locked
 corners. The out_latch is checked in the addressing bench, where each Q must follow the read that its sense
@@ -56,8 +56,8 @@ Every block works at both crossings. The decoder bench, which samples the addres
 WLEN edge at its source and needs 90 % of VDD there, missed at ss with the first word-line-off headers (1.33 V
 at 85 C and 1.11 V at -20 C, against 1.44 V) because each driver's 4 um pull-up ran through a 3 um header.
 With 6 um headers and 8 um driver pfets it passes at both crossings and at the locked ss corner (decoder bench
-on the schematic). The replica block's own guard fall_tm01 misses at ss, 85 C (457.8 ps against 450 ps), and
-that case stands in signoff/pending.
+on the schematic). The replica block's own guard fall_tm01 holds at ss, 85 C (438.1 ps against 450 ps) with
+the switches that the refitted sizing function gave.
 
 The other crossings coincide with locked corners, whose rows run in CI. Slow and cold at 1.6 V is the ss
 corner itself. Writes at fs, -20 C and 1.6 V with mismatch are the fs corner: the function row writes and

@@ -11,10 +11,9 @@ margin.
 Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
 the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
 extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
-named "on this tree" was made on the tree of the commit that added this datasheet. After it, the critical read
-path of benches/read_path.inc gained its four address latches and pin drivers in place of tied predecoder
-inputs, which the chain figures predate; the macro bench and the snm bench did not change. Figures taken from
-the README name the run that made them there.
+named "on this tree" was made on commit "Merge branch 'closing'", the tree of this datasheet's last figures,
+which also had the CI run that the datasheet names. Figures taken from the README name the run that made them
+there.
 
 ## Ports
 
@@ -75,7 +74,10 @@ decision. Q changes only on a read and holds until the next one. A write (WEN lo
 and closes its word line after a write extension that follows the same replica event at the default load.
 
 TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
-macro has no reset pin, since the cycle latch clears itself from either power-up state.
+macro has no reset pin, since the cycle latch clears itself from either power-up state. Powered up set, it runs
+one read cycle first, so the first clock edge must come at least 5 ns after the supply has settled: at ss that
+cycle returns precharge at 3.2 ns and drops SE at 4.1 ns (addressing bench on this tree, which starts from the
+latch set and clocks at 5 ns).
 
 ## Timing
 
@@ -84,15 +86,16 @@ macro has no reset pin, since the cycle latch clears itself from either power-up
 Read access runs from CLK at the macro pin to the last Q pin crossing VDD/2, at TM = 01, with each Q loaded by a
 sky130_fd_sc_hd__inv_1 and 5 fF and the inputs driven through sky130_fd_sc_hd__buf_2 cells. The figures are the
 macro bench's TM = 01 runs of `make margin` on this tree, the worst of seven reads whose Q toggles every bit.
-They equal those of the CI run of commit "Merge branch 'datasheet'".
+They equal those of the CI run of commit "Merge branch 'closing'".
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access (ns) | 1.75 | 2.74 | 1.30 | 2.14 | 2.24 |
+| access (ns) | 1.73 | 2.67 | 1.28 | 2.10 | 2.19 |
 
-The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. Reads also pass at 1.45 V at tt at every
-TM setting, with an access of 2.74 ns at TM = 01 (the macro bench's 1.45 V stretch row at tt with TM swept through
-tm0_level and tm1_level, on this tree).
+The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. Reads also pass at 1.45 V at tt, with an
+access of 2.69 ns at TM = 01 (the macro bench's 1.45 V stretch row of the CI run of commit "Merge branch
+'closing'"; the margin runs at 1.45 V with TM swept through tm0_level and tm1_level were last made on the tree
+before the closing chain's change, where every setting passed).
 
 ### Cycle
 
@@ -102,11 +105,11 @@ ns period at every corner, which is therefore the period verified on the whole m
 | Cycle, TM = 01 | tt (ns) | ss (ns) |
 |---|---|---|
 | CLK to WLEN | 0.63 | 1.02 |
-| read, CLK to the cycle latch clear | 2.90 | 4.43 |
-| write, CLK to the cycle latch clear | 2.64 | 4.08 |
+| read, CLK to the cycle latch clear | 2.94 | 4.51 |
+| write, CLK to the cycle latch clear | 2.68 | 4.15 |
 
 These come from the README's timing table (`signoff sim signoff/blanktrack.toml addressing replica --corner
-tt,ss` on commit 4eef6c6).
+tt,ss` on commit "Merge branch 'closing'").
 
 ### Setup and hold
 
@@ -128,17 +131,17 @@ on commit 123bb11. Later changes did not touch the input latches or their clocks
 ### SE steps
 
 Each TM setting switches load units onto the replica bitline and moves SE later. The table gives SE after the
-CLK pin for a read at row 15, from `signoff sim signoff/blanktrack.toml tm --corner tt,ss,ff,sf,fs -j 4` on this
-tree (tm bench on the critical read path). The specification asks for steps of at least 80 ps, monotonic, at
+CLK pin for a read at row 15, from the tm row of the CI run of commit "Merge branch 'closing'" (tm bench on the
+critical read path). The specification asks for steps of at least 80 ps, monotonic, at
 every corner.
 
 | Corner | TM = 00 (ps) | TM = 01 (ps) | TM = 10 (ps) | TM = 11 (ps) | least step (ps) |
 |---|---|---|---|---|---|
-| tt | 1195 | 1337 | 1458 | 1604 | 120.7 |
-| ss | 1875 | 2085 | 2257 | 2469 | 171.6 |
-| ff | 885 | 986 | 1072 | 1177 | 85.4 |
-| sf | 1483 | 1646 | 1783 | 1950 | 136.4 |
-| fs | 1517 | 1691 | 1832 | 2002 | 140.6 |
+| tt | 1161 | 1305 | 1428 | 1576 | 123.6 |
+| ss | 1816 | 2029 | 2207 | 2422 | 178.4 |
+| ff | 861 | 963 | 1051 | 1158 | 87.8 |
+| sf | 1441 | 1606 | 1746 | 1916 | 140.2 |
+| fs | 1472 | 1647 | 1790 | 1961 | 143.6 |
 
 ### Margin table
 
@@ -151,11 +154,11 @@ rows still run at the default.
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | Earliest passing |
 |---|---|---|---|---|---|
-| tt | 1.61 ns, 0 errors | 1.75 ns, 0 errors | 1.87 ns, 0 errors | 2.02 ns, 0 errors | 00 |
-| ss | 2.52 ns, 0 errors | 2.74 ns, 0 errors | 2.89 ns, 0 errors | 3.10 ns, 0 errors | 00 |
-| ff | 1.21 ns, 0 errors | 1.30 ns, 0 errors | 1.39 ns, 0 errors | 1.49 ns, 0 errors | 00 |
-| sf | 1.98 ns, 0 errors | 2.14 ns, 0 errors | 2.28 ns, 0 errors | 2.43 ns, 0 errors | 00 |
-| fs | 2.08 ns, 0 errors | 2.24 ns, 0 errors | 2.38 ns, 0 errors | 2.54 ns, 0 errors | 00 |
+| tt | 1.58 ns, 0 errors | 1.73 ns, 0 errors | 1.84 ns, 0 errors | 1.99 ns, 0 errors | 00 |
+| ss | 2.46 ns, 0 errors | 2.67 ns, 0 errors | 2.84 ns, 0 errors | 3.05 ns, 0 errors | 00 |
+| ff | 1.19 ns, 0 errors | 1.28 ns, 0 errors | 1.36 ns, 0 errors | 1.47 ns, 0 errors | 00 |
+| sf | 1.94 ns, 0 errors | 2.10 ns, 0 errors | 2.24 ns, 0 errors | 2.40 ns, 0 errors | 00 |
+| fs | 2.03 ns, 0 errors | 2.19 ns, 0 errors | 2.33 ns, 0 errors | 2.50 ns, 0 errors | 00 |
 
 ![Read access at each TM setting and corner](margin.png)
 
@@ -188,51 +191,52 @@ its bench results on the model are described in doc/datasheet_logic.md.
 The chain bench holds the critical read path (row 15, column 15, the replica and the timing, built from the
 macro's leaf cells) and one read of 0 at TM = 01. Beside it, a chain of 31 sky130_fd_sc_hd__inv_1 cells runs
 from WLEN, the control's word-line enable, with two more inverters as fanout on its last node. The stage count
-and the fanout were set at tt so that the chain fires within a stage (about 27 ps there) of SE. The chain then
+and the fanout were set at tt, on the tree before the closing chain's change, so that the chain fired within a
+stage (about 27 ps there) of SE; that change brought SE 32 ps earlier at tt, and the chain was kept. The chain
 keeps its own delay at every corner, while SE follows the replica cells. The bench prints both times after the
 CLK pin, the far-end word line's fall and the critical column's split (BLB - BL) at each firing. The figures
-come from `make chain` on this tree.
+come from `make chain` on this tree (commit "Merge branch 'closing'").
 
 | Corner | SE (ps) | chain (ps) | chain - SE (ps) | split at SE (mV) | split at chain (mV) | word line closed (ps) |
 |---|---|---|---|---|---|---|
-| tt | 1340 | 1336 | -3 | 1457 | 1456 | 1236 |
-| ss | 2088 | 2145 | +57 | 1451 | 1454 | 1922 |
-| ff | 988 | 1027 | +39 | 1564 | 1574 | 901 |
-| sf | 1650 | 1677 | +27 | 1376 | 1380 | 1515 |
-| fs | 1694 | 1654 | -40 | 1257 | 1243 | 1573 |
+| tt | 1308 | 1337 | +29 | 1284 | 1291 | 1197 |
+| ss | 2032 | 2146 | +113 | 1324 | 1332 | 1865 |
+| ff | 966 | 1027 | +61 | 1354 | 1368 | 873 |
+| sf | 1610 | 1677 | +68 | 1241 | 1249 | 1468 |
+| fs | 1650 | 1654 | +4 | 1101 | 1102 | 1523 |
 
 ![SE against the inverter chain at each corner](replica_chain.png)
 
-The chain fires 57 ps after SE at ss and 40 ps before it at fs, about a third of a TM step at those corners. The
-split at the two firings differs by no more than 14 mV, because the replica's word-line-off closes the word line
-87 to 166 ps before SE at every corner, and the bitlines hold their split from then on, whichever of the two
-fires first. A chain would have to time the word line's close as well as SE to replace the replica, and at TM =
-01 the bitline has fallen to between 0.18 and 0.42 V by then at every corner, so this bench does not show the
-split that such a chain would leave. Every read returned 0.
+Less the 29 ps it lags at tt, the chain fires 84 ps after SE at ss and 25 ps before it at fs, about half and a
+sixth of a TM step at those corners. The split at the two firings differs by no more than 14 mV, because the
+replica's word-line-off closes the word line 93 to 167 ps before SE at every corner, and the bitlines hold
+their split from then on, whichever of the two fires first. A chain would have to time the word line's close as
+well as SE to replace the replica, and at TM = 01 the bitline has fallen to between 0.31 and 0.64 V by then at
+every corner, so this bench does not show the split that such a chain would leave. Every read returned 0.
 
 ## Bitline split and sense amplifier
 
 The mismatch bench holds the critical read path with the kit's mismatch models and writes and reads both values
 in the critical cell, at TM = 00 and at TM = 01. Each sample's split is the lesser of the reads of 0 and of 1,
-taken at SE. The figures come from the 40 samples at tt of the CI run of commit "Merge branch 'datasheet'"
+taken at SE. The figures come from the 40 samples at tt of the CI run of commit "Merge branch 'closing'"
 (the mismatch row of `signoff run`, fixed seeds), and the histogram from plots/split_histogram.py, which read
 that run's sample folders.
 
 | Setting | Samples | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
-| TM = 01 | 40 | 1141 | 1391 | 90.8 | 1543 |
-| TM = 00 | 40 | 343 | 535 | 65.7 | 653 |
+| TM = 01 | 40 | 922 | 1204 | 103.9 | 1418 |
+| TM = 00 | 40 | 233 | 369 | 55.5 | 494 |
 
 ![Split at SE at TM = 00 and TM = 01, 40 mismatch samples at tt](split_histogram.png)
 
 The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The same CI run
-gave 1141 mV at tt, 1092 at ss, 1155 at ff, 1088 at sf and 841 mV at fs, the worst.
+gave 922 mV at tt, 905 at ss, 872 at ff, 900 at sf and 704 mV at fs, the worst.
 No sample failed a read or a write at either setting.
 
 The sense amplifier has no trim. One more sense amplifier in the same bench sees a split that ramps from -60 to
 +60 mV while SE fires once a ns, and the split at which it first reads 1 is its offset, resolved to 6.7 mV. In
-the CI run of commit "Merge branch 'datasheet'" the 40 samples give a sigma of 16.8 mV at tt, 15.8 at ss, 16.0 at ff, 15.9 at sf and
-14.9 mV at fs. SE is low for only 0.65 ns between firings there, so the latch keeps a lean of about 11 mV
+the CI run of commit "Merge branch 'closing'" the 40 samples give a sigma of 16.0 mV at tt, 16.9 at ss, 15.5 at ff, 15.0 at sf
+and 14.9 mV at fs. SE is low for only 0.65 ns between firings there, so the latch keeps a lean of about 11 mV
 towards its last decision, which the figure carries.
 
 ## Read stability
@@ -255,31 +259,31 @@ comes from the same `make margin` runs as the margin table, so each corner is at
 
 | Corner | TM = 00 (pJ) | TM = 01 (pJ) | TM = 10 (pJ) | TM = 11 (pJ) |
 |---|---|---|---|---|
-| tt | 5.83 | 6.41 | 6.68 | 6.85 |
-| ss | 4.53 | 4.96 | 5.13 | 5.25 |
-| ff | 6.71 | 7.46 | 7.83 | 8.05 |
-| sf | 4.60 | 5.03 | 5.24 | 5.35 |
-| fs | 4.53 | 4.96 | 5.19 | 5.30 |
+| tt | 5.80 | 6.42 | 6.74 | 6.92 |
+| ss | 4.45 | 4.98 | 5.19 | 5.30 |
+| ff | 6.72 | 7.45 | 7.91 | 8.14 |
+| sf | 4.57 | 5.04 | 5.29 | 5.41 |
+| fs | 4.50 | 4.94 | 5.23 | 5.36 |
 
 The specification's limit is 3.5 pJ at tt and TM = 01, which the macro does not meet (signoff/pending,
-read_energy). Each read still swings a bitline close to ground, and SE, word-line-off and the SE driver's latch
-node are charged every read. The energy bench splits a toggling read at tt by block group (README, `make energy`
-on the tree before control's last two precharge-wait stages, 6.39 pJ in all):
+read_energy). Each read still swings a bitline by more than 1.4 V, and SE, word-line-off and the SE driver's
+latch node are charged every read. The energy bench splits a toggling read at tt by block group (README, the
+energy bench on this tree, 6.42 pJ in all):
 
 | Block group | pJ |
 |---|---|
-| control | 0.871 |
-| io | 0.278 |
-| decoder | 0.470 |
+| control | 0.891 |
+| io | 0.279 |
+| decoder | 0.473 |
 | array (VDDA) | 0.000 |
-| 16 columns | 1.421 |
-| 16 sense amplifiers | 0.833 |
-| 16 output latches | 0.565 |
-| replica (VDD and VDDA) | 0.456 |
-| se_driver | 1.493 |
+| 16 columns | 1.352 |
+| 16 sense amplifiers | 0.834 |
+| 16 output latches | 0.564 |
+| replica (VDD and VDDA) | 0.445 |
+| se_driver | 1.582 |
 
 Standby array leakage at ff and 85 C is 31.6 nA, the array and 16 columns in a transient at 1.95 V (CI run of
-commit "Merge branch 'datasheet'").
+commit "Merge branch 'closing'").
 
 ## Drawn blocks
 
@@ -287,15 +291,14 @@ The sense amplifier, the replica column and the SE driver are drawn in Magic fro
 one Tcl script each under layout/, and `make layout` builds their GDS. Each has its own configuration of kind
 analog (signoff/sense_amp.toml, replica.toml and se_driver.toml), with DRC, LVS, capacitance extraction and a
 row on the block alone, and the macro's configuration simulates their extracted netlists. The CI run of
-commit "Merge branch 'datasheet'" ended SIGNOFF PASS for sense_amp and se_driver, and SIGNOFF OPEN for replica, whose own fall guard at ss
-and 85 C is pending. The plots come from `make layout-plot` on this tree, which rendered them unchanged from the
-committed pictures.
+commit "Merge branch 'closing'" ended SIGNOFF PASS for sense_amp, replica and se_driver. The plots come from
+`make layout-plot` on that commit.
 
 | Block | Size (um) | Contents |
 |---|---|---|
 | sense_amp | 6.00 x 12.43 | latch pairs on one diffusion with a dummy at each end, pfet isolation, footer on SE, SE-gated outputs |
 | replica | 19.87 x 64.00 | 4 replica and 12 dummy cells at the array's 3.0 by 4.0 um pitch, RBL precharge, TM switches and load units |
-| se_driver | 30.89 x 9.88 | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer |
+| se_driver | 34.73 x 9.88 | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer |
 
 ![sense_amp layout](sense_amp_layout.png)
 
@@ -308,27 +311,27 @@ committed pictures.
 model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split, which the
 sequencer's bench runs around. Its access is clk_wl_ns + wl_se_tmN_ns + se_q_ns, and its split is cell_ua x
 wl_se_tmN_ns / bitline_ff. The table gives its parameters from model/params_CORNER.txt, written by `make
-model-params` on commit 29cfb40. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
+model-params` on commit 4092ddb. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
 runs at each corner, with the sense amplifier, replica and SE driver extracted and the other blocks on their
 schematics. It types in offset_sigma_mv, cycle_ns and the input timing from the runs that
 benches/model_typed.toml names, and the input timing equals the setup and hold table above.
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| clk_wl_ns | 0.873 | 1.361 | 0.652 | 1.084 | 1.103 |
-| wl_se_tm0_ns | 0.321 | 0.513 | 0.233 | 0.397 | 0.413 |
-| wl_se_tm1_ns | 0.461 | 0.717 | 0.332 | 0.557 | 0.583 |
-| wl_se_tm2_ns | 0.581 | 0.889 | 0.418 | 0.694 | 0.724 |
-| wl_se_tm3_ns | 0.727 | 1.101 | 0.522 | 0.862 | 0.894 |
+| clk_wl_ns | 0.874 | 1.363 | 0.652 | 1.086 | 1.105 |
+| wl_se_tm0_ns | 0.287 | 0.451 | 0.204 | 0.354 | 0.366 |
+| wl_se_tm1_ns | 0.427 | 0.659 | 0.308 | 0.515 | 0.537 |
+| wl_se_tm2_ns | 0.551 | 0.837 | 0.400 | 0.656 | 0.681 |
+| wl_se_tm3_ns | 0.698 | 1.052 | 0.502 | 0.825 | 0.851 |
 | se_q_ns | 0.379 | 0.617 | 0.276 | 0.455 | 0.505 |
-| cell_ua | 74.5 | 45.5 | 108.3 | 54.2 | 53.4 |
-| bitline_ff | 22.30 | 21.63 | 21.58 | 21.09 | 22.93 |
-| offset_sigma_mv | 15.3 | 15.4 | 15.7 | 14.9 | 15.4 |
-| cycle_ns | 2.895 | 4.428 | 2.192 | 3.601 | 3.676 |
+| cell_ua | 74.1 | 47.1 | 106.3 | 54.9 | 53.0 |
+| bitline_ff | 22.54 | 21.68 | 21.87 | 21.23 | 23.19 |
+| offset_sigma_mv | 16.0 | 16.9 | 15.5 | 15.0 | 14.9 |
+| cycle_ns | 2.943 | 4.509 | 2.190 | 3.596 | 3.663 |
 
 The model's access at TM = 01 agrees with a read of the critical path on transistors within 0.06 % at every
-corner (model row of the CI run of commit "Merge branch 'datasheet'"), against the specification's 15 %. Against the whole macro's
-access in the access table above, the model reads 1.5 to 2.9 % early (1.712 against 1.754 ns at tt). The macro
+corner (model row of the CI run of commit "Merge branch 'closing'"), against the specification's 15 %. Against the whole macro's
+access in the access table above, the model reads 1.1 to 3.4 % early (1.680 against 1.726 ns at tt). The macro
 bench takes the last of 16 Q bits over seven reads, and the model's transistor read times one bit of the
 critical path.
 

@@ -271,6 +271,9 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   DET's word-line-off branch while the bitline already sits at 0.18 to 0.42 V, and SE only samples it.
 - Fix: none yet. The bitlines swing that far on every read (the columns draw 1.42 of the 6.39 pJ a read); the
   datasheet says so beside the chain table.
+- After the closing chain's change (3 um row pull-downs, the settled pfets widened) the word line closes 93 to
+  167 ps before SE, with the bitline at 0.31 to 0.64 V (chain bench, every corner); the columns draw 1.35 of
+  6.42 pJ.
 
 ## Operating point of the model's block runs at ff
 - Symptom: at ff and -20 C every block deck of the model bench went through dynamic gmin stepping, and the
