@@ -19,10 +19,14 @@ netlists: oppoint
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# At most four simulations at once: eight mismatch samples side by side took 30 s of CPU each against 24.5
+# s four at a time (mismatch bench at tt), since they share the memory bus, so the CPU total stays lower.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: netlists
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 check: test signoff
