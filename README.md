@@ -25,9 +25,9 @@ blocks from their schematics with estimated wire loads. Rows that are not met st
 their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree
 (commit "Merge branch 'closing'", with an empty HOME); its 144 tests passed. Its verdicts were SIGNOFF OPEN for
 blanktrack (read_energy), SIGNOFF PASS for replica, sense_amp and se_driver, and its three planted faults in the
-macro's configuration and the one in sense_amp's were all caught. That run took 1690 s of wall time and 163.1 CPU
-minutes on 8 cores, over the 160 CPU minutes that a 2-core machine allows, while other simulations shared the
-machine with it.
+macro's configuration and the one in sense_amp's were all caught. The last CI run, on commit fb787b9 (at most
+four simulations at once, doc/failures.md), gave the same figures in 2318 s of wall time and 128.4 CPU minutes
+on 8 cores; the two runs before it, eight simulations at once, took 163.1 and 162.6 CPU minutes.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|

@@ -341,3 +341,14 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   precharge at 3.2 ns and drops SE at 4.1 ns; the first edge came at 3 ns, inside it.
 - Fix: every pin event and window moves 2 ns later, so the first edge comes at 5 ns; 0 errors at tt, ss
   and ff. The datasheet asks for 5 ns from a settled supply to the first edge.
+
+## CI over its CPU budget with eight simulations at once
+- Symptom: two CI runs of the closing chain's merge took 163.1 and 162.6 CPU minutes on 8 cores against the
+  160 that a 2-core machine allows, the second with nothing else on the machine; the 200 mismatch samples
+  took 102.5 of them.
+- Cause: signoff runs as many simulations as there are cores, and side by side they share the memory bus:
+  eight mismatch samples at tt took 30.0 s of CPU each at eight at a time and 24.5 s at four at a time, and
+  19.4 s one at a time, 2.3 % more than the tree before the closing chain's change (four samples each, one
+  at a time).
+- Fix: `make signoff` passes -j with the machine's core count up to four. The CI run of commit fb787b9 then took 128.4 CPU
+  minutes and 2318 s of wall time, with every figure as before.
