@@ -14,7 +14,7 @@ xdna drive select VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xdpa drive select VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xdnb WL drive VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * word-line-off's pull-down at 3 um: 2 um left the far-end word line falling 102 ps after word-line-off
-* at tt (replica bench, schematic), 4 um gained only 4 ps more for 32 um more on WLOFF
+* at tt (replica bench, schematic), and 4 um gained 1 to 4 ps more than 3 um for 16 um more on WLOFF
 xoff WL WLOFF VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdpb WL drive WLVDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

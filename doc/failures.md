@@ -302,7 +302,7 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   word-line-off to the far-end word line (schematic).
 - Attempt 1 (schematic sweeps, replica bench at tt): the latch, footer, DET driver and word-line-off widths
   gave at best DET 66.8 ps after the detector (a 16 um set device) and the word line 88 ps after DET (24 um
-  word-line-off pfet, 48 um wenlb pfet, 24 um footer, 3 um row pull-downs; 4 um pull-downs gained 4 ps
+  word-line-off pfet, 48 um wenlb pfet, 24 um footer, 3 um row pull-downs; 4 um pull-downs gained 1 to 4 ps
   more). Wider SE stages, up to a 6.72 um wenlb pfet, 3.36 um detb pfet and three 3.5/7 last stages,
   brought SE to 119 ps after DET.
 - Attempt 2: the sizing function with the NORs' wenlb pfets at twice their detb partners (that gate settles
