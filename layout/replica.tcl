@@ -129,8 +129,10 @@ proc cell {i} {
     mos nfet $pd_w $pd_l 2 $x_pd [cy [expr {($pd_bot + $pd_top) / 2}]]
     mos pfet $pu_w $pu_l 2 $x_pu [cy [expr {($pu_bot + $pu_top) / 2}]]
 
-    # bitline
-    via $x_bl [cy [expr {($pgl_bot + $pgl_top) / 2}]]
+    # bitline, its via's height kept for the load bands' RBL stubs
+    set y [cy [expr {($pgl_bot + $pgl_top) / 2}]]
+    via $x_bl $y
+    lappend ::bl_vias $y
 
     # storage node: left access device, pull-down and pull-up drains, right gates
     set pd_q [sd_x $x_pd $pd_l 2 2]
@@ -176,6 +178,7 @@ proc cell {i} {
     }
 }
 
+set bl_vias {}
 for {set i 0} {$i < $cells} {incr i} {cell $i}
 
 # rails: VSS on even boundaries from the VSS spine, VDDA between from the VDDA spine in its well
@@ -196,10 +199,6 @@ vrail psd psc $x_tap 0 $column_h
 
 # bitline and replica word line
 set y_bl [expr {($pgl_bot + $pgl_top) / 2}]
-set bl_vias {}
-for {set i 0} {$i < $cells} {incr i} {
-    lappend bl_vias [expr {$i % 2 ? ($i + 1) * $cell_h - $y_bl : $i * $cell_h + $y_bl}]
-}
 vwire m2 $x_bl $y_bl [expr {$column_h - $y_bl}] 0.14
 set y_rwl1 [expr {$first * $cell_h + ($first % 2 ? $cell_h - $v_rwl : $v_rwl)}]
 set y_rwl2 [expr {$last * $cell_h + ($last % 2 ? $cell_h - $v_rwl : $v_rwl)}]
