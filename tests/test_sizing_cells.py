@@ -96,7 +96,7 @@ def test_se_driver_follows_sizing():
     nor, first, second = target["se_stages"]
     expected = {
         r"xdn": target["detector_n_w_um"], r"xdp": target["detector_p_w_um"],
-        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_foot_n_w_um"],
+        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_n_w_um"],
         r"xon": target["det_n_w_um"], r"xop": target["det_p_w_um"],
         r"xwp0": target["wloff_header_p_w_um"], r"xwp1": target["wloff_p_w_um"],
         r"xwn0": target["wloff_n_w_um"], r"xwn1": target["wloff_n_w_um"],
