@@ -107,14 +107,13 @@ xout12 sao12 saob12 q12 vdd 0 out_latch
 xout13 sao13 saob13 q13 vdd 0 out_latch
 xout14 sao14 saob14 q14 vdd 0 out_latch
 xout15 sao15 saob15 q15 vdd 0 out_latch
-xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wenl det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 
 * replica column and SE driver, SE loaded as 16 sense amplifiers and their wire
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdd vdd 0 replica
-xse rbl wenl preb se wloff det vdd 0 se_driver
+xse rbl wenl preb se det vdd 0 se_driver
 cse se 0 110f
 cdet det 0 8f
-cwloff wloff 0 6f
 
 * loads: array, columns, replica switches, SE driver and wires
 cwl0 wl0 0 35f

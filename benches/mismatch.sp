@@ -9,10 +9,10 @@ vio vio 0 {vdd}
 * at row 15: write 0, read at TM = 00, read at TM = 01, write 1, read at TM = 00, read at TM = 01
 * The TM = 00 read follows each write, so Q flips on it and the output latch's set time can be taken.
 * Inputs change about 0.2 ns after each clock edge at the pins.
-vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 2.9n 6n)
-vwen wen_src 0 pwl(0 0 2.55n 0 2.65n {vdd} 14.55n {vdd} 14.65n 0 20.55n 0 20.65n {vdd})
-vd d_src 0 pwl(0 0 14.55n 0 14.65n {vdd})
-vtm0 tm0_src 0 pwl(0 0 8.55n 0 8.65n {vdd} 20.55n {vdd} 20.65n 0 26.55n 0 26.65n {vdd})
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 2.9n 6n)
+vwen wen_src 0 pwl(0 0 5.55n 0 5.65n {vdd} 17.55n {vdd} 17.65n 0 23.55n 0 23.65n {vdd})
+vd d_src 0 pwl(0 0 17.55n 0 17.65n {vdd})
+vtm0 tm0_src 0 pwl(0 0 11.55n 0 11.65n {vdd} 23.55n {vdd} 23.65n 0 29.55n 0 29.65n {vdd})
 * the clock comes from a clock-tree buffer, which holds its edge at the pin near the data pins' own
 xdrive_clk clk_src 0 0 vio vio clk sky130_fd_sc_hd__clkbuf_8
 xdrive_wen wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
@@ -44,15 +44,16 @@ xoffset bl_offset blb_offset se_offset sao_offset saob_offset vdd 0 sense_amp
 cload_sao_offset sao_offset 0 2f
 cload_saob_offset saob_offset 0 2f
 
-* power-up state: cycle latch set, input latches at the pins' first levels, the critical cell holding 0
+* power-up state: cycle latch set, input latches at the pins' first levels, the critical cell holding 1
+* The first edge comes 5 ns after a settled supply, and the first write of 0 must flip the cell.
 .ic v(xcontrol.cyc)={vdd} v(xcontrol.slaveb)=0
 .ic v(xwen.store)=0 v(xtm.tm0_store)=0 v(xtm.tm1_store)=0 v(xd15.store)=0
 .ic v(xout15.qb)=0
-.ic v(xr15c15.q)={0*vdd} v(xr15c15.qb)={1*vdd}
+.ic v(xr15c15.q)={1*vdd} v(xr15c15.qb)={0*vdd}
 
 .option klu
-.tran 50p 38.2n
-.save v(clk) v(se) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(sao_offset) v(saob_offset) v(se_offset)
+.tran 50p 41.2n
+.save v(clk) v(se) v(wl15) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(sao_offset) v(saob_offset) v(se_offset)
 
 * split at SE rising: BL falls when 0 is read, BLB when 1 is read
 .meas tran bl_read0_tm00 find v(bl15) when v(se)={vdd/2} rise=1
@@ -65,6 +66,26 @@ cload_saob_offset saob_offset 0 2f
 .meas tran blb_read1 find v(blb15) when v(se)={vdd/2} rise=4
 .meas tran split_mv param='1000*min(blb_read0-bl_read0, bl_read1-blb_read1)'
 .meas tran split_tm00_mv param='1000*min(blb_read0_tm00-bl_read0_tm00, bl_read1_tm00-blb_read1_tm00)'
+
+* word line's fall beside SE: positive where the word line falls after SE
+.meas tran se_tm00_0 when v(se)={vdd/2} rise=1 td=11n
+.meas tran se_tm01_0 when v(se)={vdd/2} rise=1 td=17n
+.meas tran se_tm00_1 when v(se)={vdd/2} rise=1 td=29n
+.meas tran se_tm01_1 when v(se)={vdd/2} rise=1 td=35n
+.meas tran wl_tm00_0 when v(wl15)={vdd/2} fall=1 td=11n
+.meas tran wl_tm01_0 when v(wl15)={vdd/2} fall=1 td=17n
+.meas tran wl_tm00_1 when v(wl15)={vdd/2} fall=1 td=29n
+.meas tran wl_tm01_1 when v(wl15)={vdd/2} fall=1 td=35n
+.meas tran wl_after_se_tm00_ps param='1e12*max(wl_tm00_0-se_tm00_0, wl_tm00_1-se_tm00_1)'
+.meas tran wl_after_se_tm01_ps param='1e12*max(wl_tm01_0-se_tm01_0, wl_tm01_1-se_tm01_1)'
+
+* word line's peak on the TM = 00 reads, and the lowest bitline on the TM = 01 reads
+.meas tran wl_peak_tm00_0 max v(wl15) from=11n to=17n
+.meas tran wl_peak_tm00_1 max v(wl15) from=29n to=35n
+.meas tran wl_peak_tm00_v param='min(wl_peak_tm00_0, wl_peak_tm00_1)'
+.meas tran bl_low_tm01 min v(bl15) from=17n to=23n
+.meas tran blb_low_tm01 min v(blb15) from=35n to=41n
+.meas tran bitline_min_tm01_v param='min(bl_low_tm01, blb_low_tm01)'
 
 * SE width and sense time of each read, and the output latch's set time on the TM = 00 reads
 .meas tran se_width_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(se) val={vdd/2} fall=1
@@ -84,12 +105,12 @@ cload_saob_offset saob_offset 0 2f
 .meas tran latch_set_tm00_ps param='1e12*max(latch_tm00_0, latch_tm00_1)'
 
 * cell after each write, Q after each read
-.meas tran cell_write0 find v(xr15c15.q) at=8n
-.meas tran q_read0_tm00 find v(q15) at=14n
-.meas tran q_read0 find v(q15) at=20n
-.meas tran cell_write1 find v(xr15c15.q) at=26n
-.meas tran q_read1_tm00 find v(q15) at=32n
-.meas tran q_read1 find v(q15) at=38n
+.meas tran cell_write0 find v(xr15c15.q) at=11n
+.meas tran q_read0_tm00 find v(q15) at=17n
+.meas tran q_read0 find v(q15) at=23n
+.meas tran cell_write1 find v(xr15c15.q) at=29n
+.meas tran q_read1_tm00 find v(q15) at=35n
+.meas tran q_read1 find v(q15) at=41n
 .meas tran failures param='(cell_write0 > 0.2*vdd ? 1 : 0) + (q_read0 > 0.2*vdd ? 1 : 0) + (cell_write1 < 0.8*vdd ? 1 : 0) + (q_read1 < 0.8*vdd ? 1 : 0)'
 .meas tran failures_tm00 param='(q_read0_tm00 > 0.2*vdd ? 1 : 0) + (q_read1_tm00 < 0.8*vdd ? 1 : 0)'
 

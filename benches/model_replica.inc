@@ -38,7 +38,11 @@ xdrive_dl1 vio 0 0 vio vio dl1 sky130_fd_sc_hd__buf_2
 xtm tm0 tm1 leni lenb clk ckb wenl wenlb tms0 tms0b tms1 tms1b vdd 0 tm_select
 
 * decoder with row 15 selected, its address inputs at the rails
-xtiming wlen wloff det wlen_rows rwl wlvdd0 wlvdd1 wlvdd2 wlvdd3 vdd 0 row_timing
+xtiming wlen det wlen_rows rwl vdd 0 row_timing
+xgroup0 det wenl 0 0 wlvdd0 pull0 vdd 0 group_off
+xgroup1 det wenl 0 vdd wlvdd1 pull1 vdd 0 group_off
+xgroup2 det wenl vdd 0 wlvdd2 pull2 vdd 0 group_off
+xgroup3 det wenl vdd vdd wlvdd3 pull3 vdd 0 group_off
 xlower0 lower0 wlen_rows 0 0 vdd 0 predecoder
 xlower1 lower1 wlen_rows 0 vdd vdd 0 predecoder
 xlower2 lower2 wlen_rows vdd 0 vdd 0 predecoder
@@ -47,16 +51,17 @@ xupper0 upper0 wlen_rows 0 0 vdd 0 predecoder
 xupper1 upper1 wlen_rows 0 vdd vdd 0 predecoder
 xupper2 upper2 wlen_rows vdd 0 vdd 0 predecoder
 xupper3 upper3 wlen_rows vdd vdd vdd 0 predecoder
-xrow15 wl15 lower3 upper3 wloff wlvdd3 vdd 0 wl_driver
+xrow15 wl15 lower3 upper3 pull3 wlvdd3 vdd 0 wl_driver
 xload_lower3_n 0 lower3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
 xload_lower3_p 0 lower3 0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97 m=3
 xload_upper3_n 0 upper3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
 xload_upper3_p vdd upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94 m=3
-xload_wloff 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15
+xload_pull3 0 pull3 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3
+xload_wlvdd3 0 vdd wlvdd3 vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
 
 * replica column and SE driver; control's gates on DET
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse rbl wenl preb se wloff det vdd 0 se_driver
+xse rbl wenl preb se det vdd 0 se_driver
 xload_det_n 0 det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=5
 xload_det_p vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=3
 
@@ -155,7 +160,6 @@ cw_wlen wlen 0 6f
 cw_rbl rbl 0 1.5f
 cw_rwl rwl 0 3f
 cw_det det 0 7.5f
-cw_wloff wloff 0 6f
 cw_wenl wenl 0 4.5f
 cw_tms0 tms0 0 4.5f
 cw_tms0b tms0b 0 4.5f

@@ -41,7 +41,11 @@ xload_wenlb 0 wenlb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xload_wenl vdd wenl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
 
 * decoder: row timing, the eight predecoders and row 15's driver
-xtiming wlen wloff det wlen_rows rwl wlvdd0 wlvdd1 wlvdd2 wlvdd3 vdd 0 row_timing
+xtiming wlen det wlen_rows rwl vdd 0 row_timing
+xgroup0 det wenl a3b a2b wlvdd0 pull0 vdd 0 group_off
+xgroup1 det wenl a3b a2l wlvdd1 pull1 vdd 0 group_off
+xgroup2 det wenl a3l a2b wlvdd2 pull2 vdd 0 group_off
+xgroup3 det wenl a3l a2l wlvdd3 pull3 vdd 0 group_off
 xlower0 lower0 wlen_rows a1b a0b vdd 0 predecoder
 xlower1 lower1 wlen_rows a1b a0l vdd 0 predecoder
 xlower2 lower2 wlen_rows a1l a0b vdd 0 predecoder
@@ -50,20 +54,21 @@ xupper0 upper0 wlen_rows a3b a2b vdd 0 predecoder
 xupper1 upper1 wlen_rows a3b a2l vdd 0 predecoder
 xupper2 upper2 wlen_rows a3l a2b vdd 0 predecoder
 xupper3 upper3 wlen_rows a3l a2l vdd 0 predecoder
-xrow15 wl15 lower3 upper3 wloff wlvdd3 vdd 0 wl_driver
+xrow15 wl15 lower3 upper3 pull3 wlvdd3 vdd 0 wl_driver
 
-* three idle rows on each of lower3 and upper3, and fifteen idle pull-downs on WLOFF
+* three idle rows on each of lower3 and upper3, and on group 3's pull-down net and header
 * The idle rows on lower3 have their upper line high, so the stack under the upper pfet sits at
 * ground and the lower pfet never inverts.
 xload_lower3_n 0 lower3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
 xload_lower3_p 0 lower3 0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97 m=3
 xload_upper3_n 0 upper3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 m=3
 xload_upper3_p vdd upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94 m=3
-xload_wloff 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15
+xload_pull3 0 pull3 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3
+xload_wlvdd3 0 vdd wlvdd3 vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
 
 * replica column and SE driver
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse rbl wenl preb se wloff det vdd 0 se_driver
+xse rbl wenl preb se det vdd 0 se_driver
 
 * sixteen columns on PREB and WE
 xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
@@ -97,7 +102,6 @@ cw_wlen wlen 0 6f
 cw_rbl rbl 0 1.5f
 cw_rwl rwl 0 3f
 cw_det det 0 7.5f
-cw_wloff wloff 0 6f
 cw_len len 0 15f
 cw_ckb ckb 0 15f
 cw_clk clk 0 15f

@@ -23,24 +23,24 @@ xbtms1b tm1b_in 0 0 vdd vdd tms1b sky130_fd_sc_hd__buf_2
 
 xdut rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
 
-* the SE driver's detector inverter, as in cells/se_driver.sp, and a copy with its input on its
-* output, which sits at the detector's trip level
-xdn trip rbl 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xdp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xln level level 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xlp level level vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* the drawn SE driver on RBL, on reads; its latch clears while precharge is on
+vwenl wenl_in 0 {vdd}
+xbwenl wenl_in 0 0 vdd vdd wenl sky130_fd_sc_hd__buf_2
+xse rbl wenl preb se det vdd 0 se_driver
+cse se 0 80f
+cdet det 0 30f
 
 .tran 5p 40n
 
-* RWL at VDD/2 to RBL at the trip level
+* RWL at VDD/2 to the detector's output at VDD/2, and RBL there
 .meas tran rwl_00 when v(rwl)='vdd/2' rise=1
 .meas tran rwl_01 when v(rwl)='vdd/2' rise=2
 .meas tran rwl_10 when v(rwl)='vdd/2' rise=3
 .meas tran rwl_11 when v(rwl)='vdd/2' rise=4
-.meas tran rbl_00 when v(rbl)=v(level) fall=1
-.meas tran rbl_01 when v(rbl)=v(level) fall=2
-.meas tran rbl_10 when v(rbl)=v(level) fall=3
-.meas tran rbl_11 when v(rbl)=v(level) fall=4
+.meas tran rbl_00 when v(xse.trip)='vdd/2' rise=1
+.meas tran rbl_01 when v(xse.trip)='vdd/2' rise=2
+.meas tran rbl_10 when v(xse.trip)='vdd/2' rise=3
+.meas tran rbl_11 when v(xse.trip)='vdd/2' rise=4
 .meas tran fall_ps_tm00 param='1e12*(rbl_00 - rwl_00)'
 .meas tran fall_ps_tm01 param='1e12*(rbl_01 - rwl_01)'
 .meas tran fall_ps_tm10 param='1e12*(rbl_10 - rwl_10)'
@@ -49,7 +49,7 @@ xlp level level vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 p
 .meas tran step_ps_10 param='fall_ps_tm10 - fall_ps_tm01'
 .meas tran step_ps_11 param='fall_ps_tm11 - fall_ps_tm10'
 .meas tran step_min_ps param='min(min(step_ps_01, step_ps_10), step_ps_11)'
-.meas tran trip_v find v(level) at=1n
+.meas tran trip_v find v(rbl) when v(xse.trip)='vdd/2' rise=2
 
 * RBL back at VDD before each read
 .meas tran rbl_pre1 find v(rbl) at=10.9n

@@ -23,19 +23,18 @@ xbtms1b tm1b_in 0 0 vdd vdd tms1b sky130_fd_sc_hd__buf_2
 xbwenl wenl_in 0 0 vdd vdd wenl sky130_fd_sc_hd__buf_2
 
 * decoder with row 15 selected, replica column, SE driver
-xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen wloff det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
+xdecoder vdd 0 vdd 0 vdd 0 vdd 0 wlen wenl det wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdda vdd 0 replica
-xse_driver rbl wenl preb se wloff det vdd 0 se_driver
+xse_driver rbl wenl preb se det vdd 0 se_driver
 
 * word lines with 32 access gates and wire
 cwl15 wl15 0 35f
 cwl14 wl14 0 35f
 
-* control's DET gates and the DET, RBL, RWL, WLOFF and SE wires of the top level
+* control's DET gates and the DET, RBL, RWL and SE wires of the top level
 cdet det 0 10.5f
 crbl rbl 0 1.5f
 crwl rwl 0 3f
-cwloff wloff 0 6f
 cse se 0 10.2f
 
 * 16 sense amplifiers' footer and isolation gates on SE

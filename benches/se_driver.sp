@@ -19,7 +19,7 @@ xbrwl rwl_in 0 0 vdd vdd rwl sky130_fd_sc_hd__buf_2
 xreplica rbl rwl preb vdd 0 0 vdd vdd vdd 0 replica
 crbl rbl 0 9.6f
 
-xdut rbl wenl preb se wloff det vdd 0 se_driver
+xdut rbl wenl preb se det vdd 0 se_driver
 
 * SE: sixteen sense amplifiers on a bitline pair with a 200 mV split, and the SE wire across the row
 vbl bl_src 0 {vdd}
@@ -46,30 +46,7 @@ xsense14 bl blb se sao14 saob14 vdd 0 sense_amp
 xsense15 bl blb se sao15 saob15 vdd 0 sense_amp
 cse se 0 10.2f
 
-* WLOFF: the decoder's four supply headers and sixteen word-line pull-downs, and their wire
-xhead0 vdd wloff vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead1 vdd wloff vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead2 vdd wloff vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead3 vdd wloff vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xoff0 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff1 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff2 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff3 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff4 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff5 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff6 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff7 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff8 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff9 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff10 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff11 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff12 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff13 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff14 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoff15 0 wloff 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cwloff wloff 0 6f
-
-* DET: the gates it drives in control and in the decoder's replica row, and their wire
+* DET: the gates it drives in control, the decoder's replica row and its four group gates, and their wire
 xdetn0 0 det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdetn1 0 det 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdetn2 0 det 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -78,16 +55,22 @@ xdetp0 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xdetp1 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdetp2 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdetp3 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-cdet det 0 7.5f
+xdetn4 0 det 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetn5 0 det 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetn6 0 det 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetn7 0 det 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetp4 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdetp5 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdetp6 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdetp7 vdd det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cdet det 0 9f
 
 .tran 2p 13.2n
 
-* RBL through VDD/2 to SE, WLOFF and DET, first read
+* RBL through VDD/2 to SE and DET, first read
 .meas tran se_read trig v(rbl) val='vdd/2' fall=1 targ v(se) val='vdd/2' rise=1
-.meas tran wloff_read trig v(rbl) val='vdd/2' fall=1 targ v(wloff) val='vdd/2' rise=1
 .meas tran det_read trig v(rbl) val='vdd/2' fall=1 targ v(det) val='vdd/2' rise=1
 .meas tran se_ps param='1e12*se_read'
-.meas tran wloff_ps param='1e12*wloff_read'
 .meas tran det_ps param='1e12*det_read'
 
 * PREB falling to SE falling, first read
@@ -96,23 +79,19 @@ cdet det 0 7.5f
 
 * outputs at the end of each cycle and at the end of the precharge that follows
 .meas tran se_read1 find v(se) at=3.4n
-.meas tran wloff_read1 find v(wloff) at=3.4n
 .meas tran det_read1 find v(det) at=3.4n
 .meas tran det_clear1 find v(det) at=4.95n
 .meas tran se_clear1 find v(se) at=4.95n
-.meas tran wloff_clear1 find v(wloff) at=4.95n
 .meas tran se_write max v(se) from=5n to=7.6n
-.meas tran wloff_write max v(wloff) from=5n to=7.6n
 .meas tran det_write find v(det) at=7.4n
 .meas tran det_clear2 find v(det) at=8.95n
 .meas tran se_read3 find v(se) at=11.4n
-.meas tran wloff_read3 find v(wloff) at=11.4n
 .meas tran det_clear3 find v(det) at=12.95n
 .meas tran se_clear3 find v(se) at=12.95n
-.meas tran wrong param='(se_read1 < vdd/2) + (wloff_read1 < vdd/2) + (det_read1 < vdd/2)
-+ + (det_clear1 > vdd/2) + (se_clear1 > vdd/2) + (wloff_clear1 > vdd/2)
-+ + (se_write > vdd/2) + (wloff_write > vdd/2) + (det_write < vdd/2) + (det_clear2 > vdd/2)
-+ + (se_read3 < vdd/2) + (wloff_read3 < vdd/2) + (det_clear3 > vdd/2) + (se_clear3 > vdd/2)'
+.meas tran wrong param='(se_read1 < vdd/2) + (det_read1 < vdd/2)
++ + (det_clear1 > vdd/2) + (se_clear1 > vdd/2)
++ + (se_write > vdd/2) + (det_write < vdd/2) + (det_clear2 > vdd/2)
++ + (se_read3 < vdd/2) + (det_clear3 > vdd/2) + (se_clear3 > vdd/2)'
 
 .control
 set num_threads=1

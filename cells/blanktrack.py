@@ -15,8 +15,7 @@ WIRES = {
     "wlen": 40,
     "rbl": 10,      # replica column to the detector; the column's own run is in its layout
     "rwl": 20,
-    "det": 50,      # control, decoder's replica row, se_driver
-    "wloff": 40,    # every word-line driver
+    "det": 60,      # control, decoder's replica row and group gates, se_driver
     "len": 100,     # every input latch
     "ckb": 100,
     "CLK": 100,
@@ -48,7 +47,7 @@ def netlist():
         "xcontrol CLK CEN wenl det preb wlen we len ckb VDD VSS control",
         f"xio len CLK ckb A0 A1 A2 A3 WEN TM0 TM1 {bus('D')} {address} "
         f"wenl tms0 tms0b tms1 tms1b {bus('dl')} VDD VSS io",
-        f"xdecoder {address} wlen wloff det {bus('wl')} rwl VDD VSS decoder",
+        f"xdecoder {address} wlen wenl det {bus('wl')} rwl VDD VSS decoder",
         "",
         "* cells",
         f"xarray {bus('wl')} {bus('bl')} {bus('blb')} VDDA VSS array",
@@ -67,7 +66,7 @@ def netlist():
         "",
         "* replica timing",
         "xreplica rbl rwl preb tms0 tms0b tms1 tms1b VDDA VDD VSS replica",
-        "xse rbl wenl preb se wloff det VDD VSS se_driver",
+        "xse rbl wenl preb se det VDD VSS se_driver",
         "",
         f"* wire loads at {FF_PER_UM} fF per um",
     ]

@@ -1,17 +1,15 @@
 * row_timing
-.subckt row_timing WLEN WLOFF DET ROWEN RWL WLVDD0 WLVDD1 WLVDD2 WLVDD3 VDD VSS
-* The rows see WLEN two stages after the replica row does, so the replica word line leads the far-end
-* word lines by the detector's and SE driver's delay and SE fires close behind the cell's word line.
-xlead1n wlen_lead WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlead1p wlen_lead WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlead2n ROWEN wlen_lead VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xlead2p ROWEN wlen_lead VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-
-* word-line-off headers, one for each group of four rows
-xhead0 WLVDD0 WLOFF VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead1 WLVDD1 WLOFF VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead2 WLVDD2 WLOFF VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhead3 WLVDD3 WLOFF VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.subckt row_timing WLEN DET ROWEN RWL VDD VSS
+* The rows see WLEN four stages after the replica row does, so the replica word line leads the far-end
+* word lines by the detector's and the close path's delay and the word line is open for a short pulse.
+xlead1n wlen_lead1 WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlead1p wlen_lead1 WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlead2n wlen_lead2 wlen_lead1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlead2p wlen_lead2 wlen_lead1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlead3n wlen_lead3 wlen_lead2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlead3p wlen_lead3 wlen_lead2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlead4n ROWEN wlen_lead3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlead4p ROWEN wlen_lead3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * replica row
 * address inputs tied active, so only WLEN switches the copy

@@ -4,15 +4,15 @@ set k 4
 set pd_w 1.26
 set pd_l 0.15
 set pg_w 0.42
-set pg_l 0.20
+set pg_l 0.60
 set pu_w 0.42
-set pu_l 0.25
+set pu_l 0.30
 set pre_w 2.0
 set pre_l 0.15
 set pre_count 2
-set switch_w 15.62
+set switch_w 6.0
 set switch_l 0.15
-set cap_w 2.24
+set cap_w 1.45
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
@@ -181,7 +181,8 @@ proc cell {i} {
 set bl_vias {}
 for {set i 0} {$i < $cells} {incr i} {cell $i}
 
-# rails: VSS on even boundaries from the VSS spine, VDDA between from the VDDA spine in its well
+# rails: VSS on even boundaries from the VSS spine, VDDA between from the VDDA spine in its well, which
+# takes in the pull-ups' own wells where their length pushes them past the cell's edge
 set vss_x1 [expr {$spine_w + 0.14}]
 set vdda_x2 [expr {$cell_w - $spine_w - 0.14}]
 for {set i 0} {$i <= $cells} {incr i 2} {
@@ -191,7 +192,8 @@ for {set i 1} {$i < $cells} {incr i 2} {
     set y [expr {$i * $cell_h}]
     rail nsd nsc $y 0 $vdda_x2
     set reach [expr {$cell_h - $v_well}]
-    rect nwell 0 [expr {$y - $reach}] [expr {$vdda_x2 - 0.07}] [expr {$y + $reach}]
+    rect nwell [expr {min(0, $x_pu - [half_width $pu_l 2] - 0.18)}] [expr {$y - $reach}] \
+        [expr {$vdda_x2 - 0.07}] [expr {$y + $reach}]
 }
 rect m1 0 [expr {$cell_h - 0.24}] $spine_w [expr {$column_h - $cell_h + 0.24}]
 rect m1 [expr {$cell_w - $spine_w}] -0.24 [expr {$x_tap - 0.2}] [expr {$column_h + 0.24}]

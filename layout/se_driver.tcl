@@ -1,48 +1,41 @@
-# sizes (um), as in cells/se_driver.sp; a NOR's and the last stage's widths are per device, and a NOR's
-# header is its pfet on wenlb
-set det_n_w 2.82
+# sizes (um), as in cells/se_driver.sp; a NOR's header is its pfet on wenlb
+set det_n_w 0.84
 set det_n_l 0.15
-set det_p_w 5.64
+set det_p_w 1.68
 set det_p_l 0.15
-set det_foot_n_w 5.64
+set det_foot_n_w 1.68
 set det_foot_n_l 0.15
-set set_n_w 12
+set set_n_w 4.0
 set set_n_l 0.15
-set foot_n_w 12
+set foot_n_w 4.0
 set foot_n_l 0.15
 set keep_n_w 0.42
 set keep_n_l 0.15
-set clear_p_w 3.0
+set clear_p_w 0.84
 set clear_p_l 0.15
 set keep_p_w 0.42
 set keep_p_l 0.5
-set out_n_w 5
+set out_n_w 2.5
 set out_n_l 0.15
-set out_p_w 10
+set out_p_w 5.0
 set out_p_l 0.15
 set wenl_n_w 0.42
 set wenl_n_l 0.15
 set wenl_p_w 0.84
 set wenl_p_l 0.15
-set wloff_n_w 1.5
-set wloff_n_l 0.15
-set wloff_p_w 20
-set wloff_p_l 0.15
-set wloffh_p_w 40
-set wloffh_p_l 0.15
 set se_n_w 0.42
 set se_n_l 0.15
-set se_p_w 1.68
+set se_p_w 1.0
 set se_p_l 0.15
-set seh_p_w 3.36
+set seh_p_w 2.0
 set seh_p_l 0.15
-set buf1_n_w 1.3
+set buf1_n_w 1.0
 set buf1_n_l 0.15
-set buf1_p_w 2.6
+set buf1_p_w 2.0
 set buf1_p_l 0.15
-set buf2_n_w 2.6
+set buf2_n_w 2.0
 set buf2_n_l 0.15
-set buf2_p_w 5.2
+set buf2_p_w 4.0
 set buf2_p_l 0.15
 
 # Each device takes the fewest fingers of at most finger_max, which sets the rows' height. Where that
@@ -57,7 +50,7 @@ proc fingers {w} {
     error "se_driver.tcl: $w um has no split into $least to [expr {$least + 4}] fingers on the 5 nm grid"
 }
 foreach name {det_n det_p det_foot_n set_n foot_n keep_n clear_p keep_p out_n out_p wenl_n wenl_p
-    wloff_n wloff_p wloffh_p se_n se_p seh_p buf1_n buf1_p buf2_n buf2_p} {
+    se_n se_p seh_p buf1_n buf1_p buf2_n buf2_p} {
     set ${name}_nf [fingers [set ${name}_w]]
 }
 
@@ -72,11 +65,11 @@ proc finger {w nf} {return [expr {double($w) / $nf}]}
 
 # rows, bottom up; four m2 tracks between the drain bars
 set n_h 0
-foreach name {det det_foot set foot keep out wenl wloff se buf1 buf2} {
+foreach name {det det_foot set foot keep out wenl se buf1 buf2} {
     set n_h [expr {max($n_h, [finger [set ${name}_n_w] [set ${name}_n_nf]])}]
 }
 set p_h 0
-foreach name {det clear keep out wenl wloff wloffh se seh buf1 buf2} {
+foreach name {det clear keep out wenl se seh buf1 buf2} {
     set p_h [expr {max($p_h, [finger [set ${name}_p_w] [set ${name}_p_nf]])}]
 }
 set vss_y 0.385
@@ -95,7 +88,7 @@ set cell_h [expr {$vdd_y + 0.385}]
 # between neighbours (trip, se_a, se_b) take an m1 jog at their track's height instead.
 array set lane {
     WENL 1 detb 1 SE 1
-    RBL 2 WLOFF 2 se_a 2 trip 2
+    RBL 2 se_a 2 trip 2
     PREB 3 DET 3 se_b 3
     wenlb 4
 }
@@ -343,20 +336,16 @@ stub both $preb_x PREB
 stub both $kx DET
 set x [expr {max([right_edge $kx $keep_n_l 1], [right_edge $qx $keep_p_l 1])}]
 
-# DET out, the word-line-off and SE NORs, the SE buffer
+# DET out, the SE NOR and buffer
 set x [inverter [expr {$x + $gap}] $out_n_w $out_n_l $out_n_nf $out_p_w $out_p_l $out_p_nf detb DET]
-set x [nor [expr {$x + $gap}] $wloff_n_w $wloff_n_l $wloff_n_nf $wloff_p_w $wloff_p_l $wloff_p_nf \
-    $wloffh_p_w $wloffh_p_nf wenlb detb WLOFF]
 set x [nor [expr {$x + $gap}] $se_n_w $se_n_l $se_n_nf $se_p_w $se_p_l $se_p_nf $seh_p_w $seh_p_nf wenlb detb se_a]
 set x [inverter [expr {$x + $gap}] $buf1_n_w $buf1_n_l $buf1_n_nf $buf1_p_w $buf1_p_l $buf1_p_nf se_a se_b]
-# the last stage's two devices a side are drawn as one, which LVS merges back
-set x [inverter [expr {$x + $gap}] [expr {2 * $buf2_n_w}] $buf2_n_l [expr {2 * $buf2_n_nf}] \
-    [expr {2 * $buf2_p_w}] $buf2_p_l [expr {2 * $buf2_p_nf}] se_b SE]
+set x [inverter [expr {$x + $gap}] $buf2_n_w $buf2_n_l $buf2_n_nf $buf2_p_w $buf2_p_l $buf2_p_nf se_b SE]
 set cell_w [expr {$x + $edge}]
 
 # ports on the edges
 foreach net {RBL PREB WENL} {on_track $net 0}
-foreach net {SE WLOFF DET} {on_track $net $cell_w}
+foreach net {SE DET} {on_track $net $cell_w}
 foreach net [array names reach] {
     hwire m2 [track_y $net] [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]
 }
@@ -375,7 +364,7 @@ select clear
 set off 0.0
 
 foreach net {RBL PREB WENL} {port_label $net m2 0.1 [track_y $net]}
-foreach net {SE WLOFF DET} {port_label $net m2 [expr {$cell_w - 0.1}] [track_y $net]}
+foreach net {SE DET} {port_label $net m2 [expr {$cell_w - 0.1}] [track_y $net]}
 port_label VDD m1 [expr {$cell_w / 2}] $vdd_y
 port_label VSS m1 [expr {$cell_w / 2}] $vss_y
 
