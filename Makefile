@@ -43,9 +43,14 @@ flow:
 	$(PYTHON) flow/flow.py
 	$(PYTHON_KLAYOUT) layout/plot.py build/flow/results/sky130hd/march_c/blanktrack/6_final.gds doc/march_c_layout.png
 
-# the macro with an ammeter in each block's supply (typical corner, outside CI)
-energy: netlists
-	$(SIGNOFF) sim signoff/blanktrack.toml energy --corner tt
+# the macro with an ammeter in each block's supply, and the charge of every switching net, at the typical
+# corner on the drawn blocks' extraction (outside CI)
+ENERGY_RUN := build/runs/energy
+
+energy: layout
+	mkdir -p $(GENERATED)
+	$(PYTHON) cells/blanktrack.py --energy $(GENERATED)/blanktrack_energy.sp
+	$(SIGNOFF) sim signoff/blanktrack.toml energy --corner tt --out $(ENERGY_RUN)
 
 # bisection over short runs, two at a time (outside CI)
 setup-hold:

@@ -111,7 +111,10 @@ cload_srwl srwl 0 15f
 set wr_singlescale
 set wr_vecnames
 save vdd i(vvdd) i(vvdda) i(v.xbt.vi_vdd_control) i(v.xbt.vi_vdd_io) i(v.xbt.vi_vdd_decoder) i(v.xbt.vi_vdda_array) i(v.xbt.vi_vdd_columns) i(v.xbt.vi_vdd_sense_amps) i(v.xbt.vi_vdd_out_latches) i(v.xbt.vi_vdd_replica) i(v.xbt.vi_vdda_replica) i(v.xbt.vi_vdd_se_driver)
-run
+* The devices that draw from the supplies are found in the netlist that is simulated, where an extracted
+* block's devices have the extractor's names, so a script written from it saves them and runs the analysis.
+shell python3 $ROOT/benches/energy_post.py --scripts
+source energy_run.ngs
 let ivdd = i(vvdd)
 let ivdda = i(vvdda)
 let i_vdd_control = i(v.xbt.vi_vdd_control)

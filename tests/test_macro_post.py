@@ -15,6 +15,13 @@ READ_DIP = 1.1
 WORD_LINE_NS = (0.5, 1.5)
 PRECHARGE_OFF_NS = (0.3, 2.0)
 BITLINE_NS = (0.6, 1.6)
+SUPPLY_NS = (1.0, 2.0)
+
+# the k-th toggling read draws WEIGHTS[k] times a supply's charge, so their mean is the charge itself, and
+# every other cycle draws DECOY times it, so that a window a cycle early or late, or a read too many or too
+# few, reads another figure
+WEIGHTS = [(number + 1) / 4 for number in range(len(sequence.toggling_reads()))]
+DECOY = 3.0
 
 
 def sample(at):
@@ -31,7 +38,20 @@ def cycle_window(index, window_ns):
     return [(sequence.edge(index) + at) * 1e-9 for at in window_ns]
 
 
-def synthetic(access_ns=1.0, slow_bits=None, vdd_ma=1.0, vdda_ma=0.25, stuck=None, extra_row=None):
+def supply_current(count, charge):
+    """Current drawn from a supply in A, charge (C) on the mean over the toggling reads and decoys elsewhere."""
+    values = [0.0] * count
+    weight = dict(zip(sequence.toggling_reads(), WEIGHTS))
+    for index in range(len(sequence.CYCLES)):
+        first, last = (sample((sequence.edge(index) + at) * 1e-9) for at in SUPPLY_NS)
+        # linear between samples, so the pulse holds its level for one step more than its span
+        level = weight.get(index, DECOY) * charge / ((last - first + 1) * STEP)
+        for position in range(first, last + 1):
+            values[position] = -level
+    return values
+
+
+def synthetic(access_ns=1.0, slow_bits=None, vdd_pc=6.0, vdda_pc=1.5, stuck=None, extra_row=None):
     """A macro run with ideal edges: Q bit b settles access_ns (+ slow_bits[(cycle, b)]) after the clock.
 
     Each cycle raises its row's word line while PREB is high and pulls one bitline of each pair, to
@@ -78,8 +98,8 @@ def synthetic(access_ns=1.0, slow_bits=None, vdd_ma=1.0, vdda_ma=0.25, stuck=Non
             level = READ_DIP if operation == "read" else 0.0
             hold(table[f"{low}{bit}"], *cycle_window(index, BITLINE_NS), level)
 
-    table["ivdd"] = [-vdd_ma * 1e-3] * count
-    table["ivdda"] = [-vdda_ma * 1e-3] * count
+    table["ivdd"] = supply_current(count, vdd_pc * 1e-12)
+    table["ivdda"] = supply_current(count, vdda_pc * 1e-12)
     return table
 
 
@@ -97,16 +117,28 @@ def test_known_answer(clean):
     assert result["errors"] == 0
     # q settles 0.05 ns after the clock's start plus 1.0 ns, the clock crosses half swing at 0
     assert result["access_ns"] == pytest.approx(1.05, abs=0.02)
-    period = sequence.PERIOD_NS * 1e-9
-    assert result["read_energy_vdd_pj"] == pytest.approx(VDD * 1e-3 * period * 1e12, rel=1e-3)
-    assert result["read_energy_vdda_pj"] == pytest.approx(VDD * 0.25e-3 * period * 1e12, rel=1e-3)
-    assert result["read_energy_pj"] == pytest.approx(VDD * 1.25e-3 * period * 1e12, rel=1e-3)
+    assert result["read_energy_vdd_pj"] == pytest.approx(VDD * 6.0, rel=1e-6)
+    assert result["read_energy_vdda_pj"] == pytest.approx(VDD * 1.5, rel=1e-6)
+    assert result["read_energy_pj"] == pytest.approx(VDD * 7.5, rel=1e-6)
     assert result["double_rise_errors"] == 0
     assert result["precharge_overlap_errors"] == 0
     # writes pull a bitline to ground, so this also shows that only reads are searched
     assert result["bitline_min_v"] == pytest.approx(READ_DIP, abs=1e-9)
     assert [name for name in result if name.startswith("bitline_min_v_")] == [
         f"bitline_min_v_cycle{index}" for index in reads()]
+
+
+@pytest.mark.parametrize("window_reads", [
+    lambda: [index - 1 for index in sequence.toggling_reads()],
+    lambda: [index + 1 for index in sequence.toggling_reads()],
+    reads,
+    lambda: sequence.toggling_reads()[:-1],
+])
+def test_other_windows_miss_the_energy(clean, monkeypatch, window_reads):
+    # the known answer holds only for the toggling reads' own cycles
+    chosen = window_reads()
+    monkeypatch.setattr(sequence, "toggling_reads", lambda: chosen)
+    assert abs(macro_post.read_energy_pj(clean, VDD, "ivdd") - VDD * 6.0) > 0.1 * VDD * 6.0
 
 
 def test_worst_bit_in_both_orders():
