@@ -71,9 +71,9 @@ The least split at TM = 00 at tt lies above the 60 to 120 mV window that TM = 00
 the read energy (signoff/pending, read_energy). The read energy splits into VDD and VDDA shares, and the
 VDDA share is under 0.001 pJ, since no cell flips on a read.
 
-The energy bench splits the read energy at tt by block group (`signoff sim signoff/blanktrack.toml energy
---corner tt` on commit "Merge branch 'closing'", with the sense amplifier, replica and SE driver extracted; pJ
-per toggling read):
+The energy bench splits the read energy at tt by block group and by net (`make energy` on commit fb0dbd5,
+which runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the sense amplifier, replica and SE
+driver extracted and the other blocks from their schematics; pJ per toggling read):
 
 | Block group | pJ |
 |---|---|
@@ -87,6 +87,43 @@ per toggling read):
 | replica (VDD and VDDA) | 0.445 |
 | se_driver | 1.582 |
 | total | 6.419 |
+
+The same run puts each switching net (1 fC or more a read) into a line of the read energy budget
+(blanktrack architecture, Budgets, "Read energy"). This is the baseline before the energy redesign.
+
+| Budget line | measured (pJ) | budget (pJ) |
+|---|---|---|
+| 16 bitlines, with the sense nodes that recharge through them | 1.339 | 0.35 |
+| sense amplifiers, outputs included | 0.838 | 0.45 |
+| SE net | 0.557 | 0.30 |
+| output latches and Q | 0.565 | 0.40 |
+| word-line-off net and headers | 0.362 | 0.10 |
+| word lines and replica word line | 0.227 | 0.25 |
+| decoder and predecode lines | 0.238 | 0.25 |
+| replica bitline and load units | 0.445 | 0.20 |
+| detector output, latch node, setn and DET | 0.677 | 0.25 |
+| control (PREB, LEN, CKB, WLEN, WE, delay line, cycle latch) | 0.889 | 0.50 |
+| input latches | 0.257 | 0.20 |
+| crowbar and contention | in the lines above | 0.05 |
+| nets under 1 fC each | 0.038 | |
+| total of the nets | 6.432 | 3.30 |
+
+The largest nets are SE (309.5 fC a read), RBL (247.0 fC), WLOFF (201.1 fC), the DET latch node detb (185.9
+fC), PREB (134.2 fC) and CKB (72.4 fC). A word line draws 90 fC on the read that selects it, and each bitline
+between 22.0 and 24.6 fC averaged over the reads. Every net's charge and energy is listed in the run's post.log.
+The nets match the ammeters within 0.20% in all, and each block within 0.0150 pJ (se_driver, +0.95%):
+
+| Block group | nets (pJ) | ammeters (pJ) |
+|---|---|---|
+| control | 0.8906 | 0.8912 |
+| io | 0.2733 | 0.2787 |
+| decoder | 0.4725 | 0.4727 |
+| array (VDDA) | 0.0000 | 0.0000 |
+| 16 columns | 1.3517 | 1.3518 |
+| 16 sense amplifiers | 0.8376 | 0.8339 |
+| 16 output latches | 0.5649 | 0.5643 |
+| replica (VDD and VDDA) | 0.4445 | 0.4445 |
+| se_driver | 1.5966 | 1.5816 |
 
 Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (ps):
 
@@ -112,7 +149,7 @@ make macro       # the whole macro at the typical corner (signoff sim, about 4 m
 make bist        # the sequencer's reset test and self-checking bench around the model (a few seconds)
 make flow        # the sequencer through OpenROAD on sky130hd in build/flow, and doc/march_c_layout.png (6 CPU minutes)
 make check       # tests, then signoff run on every configuration in signoff/
-make energy      # read energy of each block group at the typical corner (about 11 minutes)
+make energy      # read energy of each block group and switching net at the typical corner (about 5 CPU minutes)
 make setup-hold  # setup and hold of each input at every corner (86 CPU minutes, two runs at a time)
 make layout      # the drawn blocks' GDS under build/layout, and make layout-plot their pictures in doc/
 make sizing-point # the read path's operating point, sizing/oppoint.txt, for sizing/replica.py
@@ -263,7 +300,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | snm | two copies of the bitcell at read bias, each with one storage node forced along Seevinck's rotated axes (DC) | read_snm_mv, and the two curves in butterfly.dat | 5 | about 1 s |
 | leakage | the array and 16 columns in standby (transient, 85 C) | array_na | 1 | about 35 s |
 | vth | one bitcell at read bias | device thresholds | none (`make corners`) | about 1 s |
-| energy | the macro bench on a top level with a 0 V source in the supply of each block group, on the sparse solver | energy per toggling read of each group, total_pj, supply_pj | none (`make energy`) | about 11 min |
+| energy | the macro bench on a top level with a 0 V source in the supply of each block group, on the sparse solver, saving the current of every device that draws from a supply | energy per toggling read of each group, total_pj, supply_pj, each budget line's nets (net_*_pj), net_total_pj, net_meters_pj, net_error_pct | none (`make energy`) | about 5 min |
 | setup_hold | control, io and decoder, with gate and wire loads for the rest, one cycle from a clear cycle latch (4.5 ns) | the levels each input class latched, wordline | none (`make setup-hold`, 385 runs) | about 6 s |
 | datapath, addressing, decoder, replica | one block group each, on its own stimulus | block timings and error counts | none | under 2 min |
 | oppoint | the read path at its operating point: read stack, replica cell, detector, a switch pair, decoder drive, capacitance probes | the figures of sizing/oppoint.txt | none (`make sizing-point`, 5 runs) | about 10 s |
@@ -300,10 +337,27 @@ bitline_min_v is the lowest of the 32 bitlines over all reads, and bitline_min_v
 cycle N.
 
 The energy bench is a copy of the macro bench whose top level comes from energy_netlist() in
-cells/blanktrack.py (built into build/netlists by `make netlists`). There every block group draws from its own
-supply net through a 0 V source, and benches/energy_post.py prints the energy per toggling read of each group.
-It fails if the groups together differ from what the supplies deliver by more than 1%, so a block left out of
-the groups cannot go unnoticed. The tt run above gave 5.00582 pJ in all, against 5.00584 pJ from the macro bench.
+cells/blanktrack.py (built into build/netlists by `make netlists` and `make energy`). There every block group
+draws from its own supply net through a 0 V source, and benches/energy_post.py prints the energy per toggling
+read of each group. It fails if the groups together differ from what the supplies deliver by more than 1%, so
+a block left out of the groups cannot go unnoticed. The tt run above gave 6.41868 pJ in all, against 6.41872
+pJ from the macro bench on the same commit.
+
+The charge that a net draws from the supply in a read is the charge through the channels of the devices whose
+source is on a block's supply and whose drain drives the net, through any series stack. Before its analysis
+the deck runs `benches/energy_post.py --scripts` in the run's folder, which reads the netlist that signoff
+simulates there (run.sp and the cells.spice that it includes, where an extracted block keeps the extractor's
+device names X0, X1 and so on). The script that it writes saves id and vds of each such device, runs the
+transient and writes every device's current to energy_devices.dat. ngspice gives id as a magnitude in either
+direction, so the sign comes from vds and from the order in which the netlist lists drain and source. A node
+with no gate and only devices of one type that feeds several devices onward (a word-line-off header shared by
+four rows) is a net of its own. Its charge is what its header draws less what its rows carry on, and the
+devices on it are saved and followed in turn. The post-processor integrates each current over the toggling
+reads, and fails unless the nets of every block match its ammeters within 2%, or within 0.01 pJ for a block
+that draws little. It places every switching net in a budget line by its block and name (BUDGET in
+benches/energy_post.py), and fails on a net that no line takes. Note that a sense node recharges from its
+bitline through the isolation device, so its charge counts in the bitline line, and that a net's charge holds
+its crowbar and contention current.
 
 The setup_hold bench runs one cycle from a clear cycle latch with DET held low, so the cycle runs on to the
 end of the run. Each input class moves from its old to its new levels at its own time from the clock edge
