@@ -63,14 +63,14 @@ BUDGET_TOTAL_PJ = 3.30
 def cards(path, folder, seen=()):
     """Lines of a SPICE file in lower case with continuations joined, less comments and control blocks.
 
-    An .include is read in only where it names a file in the run's folder; the kit's model files are not.
+    An .include is read in only where it names a file in the run's folder, so the kit's model files are not.
     """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error}") from error
     joined = []
-    for line in text.lower().split("\n"):
+    for line in text.split("\n"):
         line = re.sub(r"(\s\$\s|;).*", "", line).strip()
         if not line or line.startswith("*"):
             continue
@@ -80,7 +80,7 @@ def cards(path, folder, seen=()):
             joined.append(line)
     found, control = [], False
     for line in joined:
-        word = line.split()[0]
+        word = line.split()[0].lower()
         if word == ".control":
             control = True
         elif word == ".endc":
@@ -93,7 +93,7 @@ def cards(path, folder, seen=()):
             if target.parent == Path(folder).resolve() and target not in seen:
                 found += cards(target, folder, (*seen, target))
         else:
-            found.append(line)
+            found.append(line.lower())
     return found
 
 
