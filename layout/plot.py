@@ -30,7 +30,10 @@ def main():
 
     if not os.path.isfile(args.gds):
         sys.exit(f"plot: no such layout {args.gds}")
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        sys.exit("plot: PDK_ROOT is not set, so the kit's layer colours cannot be found")
+    layers = os.path.join(pdk_root, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if not os.path.isfile(layers):
         sys.exit(f"plot: no layer properties at {layers}")
 

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 sys.path.insert(0, str(ROOT / "flow"))
 import flow  # noqa: E402
 
@@ -144,7 +145,7 @@ def test_derates_must_be_at_least_five_percent():
 
 
 def test_size_from_final_log():
-    cells, area = flow.size(text("flow_report.log"))
+    cells, area = flow.size((FIXTURES / "flow_report.log").read_text())
     assert (cells, area) == (CELLS, AREA_UM2)
 
 
@@ -157,10 +158,10 @@ def work_folder(tmp_path):
         "flow_finish.rpt": where["reports"] / "6_finish.rpt",
         "flow_drc.lyrdb": where["reports"] / "6_drc.lyrdb",
         "flow_final.sdc": where["results"] / "6_final.sdc",
-        "flow_report.log": where["logs"] / "6_report.log",
     }
     for case, target in copies.items():
         shutil.copy(CASES / case, target)
+    shutil.copy(FIXTURES / "flow_report.log", where["logs"] / "6_report.log")
     (where["reports"] / "5_route_drc.rpt").write_text("")
     (where["reports"] / "drt_antennas.log").write_text("")
     return where
