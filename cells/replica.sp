@@ -111,16 +111,16 @@ xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
 xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
 * nfet gates stay inverted from VDD down past the detector trip
-xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
 
 * TMS1 switch, two load units
 xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
 xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
 xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
 xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
 .ends
