@@ -4,99 +4,92 @@ read path at its operating point, for the replica sizing function
 
 vdd vdd 0 {vdd}
 
-* cell read stack, bitline and word line at the supply
+* cell reads from the array's own bitcell, storing 0 on its BL side, BLB at the supply
 vbl0 vdd bl0 0
 vwl wl 0 {vdd}
-vqb qb 0 {vdd}
-xpg0 bl0 wl q0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd0 q0 qb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread0 bl0 vdd wl vdd 0 bitcell
+.nodeset v(xread0.q)=0 v(xread0.qb)={vdd}
 
-* the same stack with one gate lowered by a step, as a threshold raised by it
-vbl1 vdd bl1 0
-vwl1 wl1 0 {vdd-0.01}
-xpg1 bl1 wl1 q1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd1 q1 qb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-vbl2 vdd bl2 0
-vqb2 qb2 0 {vdd-0.01}
-xpg2 bl2 wl q2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd2 q2 qb2 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-
-* read stack against the word line, and with the bitline at 0.6 of the supply
+* the same cell against its word line's level
 vbw35 vdd bw35 0
 vww35 ww35 0 {0.35*vdd}
-xaw35 bw35 ww35 qw35 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw35 qw35 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread35 bw35 vdd ww35 vdd 0 bitcell
 vbw45 vdd bw45 0
 vww45 ww45 0 {0.45*vdd}
-xaw45 bw45 ww45 qw45 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw45 qw45 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread45 bw45 vdd ww45 vdd 0 bitcell
 vbw55 vdd bw55 0
 vww55 ww55 0 {0.55*vdd}
-xaw55 bw55 ww55 qw55 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw55 qw55 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread55 bw55 vdd ww55 vdd 0 bitcell
 vbw65 vdd bw65 0
 vww65 ww65 0 {0.65*vdd}
-xaw65 bw65 ww65 qw65 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw65 qw65 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread65 bw65 vdd ww65 vdd 0 bitcell
 vbw75 vdd bw75 0
 vww75 ww75 0 {0.75*vdd}
-xaw75 bw75 ww75 qw75 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw75 qw75 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread75 bw75 vdd ww75 vdd 0 bitcell
 vbw90 vdd bw90 0
 vww90 ww90 0 {0.9*vdd}
-xaw90 bw90 ww90 qw90 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdw90 qw90 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xread90 bw90 vdd ww90 vdd 0 bitcell
+.nodeset v(xread35.q)=0 v(xread35.qb)={vdd} v(xread45.q)=0 v(xread45.qb)={vdd}
+.nodeset v(xread55.q)=0 v(xread55.qb)={vdd} v(xread65.q)=0 v(xread65.qb)={vdd}
+.nodeset v(xread75.q)=0 v(xread75.qb)={vdd} v(xread90.q)=0 v(xread90.qb)={vdd}
+
+* and with its bitline at 0.6 of the supply and at the detector's trip, as a replica cell sees RBL
 vbwl60 bwl60 0 {0.6*vdd}
-xawl60 bwl60 vdd qwl60 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdwl60 qwl60 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xreadbl60 bwl60 vdd wl vdd 0 bitcell
+etrip btsrc 0 trip 0 1
+vbtrip btsrc btrip 0
+xreadtrip btrip vdd wl vdd 0 bitcell
+.nodeset v(xreadbl60.q)=0 v(xreadbl60.qb)={vdd} v(xreadtrip.q)=0 v(xreadtrip.qb)={vdd}
 
 * the decoder with row 15 selected: word line and replica word line held at a fraction of the supply,
 * drivers on (word-line-off low) and then off (word-line-off high)
-vwu10 wu10 0 {0.1*vdd}
-vru10 ru10 0 {0.1*vdd}
-xdu10 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu10 ru10 vdd 0 decoder
-vwu50 wu50 0 {0.5*vdd}
-vru50 ru50 0 {0.5*vdd}
-xdu50 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu50 ru50 vdd 0 decoder
-vwu80 wu80 0 {0.8*vdd}
-vru80 ru80 0 {0.8*vdd}
-xdu80 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu80 ru80 vdd 0 decoder
-vwd20 wd20 0 {0.2*vdd}
-xdd20 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd20 rd20 vdd 0 decoder
-vwd50 wd50 0 {0.5*vdd}
-xdd50 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd50 rd50 vdd 0 decoder
-vwd80 wd80 0 {0.8*vdd}
-xdd80 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd80 rd80 vdd 0 decoder
+* The decoder has its own supply, off while the cells are read: its operating point takes gmin stepping at
+* ff, which drops the cells' nodesets and leaves them flipped or half way.
+vdec vdec 0 0
+ewu10 wu10s 0 vdec 0 0.1
+vwu10 wu10s wu10 0
+eru10 ru10s 0 vdec 0 0.1
+vru10 ru10s ru10 0
+xdu10 vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu10 ru10 vdec 0 decoder
+ewu50 wu50s 0 vdec 0 0.5
+vwu50 wu50s wu50 0
+eru50 ru50s 0 vdec 0 0.5
+vru50 ru50s ru50 0
+xdu50 vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu50 ru50 vdec 0 decoder
+ewu80 wu80s 0 vdec 0 0.8
+vwu80 wu80s wu80 0
+eru80 ru80s 0 vdec 0 0.8
+vru80 ru80s ru80 0
+xdu80 vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wu80 ru80 vdec 0 decoder
+ewd20 wd20s 0 vdec 0 0.2
+vwd20 wd20s wd20 0
+xdd20 vdec 0 vdec 0 vdec 0 vdec 0 vdec vdec vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd20 rd20 vdec 0 decoder
+ewd50 wd50s 0 vdec 0 0.5
+vwd50 wd50s wd50 0
+xdd50 vdec 0 vdec 0 vdec 0 vdec 0 vdec vdec vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd50 rd50 vdec 0 decoder
+ewd80 wd80s 0 vdec 0 0.8
+vwd80 wd80s wd80 0
+xdd80 vdec 0 vdec 0 vdec 0 vdec 0 vdec vdec vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wd80 rd80 vdec 0 decoder
 
 * capacitance probes on the decoder's nodes, each in its own copy
-vcwu cwu 0 {vdd/2} ac 1
-xpwu vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwu pwur vdd 0 decoder
-vcwd cwd 0 {vdd/2} ac 1
-xpwd vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwd pwdr vdd 0 decoder
-vcrw crw 0 {vdd/2} ac 1
-xprw vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 prww crw vdd 0 decoder
+ecwu cwus 0 vdec 0 0.5
+vcwu cwus cwu 0 ac 1
+xpwu vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwu pwur vdec 0 decoder
+ecwd cwds 0 vdec 0 0.5
+vcwd cwds cwd 0 ac 1
+xpwd vdec 0 vdec 0 vdec 0 vdec 0 vdec vdec vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cwd pwdr vdec 0 decoder
+ecrw crws 0 vdec 0 0.5
+vcrw crws crw 0 ac 1
+xprw vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 prww crw vdec 0 decoder
 vcwo cwo 0 0 ac 1
-xpwo vdd 0 vdd 0 vdd 0 vdd 0 vdd cwo 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pwow pwor vdd 0 decoder
+xpwo vdec 0 vdec 0 vdec 0 vdec 0 vdec cwo 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pwow pwor vdec 0 decoder
 vcdd cdd 0 0 ac 1
-xpdd vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 cdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pddw pddr vdd 0 decoder
+xpdd vdec 0 vdec 0 vdec 0 vdec 0 vdec 0 cdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pddw pddr vdec 0 decoder
 
-* a replica cell's two access gates on the replica word line, and one sense amplifier's SE input
+* a cell's two access gates on a word line
 vcrg crg 0 {vdd/2} ac 1
 xcrg vdd vdd crg vdd 0 bitcell
 .nodeset v(xcrg.q)=0 v(xcrg.qb)={vdd}
-vcse cse 0 0 ac 1
-xcse vdd vdd cse csao csaob vdd 0 sense_amp
-
-* replica cell, storage tied to hold 0, replica bitline at the supply and at the detector's trip
-vrbl0 vdd rbl0 0
-xrpg0 rbl0 wl r0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpd0 r0 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xrpu0 r0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-erbl1 rbl1s 0 trip 0 1
-vrbl1 rbl1s rbl1 0
-xrpg1 rbl1 wl r1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpd1 r1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xrpu1 r1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * detector inverter with its input tied to its output, which sits at the trip point
 xdn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,22 +117,8 @@ xidn dn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 vidp dp 0 0
 xidp dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* effective switching current of 1 um devices: gate full on with the drain at mid-rail, and gate at
-* mid-rail with the drain at the supply
-vehn ehn 0 {vdd/2}
-xehn ehn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-velg elg 0 {vdd/2}
-veln vdd eln 0
-xeln eln elg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vehp ehp 0 {vdd/2}
-xehp ehp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-velp elp 0 0
-xelp elp elg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * capacitance probes, each node on its own source, read from a 100 MHz ac run
-* MOS capacitor, gate at 0 V, at the trip and at the supply
-vcz cz 0 0 ac 1
-xcz 0 cz 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MOS capacitor, gate at the trip and at the supply
 ect ctsrc 0 trip 0 1
 vct ctsrc ct 0 ac 1
 xct 0 ct 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -162,19 +141,19 @@ xcgn 0 cgn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 vcgp cgp 0 0 ac 1
 xcgp vdd cgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drains of 1 um devices, off, at the supply
-vcdn cdn 0 {vdd} ac 1
+* drains of 1 um devices, off, at mid-rail: with the drain at its source's level BSIM4 picks source and
+* drain by the sign of a vanishing Vds, and the pfet's figure moved by 6 % with the matrix order
+vcdn cdn 0 {vdd/2} ac 1
 xcdn cdn 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcdp cdp 0 {vdd} ac 1
+vcdp cdp 0 {vdd/2} ac 1
 xcdp cdp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* access drains on a bitline at the supply, cell read and cell idle
+* a cell's BL side on a bitline at the supply, read and idle
 vcon con 0 {vdd} ac 1
-xcon con wl qon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcpd qon qb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcellon con vdd wl vdd 0 bitcell
 vcoff coff 0 {vdd} ac 1
-xcoff coff 0 qoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcopd qoff qb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcelloff coff vdd 0 vdd 0 bitcell
+.nodeset v(xcellon.q)=0 v(xcellon.qb)={vdd} v(xcelloff.q)=0 v(xcelloff.qb)={vdd}
 
 * one column's bitline with its 16 cells, row 0 read, precharge off, SE low
 * the other cells hold 1 on this side, so their access devices see q at the supply
@@ -210,13 +189,10 @@ set num_threads=1
 op
 let supply = v(vdd)
 echo "vdd_v = $&supply"
+set supply = $&supply
 
 let icell = i(vbl0)*1e6
-let slope_access = (i(vbl0) - i(vbl1))/i(vbl0)/0.01
-let slope_pulldown = (i(vbl0) - i(vbl2))/i(vbl0)/0.01
 echo "icell_ua = $&icell"
-echo "icell_slope_access_per_v = $&slope_access"
-echo "icell_slope_pulldown_per_v = $&slope_pulldown"
 let icw35 = i(vbw35)*1e6
 echo "icell_wl35_ua = $&icw35"
 let icw45 = i(vbw45)*1e6
@@ -231,30 +207,8 @@ let icw90 = i(vbw90)*1e6
 echo "icell_wl90_ua = $&icw90"
 let icbl60 = abs(i(vbwl60))*1e6
 echo "icell_bl60_ua = $&icbl60"
-let iwu10 = abs(i(vwu10))*1e6
-echo "wl_up10_ua = $&iwu10"
-let iru10 = abs(i(vru10))*1e6
-echo "rwl_up10_ua = $&iru10"
-let iwu50 = abs(i(vwu50))*1e6
-echo "wl_up50_ua = $&iwu50"
-let iru50 = abs(i(vru50))*1e6
-echo "rwl_up50_ua = $&iru50"
-let iwu80 = abs(i(vwu80))*1e6
-echo "wl_up80_ua = $&iwu80"
-let iru80 = abs(i(vru80))*1e6
-echo "rwl_up80_ua = $&iru80"
-let iwd20 = abs(i(vwd20))*1e6
-echo "wl_down20_ua = $&iwd20"
-let iwd50 = abs(i(vwd50))*1e6
-echo "wl_down50_ua = $&iwd50"
-let iwd80 = abs(i(vwd80))*1e6
-echo "wl_down80_ua = $&iwd80"
-
-let irep = i(vrbl0)*1e6
-let irep_trip = i(vrbl1)*1e6
-echo "irep_ua = $&irep"
-echo "irep_trip_ua = $&irep_trip"
-
+let ictrip = i(vbtrip)*1e6
+echo "icell_trip_ua = $&ictrip"
 let trip = v(trip)
 echo "vtrip_v = $&trip"
 let overdrive = v(trip) - v(gpast)
@@ -269,25 +223,21 @@ echo "det_p_w_um = $&pw"
 echo "det_p_l_um = $&pl"
 let nid = @m.xsn.msky130_fd_pr__nfet_01v8[id]*1e6
 let nvgs = @m.xsn.msky130_fd_pr__nfet_01v8[vgs]
-let nvds = @m.xsn.msky130_fd_pr__nfet_01v8[vds]
 let nvth = @m.xsn.msky130_fd_pr__nfet_01v8[vth]
 let ngm = @m.xsn.msky130_fd_pr__nfet_01v8[gm]*1e6
 let ngds = @m.xsn.msky130_fd_pr__nfet_01v8[gds]*1e6
 echo "det_n_id_ua = $&nid"
 echo "det_n_vgs_v = $&nvgs"
-echo "det_n_vds_v = $&nvds"
 echo "det_n_vth_v = $&nvth"
 echo "det_n_gm_us = $&ngm"
 echo "det_n_gds_us = $&ngds"
 let pid = abs(@m.xsp.msky130_fd_pr__pfet_01v8[id])*1e6
 let pvgs = abs(@m.xsp.msky130_fd_pr__pfet_01v8[vgs])
-let pvds = abs(@m.xsp.msky130_fd_pr__pfet_01v8[vds])
 let pvth = abs(@m.xsp.msky130_fd_pr__pfet_01v8[vth])
 let pgm = abs(@m.xsp.msky130_fd_pr__pfet_01v8[gm])*1e6
 let pgds = abs(@m.xsp.msky130_fd_pr__pfet_01v8[gds])*1e6
 echo "det_p_id_ua = $&pid"
 echo "det_p_vgs_v = $&pvgs"
-echo "det_p_vds_v = $&pvds"
 echo "det_p_vth_v = $&pvth"
 echo "det_p_gm_us = $&pgm"
 echo "det_p_gds_us = $&pgds"
@@ -303,20 +253,12 @@ let idn = i(vidn)*1e6
 let idp = i(vidp)*1e6
 echo "idsat_n_ua_per_um = $&idn"
 echo "idsat_p_ua_per_um = $&idp"
-let ieffn = (abs(i(vehn)) + abs(i(veln)))/2*1e6
-let ieffp = (abs(i(vehp)) + abs(i(velp)))/2*1e6
-echo "ieff_n_ua_per_um = $&ieffn"
-echo "ieff_p_ua_per_um = $&ieffp"
 
 ac lin 1 100meg 100meg
 let scale = -1e15/(2*pi*100e6)
-let area = @m.xcz.msky130_fd_pr__nfet_01v8[w]*@m.xcz.msky130_fd_pr__nfet_01v8[l]*1e12
-let length = @m.xcz.msky130_fd_pr__nfet_01v8[l]*1e6
-let cz = imag(i(vcz))*scale/area
+let area = @m.xct.msky130_fd_pr__nfet_01v8[w]*@m.xct.msky130_fd_pr__nfet_01v8[l]*1e12
 let ct = imag(i(vct))*scale/area
 let cv = imag(i(vcv))*scale/area
-echo "cunit_l_um = $&length"
-echo "cunit_zero_ff_per_um2 = $&cz"
 echo "cunit_trip_ff_per_um2 = $&ct"
 echo "cunit_vdd_ff_per_um2 = $&cv"
 let cgn = imag(i(vcgn))*scale
@@ -337,6 +279,30 @@ let cbl = imag(i(vcbl))*scale
 echo "caccess_on_ff = $&con"
 echo "caccess_off_ff = $&coff"
 echo "cbl_ff = $&cbl"
+let crow_cell = imag(i(vcrg))*scale
+echo "crow_cell_ff = $&crow_cell"
+alter vdec dc = $supply
+op
+let iwu10 = abs(i(vwu10))*1e6
+echo "wl_up10_ua = $&iwu10"
+let iru10 = abs(i(vru10))*1e6
+echo "rwl_up10_ua = $&iru10"
+let iwu50 = abs(i(vwu50))*1e6
+echo "wl_up50_ua = $&iwu50"
+let iru50 = abs(i(vru50))*1e6
+echo "rwl_up50_ua = $&iru50"
+let iwu80 = abs(i(vwu80))*1e6
+echo "wl_up80_ua = $&iwu80"
+let iru80 = abs(i(vru80))*1e6
+echo "rwl_up80_ua = $&iru80"
+let iwd20 = abs(i(vwd20))*1e6
+echo "wl_down20_ua = $&iwd20"
+let iwd50 = abs(i(vwd50))*1e6
+echo "wl_down50_ua = $&iwd50"
+let iwd80 = abs(i(vwd80))*1e6
+echo "wl_down80_ua = $&iwd80"
+ac lin 1 100meg 100meg
+let scale = -1e15/(2*pi*100e6)
 let cwl_up = imag(i(vcwu))*scale
 echo "cwl_up_ff = $&cwl_up"
 let cwl_off = imag(i(vcwd))*scale
@@ -347,9 +313,5 @@ let cwloff = imag(i(vcwo))*scale
 echo "cwloff_ff = $&cwloff"
 let cdet = imag(i(vcdd))*scale
 echo "cdet_ff = $&cdet"
-let crow_cell = imag(i(vcrg))*scale
-echo "crow_cell_ff = $&crow_cell"
-let cse_amp = imag(i(vcse))*scale
-echo "cse_amp_ff = $&cse_amp"
 .endc
 .end

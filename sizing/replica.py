@@ -1,204 +1,74 @@
 #!/usr/bin/env python3
-"""Replica column and sense-enable chain of blanktrack, sized from explicit delay equations.
+"""Replica column, SE driver and rows' WLEN lead of blanktrack from explicit delay equations (doc/sizing.md).
 
-Device figures come from one operating point of the read path at each corner, calibrated as in "A
-Self-Calibrating Framework for Analog Circuit Sizing Using LLM-Derived Analytical Equations", Section III-B:
-each device's mu Cox, alpha gm, lambda and Vth from its own bias, and a low-overdrive device given a borrowed
-saturation figure of its own type. The two gate-delay coefficients and the four ratios in Targets are that
-paper's prediction-error feedback (Section III-C), taken once from schematic runs and held fixed.
+Devices are calibrated at their own bias in one ngspice operating point per corner, as in "A Self-Calibrating
+Framework for Analog Circuit Sizing Using LLM-Derived Analytical Equations", Section III-B. Units are fF, uA,
+um, V and ps, so a charge over a current is 1000 C V / I.
 """
 
 import math
 import sys
+from collections import namedtuple
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-
-WL_FRACTIONS = (35, 45, 55, 65, 75, 90)
-UP_FRACTIONS = (10, 50, 80)
-DOWN_FRACTIONS = (20, 50, 80)
-
+WL_LEVELS = (35, 45, 55, 65, 75, 90)
 PARAMETERS = (
-    "vdd_v",
-    "icell_ua", "icell_slope_access_per_v", "icell_slope_pulldown_per_v",
-    *(f"icell_wl{fraction}_ua" for fraction in WL_FRACTIONS), "icell_bl60_ua",
-    *(f"wl_up{fraction}_ua" for fraction in UP_FRACTIONS),
-    *(f"rwl_up{fraction}_ua" for fraction in UP_FRACTIONS),
-    *(f"wl_down{fraction}_ua" for fraction in DOWN_FRACTIONS),
-    "irep_ua", "irep_trip_ua",
-    "vtrip_v", "det_overdrive_step_v",
-    "det_n_w_um", "det_n_l_um", "det_p_w_um", "det_p_l_um",
-    "det_n_id_ua", "det_n_vgs_v", "det_n_vds_v", "det_n_vth_v", "det_n_gm_us", "det_n_gds_us",
-    "det_p_id_ua", "det_p_vgs_v", "det_p_vds_v", "det_p_vth_v", "det_p_gm_us", "det_p_gds_us",
-    "switch_w_um", "ron_mid_ohm", "ron_high_ohm",
-    "idsat_n_ua_per_um", "idsat_p_ua_per_um", "ieff_n_ua_per_um", "ieff_p_ua_per_um",
-    "cunit_l_um", "cunit_zero_ff_per_um2", "cunit_trip_ff_per_um2", "cunit_vdd_ff_per_um2",
-    "cgate_n_ff_per_um", "cgate_p_ff_per_um", "cdrain_n_ff_per_um", "cdrain_p_ff_per_um",
-    "cswitch_off_ff_per_um", "cswitch_on_ff_per_um",
-    "caccess_on_ff", "caccess_off_ff", "cbl_ff",
-    "cwl_up_ff", "cwl_off_ff", "crwl_ff", "cwloff_ff", "cdet_ff", "crow_cell_ff", "cse_amp_ff",
+    "vdd_v", "icell_ua", *(f"icell_wl{level}_ua" for level in WL_LEVELS), "icell_bl60_ua", "icell_trip_ua",
+    *(f"{line}_up{level}_ua" for line in ("wl", "rwl") for level in (10, 50, 80)),
+    *(f"wl_down{level}_ua" for level in (20, 50, 80)),
+    "vtrip_v", "det_overdrive_step_v", "det_n_w_um", "det_n_l_um", "det_p_w_um", "det_p_l_um",
+    *(f"det_{kind}_{name}" for kind in "np" for name in ("id_ua", "vgs_v", "vth_v", "gm_us", "gds_us")),
+    "switch_w_um", "ron_mid_ohm", "ron_high_ohm", "idsat_n_ua_per_um", "idsat_p_ua_per_um",
+    "cunit_trip_ff_per_um2", "cunit_vdd_ff_per_um2", "cgate_n_ff_per_um", "cgate_p_ff_per_um",
+    "cdrain_n_ff_per_um", "cdrain_p_ff_per_um", "cswitch_off_ff_per_um", "cswitch_on_ff_per_um",
+    "caccess_on_ff", "caccess_off_ff", "cbl_ff", "cwl_up_ff", "cwl_off_ff", "crwl_ff", "cwloff_ff", "cdet_ff",
+    "crow_cell_ff",
 )
-
 # a gate-source voltage may be negative or zero at its bias; every other figure is a magnitude
 SIGNED = ("det_n_vgs_v", "det_p_vgs_v")
 
-REPLICA_COLUMN = 16
-GRID_UM = 0.01
+COLUMN = 16
+K_CHOICES = range(2, 9)
+LEAD_CHOICES = range(0, 7)
+FANOUTS = (4, 5, 6, 8, 10, 12, 16)
 LOW_OVERDRIVE_V = 0.05
 DEVICE_L_UM = 0.15
-STEP_S = 1e-12
-HORIZON_S = 4e-9
-
-# The read-only pfet of word-line-off's and SE's NORs, on wenlb, settles at the clock and adds only its
-# resistance to the path, so it is drawn at this multiple of its switching partner's width. The latch's
-# footer on PREB stays at the set device's width: PREB also starts every column's precharge, and a 40 um
-# footer beside a 20 um set device made the read cycle 0.13 ns longer at tt (addressing bench).
-SETTLED_RATIO = 2.0
-
-# expected least of 40 normal samples, in sigma
+MIN_W_UM = 0.42
+# an assumed velocity-saturation index for the alpha-power law, and the expected least of 40 normal samples in sigma
+ALPHA = 1.3
 LEAST_OF_40 = 2.25
-
-# gate delay = SELF x C V / 2 I of the stage + INPUT x the same figure of the stage that drives it, with I the
-# effective current of the operating point; fitted once to the replica bench at tt and ff and held
-SELF = 0.65
-INPUT = 0.1
 
 
 class OppointError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Targets:
-    split_low_mv: float = 60.0
-    split_high_mv: float = 120.0
-    split_aim_mv: float = 90.0
-    split_row_mv: float = 120.0
-    step_low_ps: float = 90.0
-    step_high_ps: float = 100.0
-    step_row_ps: float = 80.0
-    det_ps: float = 60.0
-    wl_off_ps: float = 100.0
-    fanout: float = 4.0
-    k_choices: tuple = (4, 5, 6, 7, 8)
-
-    # simulated over predicted (Section III-C); each aim is divided by its ratio, and each target is checked
-    # on the prediction times it. The step's aim holds on the schematic, so its ratio comes from the
-    # schematic runs of the first sizes these equations gave. The split window and the two closing times
-    # are judged on the drawn core, so their ratios come from the extracted runs of the sizes before these
-    # (switch 17.65 um, units 1.9/1, latch 12/12, word-line-off 20/20): least split at TM = 00 343 mV of
-    # 93.9 predicted (mismatch bench, 40 samples at tt), DET 89.2 ps after the detector of 67.7 (replica
-    # bench) and the word line falling 133.3 ps after DET of 117.1 (replica bench), all at tt. The word
-    # line's ratio takes in a second run, with the 20 um word-line-off pfet behind a 40 um header and the
-    # 3 um row pull-downs: 101.2 ps of 87.4 predicted.
-    split_feedback: float = 3.65
-    step_feedback: float = 0.93
-    det_feedback: float = 1.32
-    wl_off_feedback: float = 1.16
-
-
-@dataclass(frozen=True)
-class Loads:
-    # RBL as drawn: the column's extraction holds 24.35 fF more than its schematic at TM = 00 at tt
-    # (rbl_cap bench, its wire included), and 10 um of wire runs on to the detector; the two 2 um
-    # precharge pfets
-    rbl_wire_ff: float = 25.85
-    precharge_p_w_um: float = 4.0
-
-    # word line: 32 access gates and 7 fF of wire; replica word line wire
-    wl_ff: float = 35.0
-    rwl_wire_ff: float = 3.0
-
-    # control's DET gates and the DET wire; word-line-off and SE wires
-    control_det_n_w_um: float = 2.1
-    control_det_p_w_um: float = 2.52
-    det_wire_ff: float = 10.5
-    wloff_wire_ff: float = 6.0
-    se_wire_ff: float = 10.2
-
-    # wiring inside the drawn SE driver and sense amplifier, from their extractions: each sense
-    # amplifier's SE input comes out 3.2 fF heavier than its schematic
-    trip_wire_ff: float = 3.3
-    detb_wire_ff: float = 12.2
-    se_a_wire_ff: float = 2.2
-    se_b_wire_ff: float = 3.2
-    se_drawn_ff: float = 3.6
-    se_amp_drawn_ff: float = 3.2
-    sense_amps: int = 16
-
-    # the rows' WLEN lead stages in the decoder, two inverters ahead of the eight predecoders
-    lead1_n_w_um: float = 0.42
-    lead1_p_w_um: float = 0.84
-    lead2_n_w_um: float = 1.26
-    lead2_p_w_um: float = 2.52
-    predecoders: int = 8
-
-    # the decoder's word-line path: row NOR, driver inverter, driver; replica row NOR
-    select_p_w_um: float = 1.68
-    select_n_w_um: float = 0.42
-    drive_n_w_um: float = 0.84
-    drive_p_w_um: float = 1.68
-    driver_n_w_um: float = 2.0
-    driver_p_w_um: float = 8.0
-    replica_nor_p_w_um: float = 3.36
-    replica_nor_n_w_um: float = 0.84
-    predecode_n_w_um: float = 1.26
-    predecode_p_w_um: float = 0.84
-    rows_per_predecode: int = 4
-
-    # DET latch devices the function does not size: keepers, clear pfet, the read-only inverter
-    keeper_n_w_um: float = 0.42
-    keeper_p_w_um: float = 0.42
-    keeper_p_l_um: float = 0.5
-    clear_p_w_um: float = 3.0
-
-    # MOS capacitors of the load units: two a unit of TM[0], four on TM[1], L and greatest W
-    cap_l_um: float = 1.0
-    cap_max_w_um: float = 5.0
-    caps_per_unit: int = 2
-
-    # the kit's threshold matching alone gave too narrow a spread: the 40-sample mismatch run at tt on the
-    # first sizes spread the TM = 00 split 2.2 times as far as these thresholds did
-    sigma_vth_scale: float = 2.2
-
-
-# the split rows are judged on the mismatch bench, which hangs 31 fF and the cell on the word line and
-# 4.5 fF on DET
-SPLIT_ROW = {"wl_ff": 32.0, "det_wire_ff": 4.5}
-
-
-# operating point file
-
 def parse_oppoint(text, source="operating point"):
     table = {}
     for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("#"):
+        fields, where = line.split(), f"{source}:{number}"
+        if not fields or fields[0].startswith("#"):
             continue
-        fields = stripped.split()
         if len(fields) != 3:
-            raise OppointError(f"{source}:{number}: expected 'corner name value', got {stripped!r}")
+            raise OppointError(f"{where}: expected 'corner name value', got {line.strip()!r}")
         corner, name, value = fields
-        if corner not in CORNERS:
-            raise OppointError(f"{source}:{number}: unknown corner {corner!r}")
-        if name not in PARAMETERS:
-            raise OppointError(f"{source}:{number}: unknown parameter {name!r}")
+        if corner not in CORNERS or name not in PARAMETERS:
+            raise OppointError(f"{where}: unknown corner or parameter {corner} {name}")
         try:
             figure = float(value)
         except ValueError:
-            raise OppointError(f"{source}:{number}: {name} at {corner} is not a number: {value!r}") from None
+            figure = math.nan
         if not math.isfinite(figure):
-            raise OppointError(f"{source}:{number}: {name} at {corner} is not finite: {value!r}")
+            raise OppointError(f"{where}: {name} at {corner} is not a number: {value!r}")
         if name in table.setdefault(corner, {}):
-            raise OppointError(f"{source}:{number}: {name} at {corner} is given twice")
+            raise OppointError(f"{where}: {name} at {corner} is given twice")
         table[corner][name] = figure
     if not table:
         raise OppointError(f"{source}: holds no operating point figures")
     for corner in CORNERS:
-        if corner not in table:
-            raise OppointError(f"{source}: corner {corner} is missing")
-        missing = [name for name in PARAMETERS if name not in table[corner]]
+        missing = [name for name in PARAMETERS if name not in table.get(corner, {})]
         if missing:
             raise OppointError(f"{source}: corner {corner} lacks {', '.join(missing)}")
         unphysical = [name for name in PARAMETERS if name not in SIGNED and table[corner][name] <= 0]
@@ -208,61 +78,46 @@ def parse_oppoint(text, source="operating point"):
 
 
 def read_oppoint(path):
-    path = Path(path)
     try:
-        text = path.read_text()
+        return parse_oppoint(Path(path).read_text(), str(path))
     except OSError as error:
         raise OppointError(f"{path}: {error.strerror}") from None
-    return parse_oppoint(text, str(path))
 
 
 def worst(candidates, pick):
     """Corner and value of the least (pick=min) or greatest (pick=max) candidate, ties in CORNERS order."""
-    if pick not in (min, max):
-        raise ValueError("pick must be min or max")
-    if not candidates:
-        raise ValueError("no candidates to pick from")
-    sign = 1 if pick is min else -1
+    if pick not in (min, max) or not candidates:
+        raise ValueError("pick is min or max, over at least one candidate")
     rank = {corner: index for index, corner in enumerate(CORNERS)}
+    sign = 1 if pick is min else -1
     corner = min(candidates, key=lambda name: (sign * candidates[name], rank.get(name, len(rank)), name))
     return corner, candidates[corner]
 
 
 # calibration
 
-@dataclass(frozen=True)
-class Device:
-    kprime: float
-    alpha_gm: float
-    lam: float
-    vth: float
-    vov: float
-    low_overdrive: bool
+Device = namedtuple("Device", "kprime alpha_gm lam vth vov low_overdrive")
 
 
-def calibrate(id_a, vgs, vth, gm, gds, w_um, l_um):
-    """mu Cox (A/V2), alpha gm and lambda (1/V) of a saturated device from I = 0.5 mu Cox W/L (Vgs - Vth)^2."""
+def calibrate(id_ua, vgs, vth, gm_us, gds_us, w_um, l_um):
+    """mu Cox (uA/V2), alpha gm and lambda (1/V) from I = 0.5 mu Cox W/L (Vgs - Vth)^2 at the device's bias."""
     vov = vgs - vth
     if vov < LOW_OVERDRIVE_V:
-        return Device(math.nan, math.nan, gds / id_a, vth, vov, True)
-    return Device(2.0 * id_a * l_um / (w_um * vov**2), gm / (2.0 * id_a / vov), gds / id_a, vth, vov, False)
+        return Device(math.nan, math.nan, gds_us / id_ua, vth, vov, True)
+    return Device(2 * id_ua * l_um / (w_um * vov**2), gm_us * vov / (2 * id_ua), gds_us / id_ua, vth, vov, False)
 
 
 def detector_devices(point):
-    nfet = calibrate(point["det_n_id_ua"] * 1e-6, point["det_n_vgs_v"], point["det_n_vth_v"],
-                     point["det_n_gm_us"] * 1e-6, point["det_n_gds_us"] * 1e-6,
-                     point["det_n_w_um"], point["det_n_l_um"])
-    pfet = calibrate(point["det_p_id_ua"] * 1e-6, point["det_p_vgs_v"], point["det_p_vth_v"],
-                     point["det_p_gm_us"] * 1e-6, point["det_p_gds_us"] * 1e-6,
-                     point["det_p_w_um"], point["det_p_l_um"])
-    if nfet.low_overdrive:
-        # borrowed from the same type's saturation current at the supply, as Section III-B does
-        vov = point["vdd_v"] - nfet.vth
-        nfet = replace(nfet, kprime=2.0 * point["idsat_n_ua_per_um"] * 1e-6 * DEVICE_L_UM / vov**2)
-    if pfet.low_overdrive:
-        vov = point["vdd_v"] - pfet.vth
-        pfet = replace(pfet, kprime=2.0 * point["idsat_p_ua_per_um"] * 1e-6 * DEVICE_L_UM / vov**2)
-    return nfet, pfet
+    devices = []
+    for kind in "np":
+        names = ("id_ua", "vgs_v", "vth_v", "gm_us", "gds_us", "w_um", "l_um")
+        device = calibrate(*(point[f"det_{kind}_{name}"] for name in names))
+        if device.low_overdrive:
+            # borrowed from the same type's saturation current at the supply
+            vov = point["vdd_v"] - device.vth
+            device = device._replace(kprime=2 * point[f"idsat_{kind}_ua_per_um"] * DEVICE_L_UM / vov**2)
+        devices.append(device)
+    return tuple(devices)
 
 
 def kit_nfet_sigma_vth(w_um, l_um):
@@ -271,695 +126,463 @@ def kit_nfet_sigma_vth(w_um, l_um):
             * (0.001 * 56 / (w_um * l_um) + 0.999))
 
 
-def interpolate(points, x):
-    """Piecewise-linear through (x, y) points in rising x, held flat beyond the ends."""
-    if x <= points[0][0]:
-        return points[0][1]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return points[-1][1]
+# circuit
+
+# a node: gate and drain widths on it, its wire, an operating-point capacitance by name, and the width that
+# switches it (a series stack at its width over its count)
+Stage = namedtuple("Stage", "gates_n gates_p drains_n drains_p wire_ff probe drive_um pull",
+                   defaults=(0.0, 0.0, 0.0, 0.0, 0.0, "", 1.0, "n"))
+
+# the decoder as drawn, from WLEN to the row driver's input and to the replica row's NOR; a lead pair is two
+# 0.42/0.84 inverters ahead of the rows
+ROW_PATH = (
+    Stage(gates_n=1.26, gates_p=2.52, drains_n=0.42, drains_p=0.84, drive_um=0.42),
+    Stage(gates_n=8 * 1.26, gates_p=8 * 0.84, drains_n=1.26, drains_p=2.52, drive_um=2.52, pull="p"),
+    Stage(gates_n=4 * 0.42, gates_p=4 * 1.68, drains_n=1.26, drains_p=3 * 0.84, drive_um=1.26 / 3),
+    Stage(gates_n=0.84, gates_p=1.68, drains_n=2 * 0.42, drains_p=1.68, drive_um=1.68 / 2, pull="p"),
+    Stage(gates_n=2.0, gates_p=8.0, drains_n=0.84, drains_p=1.68, drive_um=0.84),
+)
+REPLICA_ROW_PATH = (Stage(gates_n=0.84, gates_p=3.36, drains_n=1.26, drains_p=3 * 0.84, drive_um=1.26 / 3),)
+LEAD_PAIR = (Stage(gates_n=0.42, gates_p=0.84, drains_n=0.42, drains_p=0.84, drive_um=0.42),
+             Stage(gates_n=0.42, gates_p=0.84, drains_n=0.42, drains_p=0.84, drive_um=0.84, pull="p"))
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    trip: float
-    cell: tuple
-    bl_slope: float
-    rep_slope: float
-    wl_up: tuple
-    rwl_up: tuple
-    wl_down: tuple
-    ron_mid_um: float
-    ron_high_um: float
-    cap_area: tuple
-    cap_factor: float
-    idsat_n: float
-    idsat_p: float
-    ieff_n: float
-    ieff_p: float
-    cgate_n: float
-    cgate_p: float
-    cdrain_n: float
-    cdrain_p: float
-    c_switch_off: float
-    c_switch_on: float
-    c_access_on: float
-    c_access_off: float
-    c_bl: float
-    c_wl_driver: float
-    c_wl_off: float
-    c_rwl_decoder: float
-    c_wloff_decoder: float
-    c_det_decoder: float
-    c_row_cell: float
-    c_se_amp: float
-    det_nfet: Device
-    det_pfet: Device
-    slope_access: float
-    slope_pulldown: float
-
-
-def corner_figures(oppoint):
-    femto = 1e-15
-    micro = 1e-6
-    typical = oppoint["tt"]
-
-    def area(point):
-        return 0.5 * (point["cunit_vdd_ff_per_um2"] + point["cunit_trip_ff_per_um2"])
-
-    figures = {}
-    for corner in CORNERS:
-        point = oppoint[corner]
-        vdd = point["vdd_v"]
-        icell = point["icell_ua"] * micro
-        cell = ((0.0, 0.0),
-                *((fraction / 100 * vdd, point[f"icell_wl{fraction}_ua"] * micro) for fraction in WL_FRACTIONS),
-                (vdd, icell))
-        up = tuple((fraction / 100 * vdd, point[f"wl_up{fraction}_ua"] * micro) for fraction in UP_FRACTIONS)
-        rwl = tuple((fraction / 100 * vdd, point[f"rwl_up{fraction}_ua"] * micro) for fraction in UP_FRACTIONS)
-        down = ((0.0, 0.0),
-                *((fraction / 100 * vdd, point[f"wl_down{fraction}_ua"] * micro) for fraction in DOWN_FRACTIONS))
-        nfet, pfet = detector_devices(point)
-        figures[corner] = Corner(
-            name=corner,
-            vdd=vdd,
-            trip=point["vtrip_v"],
-            cell=cell,
-            # relative loss of read current for each volt the bitline has fallen
-            bl_slope=(1 - point["icell_bl60_ua"] / point["icell_ua"]) / (0.4 * vdd),
-            rep_slope=(1 - point["irep_trip_ua"] / point["irep_ua"]) / (vdd - point["vtrip_v"]),
-            wl_up=up + ((vdd, 0.0),),
-            rwl_up=rwl + ((vdd, 0.0),),
-            wl_down=down,
-            ron_mid_um=point["ron_mid_ohm"] * point["switch_w_um"],
-            ron_high_um=point["ron_high_ohm"] * point["switch_w_um"],
-            cap_area=((0.0, point["cunit_zero_ff_per_um2"] * femto),
-                      (point["vtrip_v"], point["cunit_trip_ff_per_um2"] * femto),
-                      (vdd, point["cunit_vdd_ff_per_um2"] * femto)),
-            cap_factor=area(point) / area(typical),
-            idsat_n=point["idsat_n_ua_per_um"] * micro,
-            idsat_p=point["idsat_p_ua_per_um"] * micro,
-            ieff_n=point["ieff_n_ua_per_um"] * micro,
-            ieff_p=point["ieff_p_ua_per_um"] * micro,
-            cgate_n=point["cgate_n_ff_per_um"] * femto,
-            cgate_p=point["cgate_p_ff_per_um"] * femto,
-            cdrain_n=point["cdrain_n_ff_per_um"] * femto,
-            cdrain_p=point["cdrain_p_ff_per_um"] * femto,
-            c_switch_off=point["cswitch_off_ff_per_um"] * femto,
-            c_switch_on=point["cswitch_on_ff_per_um"] * femto,
-            c_access_on=point["caccess_on_ff"] * femto,
-            c_access_off=point["caccess_off_ff"] * femto,
-            c_bl=point["cbl_ff"] * femto,
-            c_wl_driver=point["cwl_up_ff"] * femto,
-            c_wl_off=point["cwl_off_ff"] * femto,
-            c_rwl_decoder=point["crwl_ff"] * femto,
-            c_wloff_decoder=point["cwloff_ff"] * femto,
-            c_det_decoder=point["cdet_ff"] * femto,
-            c_row_cell=point["crow_cell_ff"] * femto,
-            c_se_amp=point["cse_amp_ff"] * femto,
-            det_nfet=nfet,
-            det_pfet=pfet,
-            slope_access=point["icell_slope_access_per_v"],
-            slope_pulldown=point["icell_slope_pulldown_per_v"],
-        )
-    return figures
+class Loads:
+    access_w_um: float = 0.42
+    access_l_um: float = 0.60
+    # RBL's drawn wiring: the replica column's extraction over its schematic at tt, and the run to the detector
+    rbl_wire_ff: float = 25.85
+    precharge_p_w_um: float = 4.0
+    wl_wire_ff: float = 7.0
+    rwl_wire_ff: float = 3.0
+    rwl_close_n_w_um: float = 0.84
+    # what the SE driver's nodes carry beyond the devices sized here: extracted wiring, the DET latch's keepers
+    # and clear pfet, control's DET gates (a 0.42/0.5 keeper gate is 1.4 um at 0.15)
+    trip_fixed: Stage = Stage(wire_ff=3.3)
+    detb_fixed: Stage = Stage(drains_n=0.42, drains_p=0.42 + 3.0, wire_ff=12.2)
+    det_fixed: Stage = Stage(gates_n=0.42 + 2.1, gates_p=1.4 + 2.52, wire_ff=10.5, probe="cdet_ff")
+    wloff_fixed: Stage = Stage(wire_ff=6.0, probe="cwloff_ff")
+    se_a_wire_ff: float = 2.2
+    se_b_wire_ff: float = 3.2
+    se_net_ff: float = 90.0
+    cap_l_um: float = 1.0
+    cap_max_w_um: float = 5.0
+    caps_per_unit: int = 2
+    # a NOR's pfet on wenlb settles at the clock, so it is drawn at this multiple of its partner on detb
+    settled_ratio: float = 2.0
+    # the kit's threshold matching alone gave too narrow a spread: the 40-sample mismatch run at tt on the first
+    # sizes spread the TM = 00 split 2.2 times as far as these thresholds did
+    sigma_vth_scale: float = 2.2
+    row_path: tuple = ROW_PATH
+    replica_row_path: tuple = REPLICA_ROW_PATH
 
 
 @dataclass(frozen=True)
 class Design:
-    k: int
-    unit_w_um: float
-    switch_w_um: float
-    base_w_um: float
-    detector_n_w_um: float
-    detector_p_w_um: float
-    latch_n_w_um: float
-    det_n_w_um: float
-    det_p_w_um: float
-    wloff_p_w_um: float
-    wloff_n_w_um: float
-    se_nor_p_w_um: float
-    se_nor_n_w_um: float
-    se1_n_w_um: float
-    se1_p_w_um: float
-    se2_n_w_um: float
-    se2_p_w_um: float
+    k: int = 4
+    lead_pairs: int = 0
+    base_w_um: float = 0.0
+    unit_w_um: float = 2.24
+    switch_w_um: float = 15.62
+    detector_n_w_um: float = 2.82
+    detector_p_w_um: float = 5.64
+    latch_n_w_um: float = 12.0
+    det_n_w_um: float = 5.0
+    det_p_w_um: float = 10.0
+    wloff_n_w_um: float = 1.5
+    wloff_p_w_um: float = 20.0
+    se_nor_n_w_um: float = 0.42
+    se_nor_p_w_um: float = 1.68
+    se1_n_w_um: float = 1.3
+    se1_p_w_um: float = 2.6
+    se2_n_w_um: float = 5.2
+    se2_p_w_um: float = 10.4
 
 
-def unit_area(design, loads):
-    return loads.caps_per_unit * design.unit_w_um * loads.cap_l_um
+@dataclass(frozen=True)
+class Targets:
+    split_aim_mv: float = 90.0
+    split_window_mv: tuple = (60.0, 120.0)
+    split_row_mv: float = 120.0
+    step_aim_ps: float = 95.0
+    step_window_ps: tuple = (90.0, 100.0)
+    step_row_ps: float = 80.0
+    # the cap-low corner takes 11 to 16 % off a unit at ff (design review, finding 3); the worst is held
+    cap_low_factor: float = 0.84
+    lag_ps: float = 10.0
+    rbl_stop_v: float = 0.3
 
 
-def units_on(tm):
-    return (tm & 1) + 2 * ((tm >> 1) & 1)
+def node(fixed, drive_um, pull="n", **widths):
+    return fixed._replace(drive_um=drive_um, pull=pull, **{name: getattr(fixed, name) + width
+                                                           for name, width in widths.items()})
 
 
-# capacitances
+def chain(d, loads):
+    def nor(width):
+        return 1 / (1 / width + 1 / (loads.settled_ratio * width))
 
-def gates(figure, n_um, p_um):
-    return n_um * figure.cgate_n + p_um * figure.cgate_p
-
-
-def drains(figure, n_um, p_um):
-    return n_um * figure.cdrain_n + p_um * figure.cdrain_p
-
-
-def cap_per_area(figure, volts):
-    return interpolate(figure.cap_area, volts)
-
-
-def rbl_fixed_cap(figure, design, loads):
-    # every switch pair loads RBL with its off-state drain and overlap; TM[1] has two pairs
-    return (design.k * figure.c_access_on + (REPLICA_COLUMN - design.k) * figure.c_access_off
-            + loads.rbl_wire_ff * 1e-15 + drains(figure, 0, loads.precharge_p_w_um)
-            + gates(figure, design.detector_n_w_um, design.detector_p_w_um)
-            + 3 * design.switch_w_um * figure.c_switch_off)
-
-
-def unit_side_cap(figure, design, pairs):
-    """What an on pair adds beyond its off-state RBL side: its channel and its unit-side junctions."""
-    return pairs * design.switch_w_um * (figure.c_switch_on - figure.c_switch_off)
-
-
-def rwl_cap(figure, design, loads):
-    return figure.c_rwl_decoder + design.k * figure.c_row_cell + loads.rwl_wire_ff * 1e-15
-
-
-def wl_cap(figure, loads):
-    return loads.wl_ff * 1e-15 + figure.c_wl_driver
-
-
-def switch_resistance(figure, width, volts):
-    """R_on of one n and p pair: its measured value at mid-rail below it, rising to the supply's value."""
-    if volts <= figure.vdd / 2:
-        per_um = figure.ron_mid_um
-    else:
-        share = min((volts - figure.vdd / 2) / (figure.vdd / 2), 1.0)
-        per_um = figure.ron_mid_um + share * (figure.ron_high_um - figure.ron_mid_um)
-    return per_um / width
-
-
-# gate stages
-
-def stage(figure, load, current):
-    """C V / 2 I: the time a stage's drive current takes to swing its load by half the supply."""
-    return load * figure.vdd / (2 * current)
-
-
-def series(*widths):
-    """Width of one device that drives as the given devices in series."""
-    return 1.0 / sum(1.0 / width for width in widths)
-
-
-def stage_loads(figure, design, loads):
-    """Load of each node of the SE driver and the decoder's word-line path, and its drive current."""
-    n, p = figure.ieff_n, figure.ieff_p
-    keeper_p_gate = loads.keeper_p_w_um * figure.cgate_p * loads.keeper_p_l_um / DEVICE_L_UM
-    # the latch's input has no channel until the trip node passes its threshold, halfway up
-    trip = (drains(figure, design.detector_n_w_um, design.detector_p_w_um)
-            + 0.5 * gates(figure, design.latch_n_w_um, 0) + loads.trip_wire_ff * 1e-15)
-    detb = (drains(figure, design.latch_n_w_um + loads.keeper_n_w_um, loads.clear_p_w_um + loads.keeper_p_w_um)
-            + gates(figure, design.det_n_w_um + design.wloff_n_w_um + design.se_nor_n_w_um,
-                    design.det_p_w_um + design.wloff_p_w_um + design.se_nor_p_w_um)
-            + loads.detb_wire_ff * 1e-15)
-    det = (drains(figure, design.det_n_w_um, design.det_p_w_um) + gates(figure, loads.keeper_n_w_um, 0)
-           + keeper_p_gate + figure.c_det_decoder + gates(figure, loads.control_det_n_w_um, loads.control_det_p_w_um)
-           + loads.det_wire_ff * 1e-15)
-    wloff = (drains(figure, 2 * design.wloff_n_w_um, design.wloff_p_w_um) + figure.c_wloff_decoder
-             + loads.wloff_wire_ff * 1e-15)
-    se_a = (drains(figure, 2 * design.se_nor_n_w_um, design.se_nor_p_w_um)
-            + gates(figure, design.se1_n_w_um, design.se1_p_w_um) + loads.se_a_wire_ff * 1e-15)
-    se_b = (drains(figure, design.se1_n_w_um, design.se1_p_w_um) + gates(figure, design.se2_n_w_um, design.se2_p_w_um)
-            + loads.se_b_wire_ff * 1e-15)
-    se = (drains(figure, design.se2_n_w_um, design.se2_p_w_um) + loads.sense_amps * figure.c_se_amp
-          + (loads.se_wire_ff + loads.se_drawn_ff + loads.sense_amps * loads.se_amp_drawn_ff) * 1e-15)
-    select = (drains(figure, 2 * loads.select_n_w_um, loads.select_p_w_um)
-              + gates(figure, loads.drive_n_w_um, loads.drive_p_w_um))
-    drive = (drains(figure, loads.drive_n_w_um, loads.drive_p_w_um)
-             + gates(figure, loads.driver_n_w_um, loads.driver_p_w_um))
-    nand_drains = drains(figure, loads.predecode_n_w_um, 3 * loads.predecode_p_w_um)
-    replica_node = nand_drains + gates(figure, loads.replica_nor_n_w_um, loads.replica_nor_p_w_um)
-    lead1 = drains(figure, loads.lead1_n_w_um, loads.lead1_p_w_um) + gates(figure, loads.lead2_n_w_um, loads.lead2_p_w_um)
-    lead2 = (drains(figure, loads.lead2_n_w_um, loads.lead2_p_w_um)
-             + loads.predecoders * gates(figure, loads.predecode_n_w_um, loads.predecode_p_w_um))
-    predecode = nand_drains + loads.rows_per_predecode * gates(figure, loads.select_n_w_um, loads.select_p_w_um)
     return {
-        # series devices drive at their width over their count
-        "replica_node": stage(figure, replica_node, n * loads.predecode_n_w_um / 3),
-        "predecode": stage(figure, predecode, n * loads.predecode_n_w_um / 3),
-        "lead1": stage(figure, lead1, n * loads.lead1_n_w_um),
-        "lead2": stage(figure, lead2, p * loads.lead2_p_w_um),
-        "detb": stage(figure, detb, n * design.latch_n_w_um / 2),
-        "det": stage(figure, det, p * design.det_p_w_um),
-        "wloff": stage(figure, wloff, p * series(design.wloff_p_w_um, SETTLED_RATIO * design.wloff_p_w_um)),
-        "se_a": stage(figure, se_a, p * series(design.se_nor_p_w_um, SETTLED_RATIO * design.se_nor_p_w_um)),
-        "se_b": stage(figure, se_b, n * design.se1_n_w_um),
-        "se": stage(figure, se, p * design.se2_p_w_um),
-        "select": stage(figure, select, p * loads.select_p_w_um / 2),
-        "drive": stage(figure, drive, n * loads.drive_n_w_um),
-        "trip_cap": trip,
+        "trip": node(loads.trip_fixed, 1.0, gates_n=d.latch_n_w_um / 2, drains_n=d.detector_n_w_um,
+                     drains_p=d.detector_p_w_um),
+        "detb": node(loads.detb_fixed, d.latch_n_w_um / 2, gates_n=d.det_n_w_um + d.wloff_n_w_um + d.se_nor_n_w_um,
+                     gates_p=d.det_p_w_um + d.wloff_p_w_um + d.se_nor_p_w_um, drains_n=d.latch_n_w_um),
+        "det": node(loads.det_fixed, d.det_p_w_um, "p", drains_n=d.det_n_w_um, drains_p=d.det_p_w_um),
+        "wloff": node(loads.wloff_fixed, nor(d.wloff_p_w_um), "p", drains_n=2 * d.wloff_n_w_um,
+                      drains_p=d.wloff_p_w_um),
+        "se_a": Stage(d.se1_n_w_um, d.se1_p_w_um, 2 * d.se_nor_n_w_um, d.se_nor_p_w_um, loads.se_a_wire_ff,
+                      drive_um=nor(d.se_nor_p_w_um), pull="p"),
+        "se_b": Stage(d.se2_n_w_um, d.se2_p_w_um, d.se1_n_w_um, d.se1_p_w_um, loads.se_b_wire_ff,
+                      drive_um=d.se1_n_w_um),
+        "se": Stage(wire_ff=loads.se_net_ff, drive_um=d.se2_p_w_um, pull="p"),
     }
 
 
-def rising_share(figure, time, centre, transition):
-    """Drive of an nfet whose gate rises linearly through the supply in 2 x transition, centred on centre."""
-    gate = figure.vdd * ramp_share(time, centre, transition)
-    return min(max((gate - figure.det_nfet.vth) / (figure.vdd - figure.det_nfet.vth), 0.0), 1.0)
+def capacitance(point, stage):
+    return (stage.gates_n * point["cgate_n_ff_per_um"] + stage.gates_p * point["cgate_p_ff_per_um"]
+            + stage.drains_n * point["cdrain_n_ff_per_um"] + stage.drains_p * point["cdrain_p_ff_per_um"]
+            + stage.wire_ff + (point[stage.probe] if stage.probe else 0.0))
 
 
-def falling_share(figure, time, centre, transition):
-    """Drive of a pfet whose gate falls linearly through the supply in 2 x transition, centred on centre."""
-    gate = figure.vdd * (1 - ramp_share(time, centre, transition))
-    return min(max((figure.vdd - gate - figure.det_pfet.vth) / (figure.vdd - figure.det_pfet.vth), 0.0), 1.0)
+def slope_share(point):
+    """Share of its input's transition that a stage adds to its delay, 1/2 - (1 - Vth/VDD) / (1 + alpha), from
+    "Alpha-Power Law MOSFET Model and its Applications to CMOS Inverter Delay and Other Formulas", at the detector
+    devices' mean threshold."""
+    return 0.5 - (1 - (point["det_n_vth_v"] + point["det_p_vth_v"]) / 2 / point["vdd_v"]) / (1 + ALPHA)
 
 
-def rise_time(figure, points, cap, transition):
-    """From the pfet's gate falling through mid-rail to its node rising through it, on its current table."""
-    time, volts = -transition, 0.0
-    while volts < figure.vdd / 2:
-        current = interpolate(points, volts) * falling_share(figure, time, 0.0, transition)
-        volts += current * STEP_S / cap
-        time += STEP_S
-        if time > HORIZON_S:
-            return math.inf
-    return time
+def stage_ps(point, stage, input_ps=0.0):
+    """Delay and transition of a node: its load over its drive's saturation current, C VDD / I for the whole
+    swing and half that to mid-rail, plus a share of its input's transition."""
+    transition = 1000 * capacitance(point, stage) * point["vdd_v"] / (point[f"idsat_{stage.pull}_ua_per_um"]
+                                                                       * stage.drive_um)
+    return transition / 2 + slope_share(point) * input_ps, transition
 
 
-def ramp_share(time, centre, half_width):
-    if half_width <= 0:
-        return 1.0 if time >= centre else 0.0
-    return min(max((time - centre + half_width) / (2 * half_width), 0.0), 1.0)
+def path_ps(point, stages, input_ps=0.0):
+    time = 0.0
+    for stage in stages:
+        delay, input_ps = stage_ps(point, stage, input_ps)
+        time += delay
+    return time, input_ps
 
 
-@dataclass
-class Timing:
-    rwl: float = math.nan
-    wl: float = math.nan
-    rbl_trip: float = math.nan
-    trip: float = math.nan
-    detb: float = math.nan
-    det: float = math.nan
-    wloff: float = math.nan
-    wl_fall: float = math.nan
-    se: float = math.nan
-    wl_peak: float = math.nan
-    split: float = math.nan
-    trip_slope: float = math.nan
-    rbl_slope: float = math.nan
+def detector_ps(point, design, load_ff, slope):
+    """RBL's trip to the detector's output at mid-rail, and its transition there, as RBL falls at slope (V/ps):
+    the pfet's calibrated square law at overdrive Vp + s t charges C VDD / 2 in K' W/L ((Vp + s t)^3 - Vp^3) / 6 s,
+    and the nfet, turning off, is left out."""
+    pfet = detector_devices(point)[1]
+    strength = pfet.kprime * design.detector_p_w_um / point["det_p_l_um"]
+    start = pfet.vov - point["det_overdrive_step_v"]
+    cube = max(start, 0.0) ** 3 + 6 * slope * 1000 * load_ff * point["vdd_v"] / 2 / strength
+    return (cube ** (1 / 3) - start) / slope, 1000 * load_ff * point["vdd_v"] / (0.5 * strength * cube ** (2 / 3))
 
 
-def read_cycle(figure, design, loads, tm, access_shift=0.0, replica_shift=0.0, detector_shift=0.0):
-    """Event times of one read from the predecode edge, and the bitline split at SE rising.
+# piecewise closed forms
 
-    access_shift raises the critical cell's access threshold, replica_shift the mean replica cell's, and
-    detector_shift the detector's trip, all in volts; they carry the mismatch sensitivities."""
-    vdd = figure.vdd
-    half = vdd / 2
-    taus = stage_loads(figure, design, loads)
-    timing = Timing()
-
-    def gate_delay(name, driver):
-        return SELF * taus[name] + INPUT * taus[driver]
-
-    # replica word line straight from its NOR; the word line through the row NOR, the driver inverter
-    # and the driver, both on their drivers' current tables
-    c_rwl = rwl_cap(figure, design, loads)
-    c_wl = wl_cap(figure, loads)
-    replica_node = SELF * taus["replica_node"]
-    rwl_transition = SELF * taus["replica_node"]
-    timing.rwl = replica_node + rise_time(figure, figure.rwl_up, c_rwl, rwl_transition)
-    lead = SELF * taus["lead1"] + gate_delay("lead2", "lead1")
-    select = lead + SELF * taus["predecode"] + INPUT * taus["lead2"] + gate_delay("select", "predecode")
-    drive = select + gate_delay("drive", "select")
-    wl_transition = SELF * taus["drive"]
-    timing.wl = drive + rise_time(figure, figure.wl_up, c_wl, wl_transition)
-
-    # RBL with its switched units and the detector output, stepped together
-    units = []
-    if tm & 1:
-        units.append([vdd, unit_area(design, loads), design.switch_w_um, 1])
-    if tm & 2:
-        units.append([vdd, 2 * unit_area(design, loads), 2 * design.switch_w_um, 2])
-    c_fixed = rbl_fixed_cap(figure, design, loads) + design.base_w_um * loads.cap_l_um * cap_per_area(figure, vdd)
-    nfet, pfet = figure.det_nfet, figure.det_pfet
-    c_trip = taus["trip_cap"]
-    rbl, rwl, out = vdd, 0.0, 0.0
-    time = replica_node - rwl_transition
-    while time < HORIZON_S:
-        rwl = min(rwl + interpolate(figure.rwl_up, rwl) * falling_share(figure, time, replica_node, rwl_transition)
-                  * STEP_S / c_rwl, vdd)
-        current = (design.k * interpolate(figure.cell, max(rwl - replica_shift, 0.0))
-                   * max(1 - figure.rep_slope * (vdd - rbl), 0.0))
-        for unit in units:
-            volts, area, width, pairs = unit
-            c_unit = area * cap_per_area(figure, volts) + unit_side_cap(figure, design, pairs)
-            flow = (volts - rbl) / switch_resistance(figure, width, max(volts, rbl))
-            unit[0] = volts - flow * STEP_S / c_unit
-            current -= flow
-        rbl_new = rbl - current * STEP_S / c_fixed
-
-        # detector: square-law devices at their calibrated mu Cox and threshold
-        level = rbl + detector_shift
-        pull_up = 0.5 * pfet.kprime * design.detector_p_w_um / DEVICE_L_UM * max(vdd - level - pfet.vth, 0) ** 2
-        pull_down = 0.5 * nfet.kprime * design.detector_n_w_um / DEVICE_L_UM * max(level - nfet.vth, 0) ** 2
-        out_new = min(max(out + (pull_up - pull_down) * STEP_S / c_trip, 0.0), vdd)
-        if math.isnan(timing.rbl_trip) and rbl_new <= figure.trip < rbl:
-            timing.rbl_trip = time + STEP_S * (rbl - figure.trip) / (rbl - rbl_new)
-            timing.rbl_slope = (rbl - rbl_new) / STEP_S
-        if out < half <= out_new:
-            timing.trip = time + STEP_S * (half - out) / (out_new - out)
-            timing.trip_slope = (out_new - out) / STEP_S
-            break
-        out, rbl = out_new, rbl_new
-        time += STEP_S
-    if math.isnan(timing.trip):
-        return timing
-
-    # DET latch, word-line-off and SE, each stage on its own load and the transition of its input
-    tau_trip = half / timing.trip_slope
-    timing.detb = timing.trip + SELF * taus["detb"] + INPUT * tau_trip
-    timing.det = timing.detb + gate_delay("det", "detb")
-    timing.wloff = timing.detb + gate_delay("wloff", "detb")
-    se_a = timing.detb + gate_delay("se_a", "detb")
-    se_b = se_a + gate_delay("se_b", "se_a")
-    timing.se = se_b + gate_delay("se", "se_b")
-
-    # word line and the critical cell's bitline: the driver pulls up until word-line-off rises through its
-    # transition, turning the header off and the row's pull-down on
-    c_off = c_wl - figure.c_wl_driver + figure.c_wl_off
-    wloff_transition = SELF * taus["wloff"]
-    wl, bl, peak = 0.0, 0.0, 0.0
-    time = drive - wl_transition
-    while time < timing.se + 0.3e-9:
-        on = falling_share(figure, time, drive, wl_transition)
-        off = rising_share(figure, time, timing.wloff, wloff_transition)
-        header = 1.0 - ramp_share(time, timing.wloff, wloff_transition)
-        current = interpolate(figure.wl_up, wl) * on * header - interpolate(figure.wl_down, wl) * off
-        wl_new = min(max(wl + current * STEP_S / (c_wl + (c_off - c_wl) * (1 - header)), 0.0), vdd)
-        if time < timing.se:
-            read = interpolate(figure.cell, max(wl - access_shift, 0.0)) * max(1 - figure.bl_slope * bl, 0.0)
-            bl += read * STEP_S / figure.c_bl
-        if math.isnan(timing.wl_fall) and wl > half >= wl_new:
-            timing.wl_fall = time
-        peak = max(peak, wl_new)
-        wl = wl_new
-        time += STEP_S
-    timing.wl_peak = peak
-    timing.split = bl
-    return timing
+def interpolate(table, volts):
+    """Piecewise-linear through (V, uA) levels, held below the first, extended along the last piece."""
+    if volts <= table[0][0]:
+        return table[0][1]
+    for (v0, i0), (v1, i1) in zip(table, table[1:]):
+        if volts <= v1 or v1 == table[-1][0]:
+            return i0 + (i1 - i0) * (volts - v0) / (v1 - v0)
 
 
-# mismatch
-
-def sigmas(figure, design, loads):
-    """Threshold sigmas (V) of the critical cell's access device, with its pull-down's share folded in, of the
-    mean of k replica cells, and of the detector's trip."""
-    access = kit_nfet_sigma_vth(0.42, 0.20)
-    pulldown = kit_nfet_sigma_vth(1.26, 0.15) * figure.slope_pulldown / figure.slope_access
-    cell = math.hypot(access, pulldown) * loads.sigma_vth_scale
-    replica = cell / math.sqrt(design.k)
-    # the trip moves by about half of each detector device's threshold shift; the pfet is taken at the
-    # nfet's matching for want of its own figure in the kit's tables
-    detector = 0.5 * math.hypot(kit_nfet_sigma_vth(design.detector_n_w_um, DEVICE_L_UM),
-                                kit_nfet_sigma_vth(design.detector_p_w_um, DEVICE_L_UM)) * loads.sigma_vth_scale
-    return cell, replica, detector
+def cell_table(point, shift=0.0):
+    """Read current against word-line level, with the access threshold raised by shift."""
+    vdd = point["vdd_v"]
+    levels = [(0.0, 0.0), *((level / 100 * vdd, point[f"icell_wl{level}_ua"]) for level in WL_LEVELS)]
+    return [(volts + shift, current) for volts, current in levels + [(vdd, point["icell_ua"])]]
 
 
-def least_split(figure, design, loads, tm, nominal=None):
-    """Least split of 40 samples: the split at the most likely point LEAST_OF_40 sigmas out, along the
-    direction in which each threshold lowers it most."""
-    if nominal is None:
-        nominal = read_cycle(figure, design, loads, tm).split
-    cell, replica, detector = sigmas(figure, design, loads)
-    losses = [nominal - read_cycle(figure, design, loads, tm, access_shift=cell).split,
-              nominal - read_cycle(figure, design, loads, tm, replica_shift=-replica).split,
-              nominal - read_cycle(figure, design, loads, tm, detector_shift=detector).split]
-    total = math.sqrt(sum(loss * loss for loss in losses))
-    if total <= 0:
-        return nominal
-    weights = [LEAST_OF_40 * loss / total for loss in losses]
-    return read_cycle(figure, design, loads, tm, access_shift=weights[0] * cell,
-                      replica_shift=-weights[1] * replica, detector_shift=weights[2] * detector).split
+def driver_table(point, prefix, levels, low, high):
+    """A word-line driver's current against its node's level, with the given currents at ground and supply."""
+    inner = [(level / 100 * point["vdd_v"], point[f"{prefix}{level}_ua"]) for level in levels]
+    return [(0.0, low if low is not None else inner[0][1]), *inner,
+            (point["vdd_v"], high if high is not None else inner[-1][1])]
 
 
-# solve
+def travel(table, load_ff, start_v, end_v, start_ps=0.0):
+    """Breakpoints (ps, V) of a node moved between two levels by its driver's current table: each piece between
+    the table's levels takes C dV over the mean of the currents at its ends."""
+    low, high = sorted((start_v, end_v))
+    levels = sorted({start_v, end_v, *(v for v, _ in table if low < v < high)}, reverse=end_v < start_v)
+    points = [(start_ps, start_v)]
+    for v0, v1 in zip(levels, levels[1:]):
+        current = (interpolate(table, v0) + interpolate(table, v1)) / 2
+        points.append((points[-1][0] + 1000 * load_ff * abs(v1 - v0) / current, v1))
+    return points
 
-def se_delays(timings):
-    return [timing.se - timing.rwl for timing in timings]
+
+def level_at(wave, time):
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return wave[-1][1] if time > wave[-1][0] else wave[0][1]
 
 
-def steps(figure, design, loads):
-    delays = se_delays([read_cycle(figure, design, loads, tm) for tm in range(4)])
+def time_at(wave, volts):
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if v0 != v1 and min(v0, v1) <= volts <= max(v0, v1):
+            return t0 + (t1 - t0) * (volts - v0) / (v1 - v0)
+    return math.nan
+
+
+def charge(wave, table, end_ps):
+    """Integral (uA ps) of a current table over a piecewise-linear gate waveform up to end_ps: a trapezoid on each
+    piece between the table's levels."""
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        cuts = {t0, min(t1, end_ps)} | {t0 + (t1 - t0) * (v - v0) / (v1 - v0) for v, _ in table
+                                        if v1 != v0 and min(v0, v1) < v < max(v0, v1)}
+        cuts = sorted(time for time in cuts if time <= end_ps)
+        total += sum((b - a) * (interpolate(table, level_at(wave, a)) + interpolate(table, level_at(wave, b))) / 2
+                     for a, b in zip(cuts, cuts[1:]))
+    return total
+
+
+# read
+
+def cap_per_area(point):
+    # a unit swings from the supply to the trip, so it is taken at the mean of its two ends
+    return (point["cunit_vdd_ff_per_um2"] + point["cunit_trip_ff_per_um2"]) / 2
+
+
+def switch_ohm_um(point, worst_case=False):
+    ends = (point["ron_mid_ohm"], point["ron_high_ohm"])
+    return max(ends) if worst_case else sum(ends) / 2
+
+
+def unit_ff(point, design, loads, unit_scale=1.0):
+    return unit_scale * loads.caps_per_unit * design.unit_w_um * loads.cap_l_um * cap_per_area(point)
+
+
+def rbl(point, design, loads, tm, unit_scale=1.0):
+    """RBL's capacitance at a TM setting (fF), and the time by which its units' lag behind R_on shortens the
+    replica (ps): each lags RBL's slope by R_on C_unit, which holds back C_unit R_on C_unit / C_RBL of time."""
+    k, w, unit = design.k, design.switch_w_um, unit_ff(point, design, loads, unit_scale)
+    units = (tm & 1) + 2 * (tm >> 1 & 1)
+    total = (k * point["caccess_on_ff"] + (COLUMN - k) * point["caccess_off_ff"] + loads.rbl_wire_ff
+             + loads.precharge_p_w_um * point["cdrain_p_ff_per_um"] + 3 * w * point["cswitch_off_ff_per_um"]
+             + design.detector_n_w_um * point["cgate_n_ff_per_um"] + design.detector_p_w_um * point["cgate_p_ff_per_um"]
+             + design.base_w_um * loads.cap_l_um * cap_per_area(point)
+             + units * (unit + w * (point["cswitch_on_ff_per_um"] - point["cswitch_off_ff_per_um"])))
+    # TM[1]'s gate is twice as wide with two units, so every unit has the same R_on C_unit
+    return total, units * unit * (switch_ohm_um(point) / w * unit / 1000) / total
+
+
+def read(point, design, loads, tm, cell_shift=0.0, replica_shift=0.0, trip_shift=0.0, unit_scale=1.0):
+    """Event times of one read (ps after WLEN), the split at SE and where RBL stops; the shifts raise the critical
+    cell's, the replica cells' and the detector's thresholds (V)."""
+    vdd, k, share = point["vdd_v"], design.k, slope_share(point)
+    cell, stages = cell_table(point), chain(design, loads)
+
+    # replica: C_RBL V_trip / (k I_rep) from RWL at mid-rail, plus what RWL's ramp loses, less the units' lag
+    gain = interpolate(cell, vdd - replica_shift) / point["icell_ua"]
+    i_rep = gain * (point["icell_ua"] + point["icell_trip_ua"]) / 2
+    c_rbl, lag = rbl(point, design, loads, tm, unit_scale)
+    c_rwl = point["crwl_ff"] + k * point["crow_cell_ff"] + loads.rwl_wire_ff
+    start, edge = path_ps(point, loads.replica_row_path)
+    rwl = travel(driver_table(point, "rwl_up", (10, 50, 80), None, 0.0), c_rwl, 0.0, vdd, start + share * edge)
+    rwl_half, rwl_top = time_at(rwl, vdd / 2), rwl[-1][0]
+    ramp = rwl_top - rwl_half - gain * charge(rwl, cell, rwl_top) / i_rep
+    replica = 1000 * c_rbl * (vdd - point["vtrip_v"] + trip_shift) / (k * i_rep) + ramp - lag
+    trip = rwl_half + replica
+
+    # detector, latch node and the stages after it, each on its input's transition
+    slope = k * gain * point["icell_trip_ua"] / c_rbl / 1000
+    detector, edge = detector_ps(point, design, capacitance(point, stages["trip"]), slope)
+    latch, edge = stage_ps(point, stages["detb"], edge)
+    detb = trip + detector + latch
+    det_delay, det_edge = stage_ps(point, stages["det"], edge)
+    wloff_delay, wloff_edge = stage_ps(point, stages["wloff"], edge)
+    det, wloff = detb + det_delay, detb + wloff_delay + share * wloff_edge
+    se = detb + path_ps(point, [stages[name] for name in ("se_a", "se_b", "se")], edge)[0]
+
+    # RBL runs on past the trip until DET has closed RWL, its cells' current falling to zero at ground
+    close, fall = stage_ps(point, Stage(wire_ff=c_rwl, drive_um=loads.rwl_close_n_w_um), det_edge)
+    cut = det + close - fall / 2
+    late = cut - trip + charge([(cut, vdd), (cut + fall, 0.0)], cell, cut + fall) / point["icell_ua"]
+    stop = point["vtrip_v"] * math.exp(-late * slope / point["vtrip_v"])
+
+    # word line up on its driver's table behind the rows' path, cut at word-line-off, down on the pull-down's
+    c_wl = point["cwl_up_ff"] + COLUMN * point["crow_cell_ff"] + loads.wl_wire_ff
+    start, edge = path_ps(point, LEAD_PAIR * design.lead_pairs + loads.row_path)
+    wave = travel(driver_table(point, "wl_up", (10, 50, 80), None, 0.0), c_wl, 0.0, vdd, start + share * edge)
+    peak = level_at(wave, wloff)
+    falling = travel(driver_table(point, "wl_down", (20, 50, 80), 0.0, None),
+                     c_wl - point["cwl_up_ff"] + point["cwl_off_ff"], peak, 0.0, wloff)
+    wave = [(time, volts) for time, volts in wave if time < wloff] + falling
+
+    # bitline: the cell's charge over the pulse until SE, less its loss as the bitline falls
+    swing = charge(wave, cell_table(point, cell_shift), se) / point["cbl_ff"] / 1000
+    droop = (1 - point["icell_bl60_ua"] / point["icell_ua"]) / (0.4 * vdd)
+    return {"rwl_ps": rwl_half, "replica_ps": replica, "trip_ps": trip, "detector_ps": detector, "detb_ps": detb,
+            "det_ps": det, "wloff_ps": wloff, "se_ps": se, "wl_peak_v": peak, "rbl_stop_v": stop,
+            "wl_rise_ps": time_at(wave, vdd / 2), "wl_fall_ps": time_at(falling, vdd / 2) if peak > vdd / 2 else wloff,
+            "split_v": (1 - math.exp(-droop * swing)) / droop if droop > 0 else swing}
+
+
+def least_split(point, design, loads, tm):
+    """Least split of 40 samples: the split LEAST_OF_40 sigmas out along the direction in which the critical
+    cell's access threshold, the mean of the k replica cells' and the detector's trip lower it most."""
+    nominal = read(point, design, loads, tm)["split_v"]
+    cell = kit_nfet_sigma_vth(loads.access_w_um, loads.access_l_um) * loads.sigma_vth_scale
+    trip = 0.5 * math.hypot(kit_nfet_sigma_vth(design.detector_n_w_um, DEVICE_L_UM),
+                            kit_nfet_sigma_vth(design.detector_p_w_um, DEVICE_L_UM)) * loads.sigma_vth_scale
+    sigmas = {"cell_shift": cell, "replica_shift": -cell / math.sqrt(design.k), "trip_shift": -trip}
+    losses = {name: nominal - read(point, design, loads, tm, **{name: sigma})["split_v"]
+              for name, sigma in sigmas.items()}
+    total = math.hypot(*losses.values())
+    shifts = {name: LEAST_OF_40 * losses[name] / total * sigma for name, sigma in sigmas.items()} if total > 0 else {}
+    return read(point, design, loads, tm, **shifts)["split_v"]
+
+
+# sizing
+
+def se_chain(point, loads, fanout):
+    """NOR and two inverters, each stage the fanout below what it drives; a NOR2's rising output has a logical
+    effort of 5/3, and its series pfets are four times its nfets."""
+    gate_n, gate_p = point["cgate_n_ff_per_um"], point["cgate_p_ff_per_um"]
+    second = loads.se_net_ff / fanout / (gate_n + 2 * gate_p)
+    first = max(second / fanout, MIN_W_UM)
+    nor = max(first * (gate_n + 2 * gate_p) * 5 / 3 / fanout / (gate_n + 4 * gate_p), MIN_W_UM)
+    return {"se_nor_n_w_um": nor, "se_nor_p_w_um": 4 * nor, "se1_n_w_um": first, "se1_p_w_um": 2 * first,
+            "se2_n_w_um": second, "se2_p_w_um": 2 * second}
+
+
+def steps(point, design, loads, unit_scale=1.0):
+    delays = [read(point, design, loads, tm, unit_scale=unit_scale)["replica_ps"] for tm in range(4)]
     return [later - earlier for earlier, later in zip(delays, delays[1:])]
 
 
-def bisect(function, low, high, target, rising=True, count=30):
-    """x in [low, high] where a monotonic function crosses target."""
-    for _ in range(count):
-        middle = 0.5 * (low + high)
-        if (function(middle) < target) == rising:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def se_chain(figure, loads, targets):
-    """NOR and two inverters from the latch node to SE, each stage the fanout smaller than the one it drives.
-    pfets are twice their nfets, and the NOR's series pfets twice again."""
-    load = loads.sense_amps * figure.c_se_amp + loads.se_wire_ff * 1e-15
-    per_n = figure.cgate_n + 2 * figure.cgate_p
-    second = load / targets.fanout / per_n
-    first = second * per_n / targets.fanout / per_n
-    # a NOR2's rising output has a logical effort of 5/3
-    nor = max(first * per_n * 5 / 3 / targets.fanout / (figure.cgate_n + 4 * figure.cgate_p), 0.42)
-    return {"se_nor_n_w_um": nor, "se_nor_p_w_um": 4 * nor, "se1_n_w_um": max(first, 0.42),
-            "se1_p_w_um": 2 * max(first, 0.42), "se2_n_w_um": second, "se2_p_w_um": 2 * second}
-
-
-def size_latch(figure, design, loads, targets):
-    """The smallest latch, DET driver and word-line-off pull-up on a grid that meet both closing times at
-    TM = 00 and 01; when none does, the one whose two misses add up to least, so that a DET out of reach
-    does not leave word-line-off at its smallest. The grid stops at a 12 um set device and a 5/10 DET
-    driver: a 20 um set device and a 7/14 driver brought DET only from 89 to 80 ps after the detector and
-    made the read 0.33 pJ dearer at tt (replica and macro benches, drawn blocks extracted)."""
-    best = None
-    for latch in range(4, 13):
-        for det_p in range(4, 11):
-            for wloff_p in range(8, 32, 2):
-                trial = replace(design, latch_n_w_um=float(latch), det_p_w_um=float(det_p), det_n_w_um=det_p / 2,
-                                wloff_p_w_um=float(wloff_p))
-                first, second = (read_cycle(figure, trial, loads, tm) for tm in (0, 1))
-                det = max(first.det - first.trip, second.det - second.trip) * 1e12 * targets.det_feedback
-                off = (second.wl_fall - second.det) * 1e12 * targets.wl_off_feedback
-                miss = max(det / targets.det_ps, 1.0) + max(off / targets.wl_off_ps, 1.0)
-                score = (miss, 2 * latch + 1.5 * det_p + wloff_p)
-                if best is None or score < best[0]:
-                    best = (score, trial)
-    return best[1]
-
-
-def size_detector(figure, design, loads):
-    """The smallest detector, pfet twice its nfet, within 5 % of the least delay from RBL's trip to the
-    detector's output at TM = 01 over a grid."""
-    def delay(width):
-        timing = read_cycle(figure, replace(design, detector_n_w_um=width, detector_p_w_um=2 * width), loads, 1)
-        return timing.trip - timing.rbl_trip
-
-    grid = [round(0.42 + 0.2 * index, 2) for index in range(15)]
-    delays = [delay(width) for width in grid]
-    least = min(delays)
-    return next(width for width, time in zip(grid, delays) if time <= 1.05 * least)
-
-
-def solve_loads(figures, design, loads, targets):
-    """Switch width for the least TM = 00 split at tt on its aim, and inside it the unit for the least step
-    at ff on its aim. The switches' RBL-side junctions are the base load."""
-    typical, fast = figures["tt"], figures["ff"]
-    aim_step = 0.5 * (targets.step_low_ps + targets.step_high_ps) * 1e-12 / targets.step_feedback
-
-    def with_switch(width):
-        trial = replace(design, switch_w_um=width)
-        unit = bisect(lambda area: min(steps(fast, replace(trial, unit_w_um=area), loads)), 0.2, 20.0, aim_step,
-                      count=16)
-        return replace(trial, unit_w_um=unit)
-
-    row = replace(loads, **SPLIT_ROW)
-
-    def split_at(width):
-        return least_split(typical, with_switch(width), row, 0)
-
-    aim = targets.split_aim_mv * 1e-3 / targets.split_feedback
-    if split_at(0.42) >= aim:
-        return with_switch(0.42)
-    if split_at(20.0) <= aim:
-        return with_switch(20.0)
-    return with_switch(bisect(split_at, 0.42, 20.0, aim, count=14))
-
-
-def initial_design(k, point):
-    return Design(k=k, unit_w_um=5.0, switch_w_um=5.0, base_w_um=0.0, detector_n_w_um=point["det_n_w_um"],
-                  detector_p_w_um=point["det_p_w_um"], latch_n_w_um=6.0, det_n_w_um=2.5, det_p_w_um=5.0,
-                  wloff_p_w_um=10.0, wloff_n_w_um=1.5, se_nor_p_w_um=3.0, se_nor_n_w_um=0.6, se1_n_w_um=2.5,
-                  se1_p_w_um=5.0, se2_n_w_um=8.0, se2_p_w_um=16.0)
-
-
-def solve(oppoint, figures, loads, targets, k):
-    typical = figures["tt"]
-    design = replace(initial_design(k, oppoint["tt"]), **se_chain(typical, loads, targets))
-    design = replace(design, detector_n_w_um=size_detector(typical, design, loads))
-    design = replace(design, detector_p_w_um=2 * design.detector_n_w_um)
+def size_loads(oppoint, design, loads, targets):
+    """The unit for the least step at ff on its aim, its switch on the lag limit there, and the base load for the
+    least TM = 00 split at tt on its aim; None when the split is past its aim with no base load."""
+    fast, typical = oppoint["ff"], oppoint["tt"]
+    unit = 20.0
     for _ in range(2):
-        design = solve_loads(figures, design, loads, targets)
-        design = size_latch(typical, design, loads, targets)
+        for _ in range(4):
+            design = replace(design, switch_w_um=switch_ohm_um(fast, True) * unit / targets.lag_ps / 1000,
+                             unit_w_um=unit / (loads.caps_per_unit * loads.cap_l_um * cap_per_area(fast)))
+            unit *= targets.step_aim_ps / min(steps(fast, design, loads))
+        low, high = 0.0, 400.0
+        if least_split(typical, replace(design, base_w_um=low), loads, 0) * 1000 > targets.split_aim_mv:
+            return None
+        for _ in range(40):
+            middle = (low + high) / 2
+            below = least_split(typical, replace(design, base_w_um=middle), loads, 0) * 1000 < targets.split_aim_mv
+            low, high = (middle, high) if below else (low, middle)
+        design = replace(design, base_w_um=0.0 if low < MIN_W_UM / 2 else max(low, MIN_W_UM))
     return design
 
 
-def up_to_grid(width):
-    return round(math.ceil(round(width / GRID_UM, 6)) * GRID_UM, 2)
+def fits(oppoint, design, loads, targets):
+    """The TM = 01 split row, and a TM = 00 word line that passes mid-rail, at every corner."""
+    return all(least_split(point, design, loads, 1) * 1000 >= targets.split_row_mv
+               and read(point, design, loads, 0)["wl_peak_v"] > point["vdd_v"] / 2 for point in oppoint.values())
 
 
-def to_grid(width):
-    return round(round(width / GRID_UM) * GRID_UM, 2)
-
-
-def fits(figures, design, loads, targets):
-    """The stress split in its window at tt, and the least step at ff inside its aim: a lagging switch can
-    buy the window with steps that the tm_step row would fail."""
-    least = least_split(figures["tt"], design, replace(loads, **SPLIT_ROW), 0) * 1e3 * targets.split_feedback
-    step = min(steps(figures["ff"], design, loads)) * 1e12 * targets.step_feedback
-    return targets.split_low_mv <= least <= targets.split_high_mv and step >= targets.step_low_ps
-
-
-def size(oppoint, loads=Loads(), targets=Targets()):
-    """Sizes of the replica column and the SE driver, on the grid: the least k whose stress setting fits."""
-    figures = corner_figures(oppoint)
-    chosen = None
-    for k in targets.k_choices:
-        design = solve(oppoint, figures, loads, targets, k)
-        if fits(figures, design, loads, targets):
-            chosen = design
+def size(oppoint, design=Design(), loads=Loads(), targets=Targets()):
+    """The least lead, and for it the least k, whose loads reach the stress split's aim and fit; the SE chain at the
+    least fanout that lets the word line fall no later than SE at every corner and setting."""
+    for fanout in FANOUTS:
+        trial = replace(design, **se_chain(oppoint["tt"], loads, fanout))
+        sized = next((found for lead in LEAD_CHOICES for k in K_CHOICES
+                      if (found := size_loads(oppoint, replace(trial, k=k, lead_pairs=lead), loads, targets))
+                      and fits(oppoint, found, loads, targets)), None)
+        if sized is None:
+            raise OppointError("no lead and k reach the stress split's aim")
+        if all(values["wl_fall_ps"] <= values["se_ps"] for point in oppoint.values()
+               for values in (read(point, sized, loads, tm) for tm in range(4))):
             break
-        if chosen is None:
-            chosen = design
-    design = chosen
+    count = 0 if sized.base_w_um < MIN_W_UM else math.ceil(sized.base_w_um / loads.cap_max_w_um)
+    grid = {name: round(getattr(sized, name), 2) for name in vars(sized)}
     return {
-        "k": design.k,
-        "dummy_cells": REPLICA_COLUMN - design.k,
-        "base_count": 0 if design.base_w_um <= 0 else math.ceil(design.base_w_um / loads.cap_max_w_um),
-        "base_w_um": to_grid(design.base_w_um),
-        "unit_devices": loads.caps_per_unit,
-        "unit_w_um": to_grid(design.unit_w_um),
-        "unit_l_um": loads.cap_l_um,
-        "switch_w_um": up_to_grid(design.switch_w_um),
-        "switch_l_um": DEVICE_L_UM,
-        "detector_n_w_um": to_grid(design.detector_n_w_um),
-        "detector_p_w_um": to_grid(design.detector_p_w_um),
-        "latch_n_w_um": to_grid(design.latch_n_w_um),
-        "det_n_w_um": to_grid(design.det_n_w_um),
-        "det_p_w_um": to_grid(design.det_p_w_um),
-        "wloff_n_w_um": to_grid(design.wloff_n_w_um),
-        "wloff_p_w_um": to_grid(design.wloff_p_w_um),
-        "wloff_header_p_w_um": to_grid(SETTLED_RATIO * design.wloff_p_w_um),
+        "k": sized.k, "dummy_cells": COLUMN - sized.k, "lead_pairs": sized.lead_pairs, "se_fanout": fanout,
+        "base_count": count, "base_w_um": round(sized.base_w_um / count, 2) if count else 0.0,
+        "unit_devices": loads.caps_per_unit, "unit_w_um": grid["unit_w_um"], "unit_l_um": loads.cap_l_um,
+        "cap_low_factor": targets.cap_low_factor,
+        "switch_w_um": math.ceil(round(sized.switch_w_um * 100, 6)) / 100, "switch_l_um": DEVICE_L_UM,
+        **{name: grid[name] for name in ("detector_n_w_um", "detector_p_w_um", "latch_n_w_um", "det_n_w_um",
+                                         "det_p_w_um", "wloff_n_w_um", "wloff_p_w_um")},
+        "wloff_header_p_w_um": round(loads.settled_ratio * sized.wloff_p_w_um, 2),
         "se_stages": [
-            {"n_w_um": to_grid(design.se_nor_n_w_um), "p_w_um": to_grid(design.se_nor_p_w_um),
-             "header_p_w_um": to_grid(SETTLED_RATIO * design.se_nor_p_w_um)},
-            {"n_w_um": to_grid(design.se1_n_w_um), "p_w_um": to_grid(design.se1_p_w_um)},
-            {"n_w_um": to_grid(design.se2_n_w_um), "p_w_um": to_grid(design.se2_p_w_um)},
+            {"n_w_um": grid["se_nor_n_w_um"], "p_w_um": grid["se_nor_p_w_um"],
+             "header_p_w_um": round(loads.settled_ratio * sized.se_nor_p_w_um, 2)},
+            {"n_w_um": grid["se1_n_w_um"], "p_w_um": grid["se1_p_w_um"]},
+            {"n_w_um": grid["se2_n_w_um"], "p_w_um": grid["se2_p_w_um"]},
         ],
     }
 
 
 def design_of(sizes):
-    nor, first, second = sizes["se_stages"]
-    return Design(k=sizes["k"], unit_w_um=sizes["unit_w_um"], switch_w_um=sizes["switch_w_um"],
-                  base_w_um=sizes["base_w_um"] * sizes["base_count"],
-                  detector_n_w_um=sizes["detector_n_w_um"], detector_p_w_um=sizes["detector_p_w_um"],
-                  latch_n_w_um=sizes["latch_n_w_um"], det_n_w_um=sizes["det_n_w_um"],
-                  det_p_w_um=sizes["det_p_w_um"], wloff_p_w_um=sizes["wloff_p_w_um"],
-                  wloff_n_w_um=sizes["wloff_n_w_um"], se_nor_p_w_um=nor["p_w_um"], se_nor_n_w_um=nor["n_w_um"],
-                  se1_n_w_um=first["n_w_um"], se1_p_w_um=first["p_w_um"], se2_n_w_um=second["n_w_um"],
-                  se2_p_w_um=second["p_w_um"])
+    (nor, first, second), named = sizes["se_stages"], {name: sizes[name] for name in vars(Design()) if name in sizes}
+    return replace(Design(**named), base_w_um=sizes["base_w_um"] * sizes["base_count"], se_nor_n_w_um=nor["n_w_um"],
+                   se_nor_p_w_um=nor["p_w_um"], se1_n_w_um=first["n_w_um"], se1_p_w_um=first["p_w_um"],
+                   se2_n_w_um=second["n_w_um"], se2_p_w_um=second["p_w_um"])
 
 
-# predictions for a given set of sizes
+# predictions
 
-BENCH_LOADS = {
-    # the replica and tm benches hang 35 fF on the word line, the mismatch bench 31 fF and the cell
-    "replica": Loads(),
-    "tm": Loads(det_wire_ff=4.5),
-    "mismatch": Loads(**SPLIT_ROW),
-}
+def predict(oppoint, sizes, loads=Loads(), targets=Targets()):
+    design, corners = design_of(sizes), {}
+    for corner, point in oppoint.items():
+        reads = [read(point, design, loads, tm) for tm in range(4)]
+        first = reads[1]
+        corners[corner] = {
+            "replica_ps": [values["replica_ps"] for values in reads],
+            "step_ps": steps(point, design, loads),
+            "step_cap_low_ps": steps(point, design, loads, targets.cap_low_factor),
+            "lag_ps": switch_ohm_um(point, True) / design.switch_w_um * unit_ff(point, design, loads) / 1000,
+            "split_mv": [reads[tm]["split_v"] * 1000 for tm in (0, 1)],
+            "least_split_mv": [least_split(point, design, loads, tm) * 1000 for tm in (0, 1)],
+            "wl_peak_tm00_v": reads[0]["wl_peak_v"],
+            "trip_v": point["vtrip_v"],
+            "rbl_stop_v": [values["rbl_stop_v"] for values in reads],
+            "stage_ps": {"rwl to word line": first["wl_rise_ps"] - first["rwl_ps"], "detector": first["detector_ps"],
+                         "latch node": first["detb_ps"] - first["trip_ps"] - first["detector_ps"],
+                         "DET": first["det_ps"] - first["detb_ps"],
+                         "word-line-off": first["wloff_ps"] - first["detb_ps"],
+                         "word line to mid-rail": first["wl_fall_ps"] - first["wloff_ps"],
+                         "latch node to SE": first["se_ps"] - first["detb_ps"],
+                         "SE after the word line": min(values["se_ps"] - values["wl_fall_ps"] for values in reads)},
+        }
 
+    def pick(figure, how):
+        return worst({corner: figure(values) for corner, values in corners.items()}, how)
 
-def predict_corner(figure, design, loads):
-    cycles = [read_cycle(figure, design, loads, tm) for tm in range(4)]
-    row = replace(loads, **SPLIT_ROW)
-    splits = [read_cycle(figure, design, row, tm) for tm in (0, 1)]
-    delays = se_delays(cycles)
-    typical = cycles[1]
-    return {
-        "rwl_se_ps": [delay * 1e12 for delay in delays],
-        "step_ps": [(later - earlier) * 1e12 for earlier, later in zip(delays, delays[1:])],
-        "split_mv": [cycle.split * 1e3 for cycle in splits],
-        "least_split_mv": [least_split(figure, design, row, tm, splits[tm].split) * 1e3 for tm in (0, 1)],
-        "detector_ps": (typical.trip - typical.rbl_trip) * 1e12,
-        "detector_to_det_ps": max(cycle.det - cycle.trip for cycle in cycles[:2]) * 1e12,
-        "det_to_se_ps": max(cycle.se - cycle.det for cycle in cycles[:2]) * 1e12,
-        "det_to_wl_off_ps": (typical.wl_fall - typical.det) * 1e12,
-        "wl_peak_tm00_v": cycles[0].wl_peak,
-        "unit_lag_ps": switch_lag(figure, design) * 1e12,
-    }
-
-
-def switch_lag(figure, design):
-    """R_on x C_unit of TM[0]'s gate at mid-rail, the same for TM[1]'s, twice as wide with two units."""
-    c_unit = unit_area(design, Loads()) * cap_per_area(figure, figure.vdd) + unit_side_cap(figure, design, 1)
-    return switch_resistance(figure, design.switch_w_um, figure.vdd / 2) * c_unit
-
-
-def predict(oppoint, sizes, loads=Loads()):
-    figures = corner_figures(oppoint)
-    design = design_of(sizes)
-    corners = {corner: predict_corner(figure, design, loads) for corner, figure in figures.items()}
-    least_step = {corner: min(values["step_ps"]) for corner, values in corners.items()}
-    least_split_01 = {corner: values["least_split_mv"][1] for corner, values in corners.items()}
     return {
         "corners": corners,
-        "least_step": worst(least_step, min),
-        "least_split_tm01": worst(least_split_01, min),
+        "least_step": pick(lambda values: min(values["step_ps"]), min),
+        "least_split_tm01": pick(lambda values: values["least_split_mv"][1], min),
+        "rbl_past_trip": pick(lambda values: values["trip_v"] - min(values["rbl_stop_v"]), max),
+        "se_after_wl": pick(lambda values: values["stage_ps"]["SE after the word line"], min),
     }
 
 
 def unmet(predicted, targets=Targets()):
-    corners = predicted["corners"]
-    typical, fast = corners["tt"], corners["ff"]
+    fast, typical = predicted["corners"]["ff"], predicted["corners"]["tt"]
+    (low, high), step = targets.step_window_ps, min(fast["step_ps"])
     misses = []
-    step = min(fast["step_ps"]) * targets.step_feedback
-    if not targets.step_low_ps - 0.5 <= step <= targets.step_high_ps + 0.5:
-        misses.append(f"least TM step {step:.1f} ps at ff, aimed at {targets.step_low_ps:.0f} to "
-                      f"{targets.step_high_ps:.0f} ps")
-    corner, step = predicted["least_step"]
-    step *= targets.step_feedback
-    if step < targets.step_row_ps:
-        misses.append(f"TM step {step:.1f} ps at {corner}, under {targets.step_row_ps:.0f} ps")
-    least = typical["least_split_mv"][0] * targets.split_feedback
-    if not targets.split_low_mv <= least <= targets.split_high_mv:
-        misses.append(f"least split at TM = 00 at tt {least:.0f} mV, outside {targets.split_low_mv:.0f} to "
-                      f"{targets.split_high_mv:.0f} mV")
-    corner, least = predicted["least_split_tm01"]
-    least *= targets.split_feedback
-    if least < targets.split_row_mv:
-        misses.append(f"least split at TM = 01 {least:.0f} mV at {corner}, under {targets.split_row_mv:.0f} mV")
-    if typical["detector_to_det_ps"] * targets.det_feedback > targets.det_ps + 0.5:
-        misses.append(f"DET {typical['detector_to_det_ps'] * targets.det_feedback:.0f} ps after the detector at tt, aimed at "
-                      f"{targets.det_ps:.0f} ps")
-    if typical["det_to_wl_off_ps"] * targets.wl_off_feedback > targets.wl_off_ps + 0.5:
-        misses.append(f"word line falls {typical['det_to_wl_off_ps'] * targets.wl_off_feedback:.0f} ps after DET at tt, aimed at "
-                      f"{targets.wl_off_ps:.0f} ps")
+    if not low - 0.5 <= step <= high + 0.5:
+        misses.append(f"least step at ff {step:.1f} ps, aimed at {low:g} to {high:g} ps")
+    if min(fast["step_cap_low_ps"]) < targets.step_row_ps:
+        misses.append(f"least step at ff with the cap-low factor {min(fast['step_cap_low_ps']):.1f} ps")
+    (low, high), split = targets.split_window_mv, typical["least_split_mv"][0]
+    if not low <= split <= high:
+        misses.append(f"least split at TM = 00 at tt {split:.0f} mV, outside {low:g} to {high:g} mV")
+    if fast["lag_ps"] > targets.lag_ps + 0.05:
+        misses.append(f"R_on C_unit {fast['lag_ps']:.1f} ps at ff, over {targets.lag_ps:g} ps")
+    for key, failed, text in (
+            ("least_split_tm01", lambda value: value < targets.split_row_mv, "least split at TM = 01 {:.0f} mV"),
+            ("rbl_past_trip", lambda value: value > targets.rbl_stop_v, "RBL stops {:.2f} V past the trip"),
+            ("se_after_wl", lambda value: value < 0, "SE {:.0f} ps after the word line's fall")):
+        corner, value = predicted[key]
+        if failed(value):
+            misses.append(f"{text.format(value)} at {corner}")
     return misses
 
 
@@ -967,47 +590,25 @@ def report(sizes, predicted, misses):
     lines = ["sizes (um)"]
     for name, value in sizes.items():
         if name == "se_stages":
-            for stage_number, widths in enumerate(value):
-                lines.append(f"  se_stage{stage_number}_n_w_um = {widths['n_w_um']:g}")
-                lines.append(f"  se_stage{stage_number}_p_w_um = {widths['p_w_um']:g}")
-                if "header_p_w_um" in widths:
-                    lines.append(f"  se_stage{stage_number}_header_p_w_um = {widths['header_p_w_um']:g}")
+            lines += [f"  se_stage{number}_{key} = {width:g}" for number, stage in enumerate(value)
+                      for key, width in stage.items()]
         else:
             lines.append(f"  {name} = {value:g}")
     corners = predicted["corners"]
-
-    lines += ["", "RWL to SE by TM setting and the steps (ps), R_on x C_unit at mid-rail (ps)",
-              "  corner     00      01      10      11   00-01   01-10   10-11   R_on C_unit"]
-    for corner, values in corners.items():
-        delays = " ".join(f"{delay:7.1f}" for delay in values["rwl_se_ps"])
-        step_list = " ".join(f"{step:7.1f}" for step in values["step_ps"])
-        lines.append(f"  {corner:6s} {delays} {step_list}   {values['unit_lag_ps']:7.1f}")
-
-    lines += ["", "split at SE (mV), nominal and least of 40; word line's peak at TM = 00 (V)",
-              "  corner  nominal 00  nominal 01  least 00  least 01  peak 00"]
-    for corner, values in corners.items():
-        lines.append(f"  {corner:6s} {values['split_mv'][0]:10.0f} {values['split_mv'][1]:11.0f} "
-                     f"{values['least_split_mv'][0]:9.0f} {values['least_split_mv'][1]:9.0f}  "
-                     f"{values['wl_peak_tm00_v']:7.2f}")
-
-    lines += ["", "closing chain at TM = 00 and 01 (ps)",
-              "  corner  RBL trip to detector  detector to DET  DET to SE  DET to word line off"]
-    for corner, values in corners.items():
-        lines.append(f"  {corner:6s} {values['detector_ps']:20.1f} {values['detector_to_det_ps']:16.1f} "
-                     f"{values['det_to_se_ps']:10.1f} {values['det_to_wl_off_ps']:21.1f}")
-
-    corner, value = predicted["least_step"]
-    lines += ["", f"least step {value:.1f} ps at {corner}"]
-    corner, value = predicted["least_split_tm01"]
-    lines.append(f"least split at TM = 01 {value:.0f} mV at {corner}")
-
-    lines.append("")
-    if misses:
-        lines.append("unmet")
-        lines += [f"  {miss}" for miss in misses]
-    else:
-        lines.append("every target met")
-    return "\n".join(lines)
+    tables = (
+        ("replica from RWL at TM = 00 to 11, steps, steps with the cap-low factor, R_on C_unit (ps)",
+         lambda values: values["replica_ps"] + values["step_ps"] + values["step_cap_low_ps"] + [values["lag_ps"]]),
+        ("split at TM = 00 and 01, least of 40 at each (mV); TM = 00 word-line peak, trip, RBL stop at 00 to 11 (V)",
+         lambda values: [*values["split_mv"], *values["least_split_mv"], values["wl_peak_tm00_v"], values["trip_v"],
+                         *values["rbl_stop_v"]]),
+        ("at TM = 01 (ps): " + ", ".join(corners["tt"]["stage_ps"]), lambda values: list(values["stage_ps"].values())),
+    )
+    for title, figures in tables:
+        lines += ["", title]
+        for corner, values in corners.items():
+            lines.append(f"  {corner:4s}" + "".join(f" {figure:6.1f}" if abs(figure) >= 10 else f" {figure:6.2f}"
+                                                    for figure in figures(values)))
+    return "\n".join(lines + (["", "unmet", *(f"  {miss}" for miss in misses)] if misses else ["", "every target met"]))
 
 
 def main(argv):

@@ -15,8 +15,8 @@ def test_square_law_device_known_answer():
     nfet, pfet = replica.detector_devices(point)
 
     # mu Cox = 2 I L / (W Vov^2): pfet 2 x 200 uA x 0.15 / (2 x 0.5^2), nfet 2 x 10 uA x 0.15 / (1 x 0.1^2)
-    assert pfet.kprime == pytest.approx(120e-6, rel=1e-9)
-    assert nfet.kprime == pytest.approx(300e-6, rel=1e-9)
+    assert pfet.kprime == pytest.approx(120, rel=1e-9)
+    assert nfet.kprime == pytest.approx(300, rel=1e-9)
     assert pfet.alpha_gm == pytest.approx(0.8, rel=1e-9)
     assert pfet.lam == pytest.approx(0.5, rel=1e-9)
     assert not pfet.low_overdrive and not nfet.low_overdrive
@@ -26,12 +26,22 @@ def test_square_law_device_known_answer():
     low = dict(point, det_n_vgs_v=0.62)
     borrowed, _ = replica.detector_devices(low)
     assert borrowed.low_overdrive
-    assert borrowed.kprime == pytest.approx(2 * 500e-6 * 0.15 / 1.2**2, rel=1e-9)
+    assert borrowed.kprime == pytest.approx(2 * 500 * 0.15 / 1.2**2, rel=1e-9)
 
-    # a node on a flat 100 uA table with an instant gate reaches mid-rail after C V / 2 I
-    figure = replica.corner_figures(replica.read_oppoint(CASES / "oppoint_square_law.txt"))["tt"]
-    flat = ((0.0, 100e-6), (1.8, 100e-6))
-    assert replica.rise_time(figure, flat, 50e-15, 0.0) == pytest.approx(450e-12, abs=2 * replica.STEP_S)
+    # the detector's pfet, 2/0.15 at 120 uA/V2, starts 0.5 - 0.2 = 0.3 V over its threshold at the trip; RBL
+    # falling at 10 mV/ps charges 10 fF to 0.9 V when (0.3 + d)^3 = 0.3^3 + 6 x 0.01 x 9000 / 1600, d = 0.4143 V,
+    # after 41.43 ps
+    design = replica.Design(detector_p_w_um=2.0)
+    delay, _ = replica.detector_ps(point, design, 10.0, 0.01)
+    assert delay == pytest.approx(41.43, abs=0.01)
+
+    # a node on a flat 100 uA table reaches 0.9 V after C V / I = 450 ps, a rising 50 to 150 uA table
+    # integrates to the mean current over a linear ramp
+    flat = [(0.0, 100.0), (1.8, 100.0)]
+    assert replica.travel(flat, 50.0, 0.0, 0.9)[-1][0] == pytest.approx(450.0, rel=1e-9)
+    ramp = [(0.0, 0.0), (100.0, 1.8)]
+    assert replica.charge(ramp, [(0.0, 50.0), (1.8, 150.0)], 100.0) == pytest.approx(100 * 100.0, rel=1e-9)
+    assert replica.charge(ramp, [(0.0, 50.0), (1.8, 150.0)], 50.0) == pytest.approx(50 * 75.0, rel=1e-9)
 
 
 def test_worst_pick_both_orders():
