@@ -1,13 +1,13 @@
 # sizes (um), as in cells/se_driver.sp; a NOR's header is its pfet on wenlb
 set det_n_w 0.84
 set det_n_l 0.15
-set det_p_w 1.68
+set det_p_w 3.36
 set det_p_l 0.15
 set det_foot_n_w 1.68
 set det_foot_n_l 0.15
-set set_n_w 4.0
+set set_n_w 3.0
 set set_n_l 0.15
-set foot_n_w 4.0
+set foot_n_w 3.0
 set foot_n_l 0.15
 set keep_n_w 0.42
 set keep_n_l 0.15
@@ -15,9 +15,9 @@ set clear_p_w 0.84
 set clear_p_l 0.15
 set keep_p_w 0.42
 set keep_p_l 0.5
-set out_n_w 2.5
+set out_n_w 3.0
 set out_n_l 0.15
-set out_p_w 5.0
+set out_p_w 6.0
 set out_p_l 0.15
 set wenl_n_w 0.42
 set wenl_n_l 0.15
