@@ -248,6 +248,8 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Cause: the probe's pfet has drain, source and gate at VDD, where BSIM4 picks its source and drain by the
   sign of a vanishing Vds, so numerical noise of a different matrix order flips the charge partition.
 - Fix: none needed for the sizes (tests/test_sizing_cells.py still passes); the file was rebuilt.
+- Later: the same probe moved 6 % (0.678 to 0.719 fF/um at tt) when an unrelated instance left the deck,
+  so the operating-point bench now takes drain capacitance at mid-rail.
 
 ## Sequencer's compare missed the slow corner
 - Symptom: the flow missed setup at the slow corner by 0.47 ns (ss_n40C_1v60, 5% derate, 6 ns clock), on the
@@ -352,3 +354,43 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   at a time).
 - Fix: `make signoff` passes -j with the machine's core count up to four. The CI run of commit fb787b9 then took 128.4 CPU
   minutes and 2318 s of wall time, with every figure as before.
+
+## Word-line-off through a request net
+- Symptom: with word-line-off reaching only the selected group, the far word line fell 366 ps after DET at
+  tt (mismatch bench, nominal, schematic), against SE 248 ps after DET.
+- Cause: the first cut kept a word-line-off request from a NOR on the latch node, then a NAND3 of the
+  request and the group's address bits and three inverters, so the header went off before the pull-downs.
+  Sky130's inverters at a fanout of three take about 40 ps at tt, and the request's series pfets were slow
+  into four NAND inputs and the wire.
+- Fix: the group's address bits and WENL are decoded statically from the clock, so the timed path is DET,
+  one NAND2 and one inverter on the pull-downs; the header's inverter is twice as strong on half the load,
+  so it turns off first. DET to the far word line falling is then about 200 ps at tt, and SE follows the
+  word line's fall by 55 to 76 ps (mismatch bench at tt, 40 samples, schematic).
+
+## Detector tripping far below VDD/2
+- Symptom: with a 0.84/1.68 detector RBL stood at 0.61 V when the detector's output crossed VDD/2 at TM = 01
+  and fell on to 0.08 V (mismatch bench at tt, nominal, schematic).
+- Cause: a 1.68 um pfet with little overdrive near the trip charges the set device's gate slowly, so the
+  output lags RBL by tens of millivolts a picosecond.
+- Fix: a 3.36 um pfet and a 3 um set pair: RBL stands at 0.73 V at the trip and stops at 0.28 V. It does
+  not yet stop within 0.3 V of the trip, because the close runs through DET and the replica row (about
+  140 ps at tt); that is in signoff/pending.
+
+## Replica wells with the longer pull-up
+- Symptom: the replica drawn with 0.30 um pull-ups failed nwell.2a (well spacing) in Magic and KLayout at
+  eight places on the column's left edge.
+- Cause: the pull-ups' own wells now reach 0.17 um past the cell's edge, beside the VDDA rail's well.
+- Fix: the rail's well starts at the pull-ups' well edge, so the two merge.
+
+## Energy bench's per-net saves
+- Symptom: saves placed before or in a sourced ngspice script were gone at the run, and ngspice saved every
+  node; a pfet's id stayed positive with its drain above the supply; ngspice has no sgn().
+- Cause: ngspice 45 clears the save list when a sourced script ends, and BSIM4 gives id as a magnitude.
+- Fix: the saves, the run and the write sit in one script, the sign comes from vds and the drain's place in
+  the instance line, and 2*pos(vds)-1 stands in for sgn().
+
+## Operating point of the sizing bench at ff
+- Symptom: the cell read 16.8 uA at ff instead of about 120 uA, and the cell's word-line gate load read
+  0.73 fF there against about 0.98 fF at the other corners.
+- Cause: gmin stepping for the decoder's operating point dropped the cells' nodesets.
+- Fix: the decoder is powered down while the cells are read.
