@@ -58,7 +58,7 @@ xwn1 WLEN openb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xwp1 WLEN openb VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PREB waits longer than the decoder, lead stages included, after WLEN falls, so that DET is not cleared
-* while a row is still decoded; eight stages hold at 1.45 V
+* while a row is still decoded; eight stages held at 1.45 V with a two-stage lead
 xln1 wlen_d1 WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp1 wlen_d1 WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xln2 wlen_d2 wlen_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -73,8 +73,17 @@ xln6 wlen_d6 wlen_d5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xlp6 wlen_d6 wlen_d5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xln7 wlen_d7 wlen_d6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp7 wlen_d7 wlen_d6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xln8 wlen_late wlen_d7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlp8 wlen_late wlen_d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln8 wlen_d8 wlen_d7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp8 wlen_d8 wlen_d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* four more, two of them 0.30 um long, as the rows' WLEN lead has over the replica row's
+xln9 wlen_d9 wlen_d8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp9 wlen_d9 wlen_d8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln10 wlen_d10 wlen_d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp10 wlen_d10 wlen_d9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln11 wlen_d11 wlen_d10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp11 wlen_d11 wlen_d10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln12 wlen_late wlen_d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp12 wlen_late wlen_d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * WE
 xwbn wenlb WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
