@@ -28,8 +28,7 @@ set n_mid [expr {($n_bot + $n_top) / 2}]
 set y_gate [expr {$n_top + 0.32}]
 set y_saob [expr {$y_gate + 0.42}]
 set y_sao [expr {$y_saob + 0.42}]
-set y_join [expr {$y_sao + 0.42}]
-set y_jog [expr {$y_join + 0.42}]
+set y_jog [expr {$y_sao + 0.42}]
 set p_bot [expr {$y_jog + 0.5}]
 set p_top [expr {$p_bot + $p_w}]
 set p_mid [expr {($p_bot + $p_top) / 2}]
@@ -120,9 +119,9 @@ foreach {k kp side} {0 2 -1 3 3 1} {
 
 # outputs: each side's nfet and pfet drains joined, then crossed over to the other side's strap
 foreach {k kp} {0 2 4 4} {
-    vwire m1 [nx $k] [expr {$n_top - 0.1}] $y_join
-    vwire m1 [px $kp] $y_join [expr {$p_bot + 0.1}]
-    hwire m1 $y_join [nx $k] [px $kp]
+    vwire m1 [nx $k] [expr {$n_top - 0.1}] $y_jog
+    vwire m1 [px $kp] $y_jog [expr {$p_bot + 0.1}]
+    hwire m1 $y_jog [nx $k] [px $kp]
 }
 mcon [expr {$xc - $strap_dx}] $y_saob
 hwire m1 $y_saob [expr {$xc - $strap_dx}] [nx 4]
@@ -163,8 +162,8 @@ set off 0.0
 port_label BL m2 [ngate 1] [expr {$cell_h - 0.1}]
 port_label BLB m2 [ngate 2] [expr {$cell_h - 0.1}]
 port_label SE m2 $se_x $y_se
-port_label SAO m1 [expr {([nx 0] + [px 2]) / 2}] $y_join
-port_label SAOB m1 [expr {([nx 4] + [px 4]) / 2}] $y_join
+port_label SAO m1 [expr {([nx 0] + [px 2]) / 2}] $y_jog
+port_label SAOB m1 [expr {([nx 4] + [px 4]) / 2}] $y_jog
 port_label VDD m1 [expr {$cell_w / 2}] $vdd_y
 port_label VSS m1 [expr {$cell_w / 2}] $vss_y
 
