@@ -42,7 +42,7 @@ xse se_in 0 0 vdd vdd se_buffer sky130_fd_sc_hd__buf_2
 vmeter_se se_buffer se 0
 cse se 0 7f
 
-* amplifiers; dut0's BL pin through a meter for its load
+* amplifiers, dut0's BL pin through a meter
 vmeter_bl0 bl0 bl0_pin 0
 xdut0 bl0_pin blb0 se sao0 saob0 vsense 0 sense_amp
 xdut1 bl1 blb1 se sao1 saob1 vsense 0 sense_amp
@@ -60,7 +60,7 @@ cq0 q0 0 5f
 cq1 q1 0 5f
 
 * each latch starts opposite to its first read
-.ic v(xlatch0.latch)=0 v(xlatch0.latchb)={vdd} v(xlatch1.latch)={vdd} v(xlatch1.latchb)=0
+.ic v(xlatch0.q_latch)=0 v(xlatch0.qb)={vdd} v(xlatch1.q_latch)={vdd} v(xlatch1.qb)=0
 
 .tran 2p {tend}
 

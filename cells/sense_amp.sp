@@ -8,6 +8,7 @@ xcross SAO SAOB sense VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 p
 xcrossb SAOB SAO senseb VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
 * footer
+* 0.64 um: at 0.42 um the drawn amplifier decided in 447 ps at ss, 85 C (sense_amp bench, extracted).
 xfoot tail SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * cross-coupled pfets
