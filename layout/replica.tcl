@@ -12,7 +12,7 @@ set pre_l 0.15
 set pre_count 2
 set switch_w 6.0
 set switch_l 0.15
-set cap_w 1.45
+set cap_w 1.65
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
