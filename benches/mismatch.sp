@@ -28,9 +28,6 @@ xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
 * offset of one more sense amplifier: its split ramps from -60 to +60 mV while SE fires once a ns
-* SE is low for only 0.65 ns between firings here, against a whole precharge phase in the macro, so
-* the latch still leans towards its last decision: with SE high 0.4 ns of each ns, a rising and a
-* falling ramp flipped at +11 and -11 mV at ss with no mismatch. The figure carries that lean.
 vramp ramp 0 pwl(0 -0.06 2n -0.06 20n 0.06)
 bbl_offset bl_offset_src 0 v={vdd-0.05}+v(ramp)/2
 bblb_offset blb_offset_src 0 v={vdd-0.05}-v(ramp)/2
@@ -38,11 +35,12 @@ rbl_offset bl_offset_src bl_offset 1k
 rblb_offset blb_offset_src blb_offset 1k
 cbl_offset bl_offset 0 25f
 cblb_offset blb_offset 0 25f
-vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.35n 1n)
+vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.45n 1n)
 xdrive_se_offset se_offset_src 0 0 vio vio se_offset sky130_fd_sc_hd__buf_2
 xoffset bl_offset blb_offset se_offset sao_offset saob_offset vdd 0 sense_amp
-cload_sao_offset sao_offset 0 2f
-cload_saob_offset saob_offset 0 2f
+xoffset_latch sao_offset saob_offset q_offset vdd 0 out_latch
+* a decision is the outputs' difference, since the losing output dips too near balance
+bdecision decision 0 v=v(saob_offset)-v(sao_offset)
 
 * power-up state: cycle latch set, input latches at the pins' first levels, the critical cell holding 1
 * The first edge comes 5 ns after a settled supply, and the first write of 0 must flip the cell.
@@ -53,7 +51,7 @@ cload_saob_offset saob_offset 0 2f
 
 .option klu
 .tran 50p 41.2n
-.save v(clk) v(se) v(wl15) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(sao_offset) v(saob_offset) v(se_offset)
+.save v(clk) v(se) v(wl15) v(bl15) v(blb15) v(q15) v(xr15c15.q) v(sao15) v(saob15) v(decision) v(se_offset)
 
 * split at SE rising: BL falls when 0 is read, BLB when 1 is read
 .meas tran bl_read0_tm00 find v(bl15) when v(se)={vdd/2} rise=1
@@ -94,10 +92,10 @@ cload_saob_offset saob_offset 0 2f
 .meas tran se_width_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(se) val={vdd/2} fall=4
 .meas tran se_width_tm00_ps param='1e12*min(se_width_tm00_0, se_width_tm00_1)'
 .meas tran se_width_tm01_ps param='1e12*min(se_width_tm01_0, se_width_tm01_1)'
-.meas tran sense_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(saob15) val={vdd/2} rise=1
-.meas tran sense_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(saob15) val={vdd/2} rise=2
-.meas tran sense_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(sao15) val={vdd/2} rise=1
-.meas tran sense_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(sao15) val={vdd/2} rise=2
+.meas tran sense_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(sao15) val={vdd/2} fall=1
+.meas tran sense_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(sao15) val={vdd/2} fall=2
+.meas tran sense_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(saob15) val={vdd/2} fall=1
+.meas tran sense_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(saob15) val={vdd/2} fall=2
 .meas tran sense_tm00_ps param='1e12*max(sense_tm00_0, sense_tm00_1)'
 .meas tran sense_tm01_ps param='1e12*max(sense_tm01_0, sense_tm01_1)'
 .meas tran latch_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(q15) val={vdd/2} fall=1
@@ -116,8 +114,8 @@ cload_saob_offset saob_offset 0 2f
 
 * offset: the first firing must read 0 and some later one 1; the split at the firing that first reads 1.
 * An offset beyond the ramp leaves these four unmeasured and the rest of the run stands.
-.meas tran first_zero when v(saob_offset)={vdd/2} rise=1 from=2n to=2.9n
-.meas tran first_one when v(sao_offset)={vdd/2} rise=1 td=2n
+.meas tran first_zero when v(decision)={-vdd/2} fall=1 from=2n to=2.9n
+.meas tran first_one when v(decision)={vdd/2} rise=1 td=2n
 .meas tran firing param='floor((first_one-2n)/1n)'
 .meas tran sa_offset_mv param='1000*(-0.06 + 0.12*firing*1n/18n) + 0*first_zero'
 .end

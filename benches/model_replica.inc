@@ -140,16 +140,11 @@ xr15c15 vdd vdd wl15 vdda 0 bitcell
 xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=42
 xload_we 0 we 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=28
 
-* fourteen idle sense amplifiers on SE: isolation pfets at precharged bitlines, footers, and the
-* output gates' inverter with the two NOR inputs it drives, with each drawn amplifier's wiring
-xload_se_iso vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=28
-xload_se_foot 0 se 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
-xload_se_invp seb_idle se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14
-xload_se_invn seb_idle se 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14
-xload_seb_p vdd seb_idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 m=28
-xload_seb_n 0 seb_idle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=28
-cload_se_sa se 0 44.8f
-cload_seb_sa seb_idle 0 22.4f
+* fourteen idle sense amplifiers on SE: a footer and four precharge pfets each, with each drawn
+* amplifier's SE wiring
+xload_se_foot 0 se 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=14
+xload_se_pre vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=56
+cload_se_sa se 0 51.9f
 
 * wires of the top level at 0.15 fF per um, and the array's wire on row 15
 cw_wl15 wl15 0 7.2f

@@ -135,18 +135,11 @@ cload_q15 q15 0 5f
 xload_preb vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=45
 xload_we 0 we 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=30
 
-* fifteen idle sense amplifiers on SE: isolation pfets at precharged bitlines, footers, and the
-* output gates' inverter with the two NOR inputs it drives
-xload_se_iso vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=30
-xload_se_foot 0 se 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-xload_se_invp seb_idle se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
-xload_se_invn seb_idle se 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
-xload_seb_p vdd seb_idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 m=30
-xload_seb_n 0 seb_idle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=30
-* wiring inside each drawn sense amplifier, from its C-only extraction: 3.2 fF on SE and 1.6 fF on
-* its inverted copy
-cload_se_sa se 0 48f
-cload_seb_sa seb_idle 0 24f
+* fifteen idle sense amplifiers on SE: a footer and four precharge pfets each, and each drawn
+* amplifier's SE wiring from its C-only extraction (3.71 fF)
+xload_se_foot 0 se 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=15
+xload_se_pre vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=60
+cload_se_sa se 0 55.7f
 
 * wires, with the critical row's wire across its other fifteen cells
 cw_wl15 wl15 0 6.75f
