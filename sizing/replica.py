@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Replica column, SE driver and rows' WLEN lead of blanktrack from explicit delay equations (doc/sizing.md).
+"""Replica column and SE chain of blanktrack from explicit delay equations (doc/sizing.md).
 
 Devices are calibrated at their own bias in one ngspice operating point per corner, as in "A Self-Calibrating
 Framework for Analog Circuit Sizing Using LLM-Derived Analytical Equations", Section III-B. Units are fF, uA,
@@ -31,11 +31,12 @@ SIGNED = ("det_n_vgs_v", "det_p_vgs_v")
 
 COLUMN = 16
 K_CHOICES = range(2, 9)
-LEAD_CHOICES = range(0, 7)
-FANOUTS = (4, 5, 6, 8, 10, 12, 16)
+FANOUTS = (4, 5, 6, 7, 8, 9, 10, 11, 12, 14, 16, 18, 20, 24)
 LOW_OVERDRIVE_V = 0.05
 DEVICE_L_UM = 0.15
 MIN_W_UM = 0.42
+UNIT_MAX_W_UM = 20.0
+SWITCH_MAX_W_UM = 40.0
 # an assumed velocity-saturation index for the alpha-power law, and the expected least of 40 normal samples in sigma
 ALPHA = 1.3
 LEAST_OF_40 = 2.25
@@ -94,7 +95,7 @@ def worst(candidates, pick):
     return corner, candidates[corner]
 
 
-# calibration
+# devices
 
 Device = namedtuple("Device", "kprime alpha_gm lam vth vov low_overdrive")
 
@@ -126,78 +127,80 @@ def kit_nfet_sigma_vth(w_um, l_um):
             * (0.001 * 56 / (w_um * l_um) + 0.999))
 
 
-# circuit
+def series(*widths):
+    return 1 / sum(1 / width for width in widths)
 
-# a node: gate and drain widths on it, its wire, an operating-point capacitance by name, and the width that
-# switches it (a series stack at its width over its count)
-Stage = namedtuple("Stage", "gates_n gates_p drains_n drains_p wire_ff probe drive_um pull",
-                   defaults=(0.0, 0.0, 0.0, 0.0, 0.0, "", 1.0, "n"))
 
-# the decoder as drawn, from WLEN to the row driver's input and to the replica row's NOR; a lead pair is two
-# 0.42/0.84 inverters ahead of the rows
+# the circuit as drawn
+
+# a node: gate and drain widths on it, its wire, and the width that switches it, "n" pulling down or "p" up; a
+# series stack counts as its width over its count
+Stage = namedtuple("Stage", "gates_n gates_p drains_n drains_p wire_ff drive_um pull",
+                   defaults=(0.0, 0.0, 0.0, 0.0, 0.0, 1.0, "n"))
+
+# ROWEN into eight predecoders; the predecode line into four row NORs, the row select, the driver's input
+ROWEN_GATES = (8 * 1.26, 8 * 0.84)
 ROW_PATH = (
-    Stage(gates_n=1.26, gates_p=2.52, drains_n=0.42, drains_p=0.84, drive_um=0.42),
-    Stage(gates_n=8 * 1.26, gates_p=8 * 0.84, drains_n=1.26, drains_p=2.52, drive_um=2.52, pull="p"),
     Stage(gates_n=4 * 0.42, gates_p=4 * 1.68, drains_n=1.26, drains_p=3 * 0.84, drive_um=1.26 / 3),
     Stage(gates_n=0.84, gates_p=1.68, drains_n=2 * 0.42, drains_p=1.68, drive_um=1.68 / 2, pull="p"),
     Stage(gates_n=2.0, gates_p=8.0, drains_n=0.84, drains_p=1.68, drive_um=0.84),
 )
-REPLICA_ROW_PATH = (Stage(gates_n=0.84, gates_p=3.36, drains_n=1.26, drains_p=3 * 0.84, drive_um=1.26 / 3),)
-LEAD_PAIR = (Stage(gates_n=0.42, gates_p=0.84, drains_n=0.42, drains_p=0.84, drive_um=0.42),
-             Stage(gates_n=0.42, gates_p=0.84, drains_n=0.42, drains_p=0.84, drive_um=0.84, pull="p"))
+REPLICA_ROW = Stage(gates_n=0.84, gates_p=3.36, drains_n=1.26, drains_p=3 * 0.84, drive_um=1.26 / 3)
+# the group's select NAND on DET, and its two inverters: header_off on the 6 um header, PULL on four pull-downs
+SELECT = Stage(gates_n=1.0 + 1.0, gates_p=4.0 + 2.0, drains_n=1.0, drains_p=2 * 0.42, drive_um=1.0 / 2)
+HEADER_OFF = Stage(gates_p=6.0, drains_n=1.0, drains_p=4.0, drive_um=4.0, pull="p")
+PULL = Stage(gates_n=4 * 3.0, drains_n=1.0, drains_p=2.0, drive_um=2.0, pull="p")
+# sixteen sense amplifiers' SE gates and the mismatch bench's SE wiring
+SCHEMATIC_SE_NET = Stage(gates_n=16 * (2.0 + 0.42), gates_p=16 * (2 * 0.84 + 0.42), wire_ff=48.0 + 10.2)
 
 
 @dataclass(frozen=True)
 class Loads:
     access_w_um: float = 0.42
     access_l_um: float = 0.60
-    # RBL's drawn wiring: the replica column's extraction over its schematic at tt, and the run to the detector
-    rbl_wire_ff: float = 25.85
+    rbl_wire_ff: float = 1.5
     precharge_p_w_um: float = 4.0
-    wl_wire_ff: float = 7.0
+    wl_wire_ff: float = 6.75
     rwl_wire_ff: float = 3.0
-    rwl_close_n_w_um: float = 0.84
-    # what the SE driver's nodes carry beyond the devices sized here: extracted wiring, the DET latch's keepers
-    # and clear pfet, control's DET gates (a 0.42/0.5 keeper gate is 1.4 um at 0.15)
-    trip_fixed: Stage = Stage(wire_ff=3.3)
-    detb_fixed: Stage = Stage(drains_n=0.42, drains_p=0.42 + 3.0, wire_ff=12.2)
-    det_fixed: Stage = Stage(gates_n=0.42 + 2.1, gates_p=1.4 + 2.52, wire_ff=10.5, probe="cdet_ff")
-    wloff_fixed: Stage = Stage(wire_ff=6.0, probe="cwloff_ff")
-    se_a_wire_ff: float = 2.2
-    se_b_wire_ff: float = 3.2
-    se_net_ff: float = 90.0
+    rwl_close_n_w_um: float = 1.68
+    # DET's keepers (the 0.42/0.5 pfet is 1.4 um at 0.15), control's gates, four group gates, the replica row's
+    # close pair, and wire; detb's keepers and clear pfet
+    det_fixed: Stage = Stage(gates_n=0.42 + 2.1 + 4 * 1.0 + 1.68, gates_p=1.4 + 2.52 + 4 * 0.42 + 3.36, wire_ff=9.0)
+    detb_fixed: Stage = Stage(drains_n=0.42, drains_p=0.84 + 0.42)
+    se_net: Stage = Stage(wire_ff=90.0)
     cap_l_um: float = 1.0
     cap_max_w_um: float = 5.0
     caps_per_unit: int = 2
     # a NOR's pfet on wenlb settles at the clock, so it is drawn at this multiple of its partner on detb
     settled_ratio: float = 2.0
-    # the kit's threshold matching alone gave too narrow a spread: the 40-sample mismatch run at tt on the first
-    # sizes spread the TM = 00 split 2.2 times as far as these thresholds did
+    # the kit's threshold matching alone gave too narrow a spread: a 40-sample mismatch run at tt spread the
+    # TM = 00 split 2.2 times as far as these thresholds did
     sigma_vth_scale: float = 2.2
-    row_path: tuple = ROW_PATH
-    replica_row_path: tuple = REPLICA_ROW_PATH
+    # a switch carries C_unit S, tens of uA per um against the operating point's 5 uA: in a probe copy of the
+    # replica bench (schematic) a unit trailed RBL at the trip by 0.25 V at tt and 0.26 V at ff, twice R_on C_unit S
+    switch_large_signal: float = 2.0
 
 
 @dataclass(frozen=True)
 class Design:
+    """Defaults are the sizes drawn in cells/replica.sp, cells/row_timing.sp and cells/se_driver.sp."""
     k: int = 4
-    lead_pairs: int = 0
     base_w_um: float = 0.0
-    unit_w_um: float = 2.24
-    switch_w_um: float = 15.62
-    detector_n_w_um: float = 2.82
-    detector_p_w_um: float = 5.64
-    latch_n_w_um: float = 12.0
-    det_n_w_um: float = 5.0
-    det_p_w_um: float = 10.0
-    wloff_n_w_um: float = 1.5
-    wloff_p_w_um: float = 20.0
+    unit_w_um: float = 1.65
+    switch_w_um: float = 6.0
+    lead: tuple = ((0.6, 1.2), (0.84, 1.68), (1.26, 2.52), (1.26, 2.52))
+    detector_n_w_um: float = 0.84
+    detector_footer_w_um: float = 1.68
+    detector_p_w_um: float = 3.36
+    latch_n_w_um: float = 3.0
+    det_n_w_um: float = 3.0
+    det_p_w_um: float = 6.0
     se_nor_n_w_um: float = 0.42
-    se_nor_p_w_um: float = 1.68
-    se1_n_w_um: float = 1.3
-    se1_p_w_um: float = 2.6
-    se2_n_w_um: float = 5.2
-    se2_p_w_um: float = 10.4
+    se_nor_p_w_um: float = 1.0
+    se1_n_w_um: float = 1.0
+    se1_p_w_um: float = 2.0
+    se2_n_w_um: float = 2.0
+    se2_p_w_um: float = 4.0
 
 
 @dataclass(frozen=True)
@@ -210,39 +213,42 @@ class Targets:
     step_row_ps: float = 80.0
     # the cap-low corner takes 11 to 16 % off a unit at ff (design review, finding 3); the worst is held
     cap_low_factor: float = 0.84
+    # R_on C_unit at ff at the worse end of the swing: the architecture's limit, and the most allowed where the
+    # narrower switch's junctions are what bring the stress split into its window
     lag_ps: float = 10.0
+    lag_limit_ps: float = 20.0
     rbl_stop_v: float = 0.3
+    bitline_low_v: float = 1.2
 
 
-def node(fixed, drive_um, pull="n", **widths):
-    return fixed._replace(drive_um=drive_um, pull=pull, **{name: getattr(fixed, name) + width
-                                                           for name, width in widths.items()})
+def lead_path(lead):
+    """The rows' WLEN lead, each inverter loaded by the next and the last by ROWEN's gates."""
+    if len(lead) % 2:
+        raise ValueError("the lead must keep WLEN's polarity")
+    return tuple(Stage(gates_n, gates_p, n, p, drive_um=(n, p)[index % 2], pull="np"[index % 2])
+                 for index, ((n, p), (gates_n, gates_p)) in enumerate(zip(lead, [*lead[1:], ROWEN_GATES])))
 
 
 def chain(d, loads):
-    def nor(width):
-        return 1 / (1 / width + 1 / (loads.settled_ratio * width))
-
     return {
-        "trip": node(loads.trip_fixed, 1.0, gates_n=d.latch_n_w_um / 2, drains_n=d.detector_n_w_um,
-                     drains_p=d.detector_p_w_um),
-        "detb": node(loads.detb_fixed, d.latch_n_w_um / 2, gates_n=d.det_n_w_um + d.wloff_n_w_um + d.se_nor_n_w_um,
-                     gates_p=d.det_p_w_um + d.wloff_p_w_um + d.se_nor_p_w_um, drains_n=d.latch_n_w_um),
-        "det": node(loads.det_fixed, d.det_p_w_um, "p", drains_n=d.det_n_w_um, drains_p=d.det_p_w_um),
-        "wloff": node(loads.wloff_fixed, nor(d.wloff_p_w_um), "p", drains_n=2 * d.wloff_n_w_um,
-                      drains_p=d.wloff_p_w_um),
-        "se_a": Stage(d.se1_n_w_um, d.se1_p_w_um, 2 * d.se_nor_n_w_um, d.se_nor_p_w_um, loads.se_a_wire_ff,
-                      drive_um=nor(d.se_nor_p_w_um), pull="p"),
-        "se_b": Stage(d.se2_n_w_um, d.se2_p_w_um, d.se1_n_w_um, d.se1_p_w_um, loads.se_b_wire_ff,
-                      drive_um=d.se1_n_w_um),
-        "se": Stage(wire_ff=loads.se_net_ff, drive_um=d.se2_p_w_um, pull="p"),
+        "trip": Stage(gates_n=d.latch_n_w_um / 2, drains_n=d.detector_n_w_um, drains_p=d.detector_p_w_um),
+        "detb": loads.detb_fixed._replace(
+            gates_n=d.det_n_w_um + d.se_nor_n_w_um + d.detector_footer_w_um, gates_p=d.det_p_w_um + d.se_nor_p_w_um,
+            drains_n=loads.detb_fixed.drains_n + d.latch_n_w_um, drive_um=d.latch_n_w_um / 2),
+        "det": loads.det_fixed._replace(drains_n=d.det_n_w_um, drains_p=d.det_p_w_um, drive_um=d.det_p_w_um, pull="p"),
+        "se_a": Stage(d.se1_n_w_um, d.se1_p_w_um, 2 * d.se_nor_n_w_um, d.se_nor_p_w_um, pull="p",
+                      drive_um=series(d.se_nor_p_w_um, loads.settled_ratio * d.se_nor_p_w_um)),
+        "se_b": Stage(d.se2_n_w_um, d.se2_p_w_um, d.se1_n_w_um, d.se1_p_w_um, drive_um=d.se1_n_w_um),
+        "se": loads.se_net._replace(drains_n=d.se2_n_w_um, drains_p=d.se2_p_w_um, drive_um=d.se2_p_w_um, pull="p"),
     }
 
+
+# gate stages and the detector
 
 def capacitance(point, stage):
     return (stage.gates_n * point["cgate_n_ff_per_um"] + stage.gates_p * point["cgate_p_ff_per_um"]
             + stage.drains_n * point["cdrain_n_ff_per_um"] + stage.drains_p * point["cdrain_p_ff_per_um"]
-            + stage.wire_ff + (point[stage.probe] if stage.probe else 0.0))
+            + stage.wire_ff)
 
 
 def slope_share(point):
@@ -253,10 +259,10 @@ def slope_share(point):
 
 
 def stage_ps(point, stage, input_ps=0.0):
-    """Delay and transition of a node: its load over its drive's saturation current, C VDD / I for the whole
-    swing and half that to mid-rail, plus a share of its input's transition."""
-    transition = 1000 * capacitance(point, stage) * point["vdd_v"] / (point[f"idsat_{stage.pull}_ua_per_um"]
-                                                                       * stage.drive_um)
+    """Delay to mid-rail and transition of a node, C VDD / (2 I) and C VDD / I at its drive's saturation
+    current, plus a share of its input's transition."""
+    current = point[f"idsat_{stage.pull}_ua_per_um"] * stage.drive_um
+    transition = 1000 * capacitance(point, stage) * point["vdd_v"] / current
     return transition / 2 + slope_share(point) * input_ps, transition
 
 
@@ -268,15 +274,33 @@ def path_ps(point, stages, input_ps=0.0):
     return time, input_ps
 
 
+def trip_v(point, design):
+    """The drawn detector's trip: the probe inverter's, moved by the log of the change in its pfet-to-nfet width
+    ratio over the two devices' summed gm/Id at the probe's bias. The footer is in series with the nfet."""
+    ratio = (design.detector_p_w_um / series(design.detector_n_w_um, design.detector_footer_w_um)
+             * point["det_n_w_um"] / point["det_p_w_um"])
+    return point["vtrip_v"] + math.log(ratio) / (point["det_n_gm_us"] / point["det_n_id_ua"]
+                                                 + point["det_p_gm_us"] / point["det_p_id_ua"])
+
+
 def detector_ps(point, design, load_ff, slope):
     """RBL's trip to the detector's output at mid-rail, and its transition there, as RBL falls at slope (V/ps):
     the pfet's calibrated square law at overdrive Vp + s t charges C VDD / 2 in K' W/L ((Vp + s t)^3 - Vp^3) / 6 s,
     and the nfet, turning off, is left out."""
     pfet = detector_devices(point)[1]
     strength = pfet.kprime * design.detector_p_w_um / point["det_p_l_um"]
-    start = pfet.vov - point["det_overdrive_step_v"]
+    start = pfet.vov - point["det_overdrive_step_v"] - (trip_v(point, design) - point["vtrip_v"])
     cube = max(start, 0.0) ** 3 + 6 * slope * 1000 * load_ff * point["vdd_v"] / 2 / strength
     return (cube ** (1 / 3) - start) / slope, 1000 * load_ff * point["vdd_v"] / (0.5 * strength * cube ** (2 / 3))
+
+
+def below_trip(point, level, slope, time):
+    """RBL a time past the trip, its cells' current I_cell (2x - x^2) for x = V / V_sat, with V_sat from their
+    current at the trip: x / (2 - x) then falls as exp(-2 S t / V_sat), for S the slope at I_cell."""
+    vsat = point["vtrip_v"] / (1 - math.sqrt(1 - point["icell_trip_ua"] / point["icell_ua"]))
+    x = min(level / vsat, 1.0)
+    ratio = x / (2 - x) * math.exp(-2 * slope * point["icell_ua"] / point["icell_trip_ua"] * time / vsat)
+    return 2 * vsat * ratio / (1 + ratio)
 
 
 # piecewise closed forms
@@ -297,11 +321,10 @@ def cell_table(point, shift=0.0):
     return [(volts + shift, current) for volts, current in levels + [(vdd, point["icell_ua"])]]
 
 
-def driver_table(point, prefix, levels, low, high):
-    """A word-line driver's current against its node's level, with the given currents at ground and supply."""
+def driver_table(point, prefix, levels, pulling_up):
+    """A word-line driver's current against its node's level, falling to zero at the rail it pulls to."""
     inner = [(level / 100 * point["vdd_v"], point[f"{prefix}{level}_ua"]) for level in levels]
-    return [(0.0, low if low is not None else inner[0][1]), *inner,
-            (point["vdd_v"], high if high is not None else inner[-1][1])]
+    return [(0.0, inner[0][1] if pulling_up else 0.0), *inner, (point["vdd_v"], 0.0 if pulling_up else inner[-1][1])]
 
 
 def travel(table, load_ff, start_v, end_v, start_ps=0.0):
@@ -345,37 +368,37 @@ def charge(wave, table, end_ps):
 
 # read
 
-def cap_per_area(point):
-    # a unit swings from the supply to the trip, so it is taken at the mean of its two ends
-    return (point["cunit_vdd_ff_per_um2"] + point["cunit_trip_ff_per_um2"]) / 2
-
-
-def switch_ohm_um(point, worst_case=False):
-    ends = (point["ron_mid_ohm"], point["ron_high_ohm"])
-    return max(ends) if worst_case else sum(ends) / 2
-
-
 def unit_ff(point, design, loads, unit_scale=1.0):
-    return unit_scale * loads.caps_per_unit * design.unit_w_um * loads.cap_l_um * cap_per_area(point)
+    # a unit swings from the supply to the trip, so it is taken at the mean of its two ends
+    per_area = (point["cunit_vdd_ff_per_um2"] + point["cunit_trip_ff_per_um2"]) / 2
+    return unit_scale * loads.caps_per_unit * design.unit_w_um * loads.cap_l_um * per_area
+
+
+def switch_lag_ps(point, design, loads):
+    """R_on C_unit at the worse end of the swing."""
+    return max(point["ron_mid_ohm"], point["ron_high_ohm"]) / design.switch_w_um * unit_ff(point, design, loads) / 1000
 
 
 def rbl(point, design, loads, tm, unit_scale=1.0):
-    """RBL's capacitance at a TM setting (fF), and the time by which its units' lag behind R_on shortens the
-    replica (ps): each lags RBL's slope by R_on C_unit, which holds back C_unit R_on C_unit / C_RBL of time."""
+    """RBL's capacitance at a TM setting (fF), and the time by which its units' lag shortens the replica (ps): a
+    unit behind its switch trails RBL's ramp of length T by S tau (1 - exp(-T / tau)), so it holds back
+    C_unit tau (1 - exp(-T / tau)) / C_RBL of time."""
     k, w, unit = design.k, design.switch_w_um, unit_ff(point, design, loads, unit_scale)
     units = (tm & 1) + 2 * (tm >> 1 & 1)
     total = (k * point["caccess_on_ff"] + (COLUMN - k) * point["caccess_off_ff"] + loads.rbl_wire_ff
              + loads.precharge_p_w_um * point["cdrain_p_ff_per_um"] + 3 * w * point["cswitch_off_ff_per_um"]
              + design.detector_n_w_um * point["cgate_n_ff_per_um"] + design.detector_p_w_um * point["cgate_p_ff_per_um"]
-             + design.base_w_um * loads.cap_l_um * cap_per_area(point)
+             + unit_ff(point, replace(design, unit_w_um=design.base_w_um / loads.caps_per_unit), loads)
              + units * (unit + w * (point["cswitch_on_ff_per_um"] - point["cswitch_off_ff_per_um"])))
-    # TM[1]'s gate is twice as wide with two units, so every unit has the same R_on C_unit
-    return total, units * unit * (switch_ohm_um(point) / w * unit / 1000) / total
+    # TM[1]'s gate is twice as wide with two units, so every unit has the same tau
+    tau = loads.switch_large_signal * (point["ron_mid_ohm"] + point["ron_high_ohm"]) / 2 / w * unit / 1000
+    ramp = 1000 * total * (point["vdd_v"] - trip_v(point, design)) / (k * point["icell_ua"])
+    return total, units * unit * tau * -math.expm1(-ramp / tau) / total
 
 
 def read(point, design, loads, tm, cell_shift=0.0, replica_shift=0.0, trip_shift=0.0, unit_scale=1.0):
-    """Event times of one read (ps after WLEN), the split at SE and where RBL stops; the shifts raise the critical
-    cell's, the replica cells' and the detector's thresholds (V)."""
+    """Event times of one read (ps after WLEN), the split at SE, the lowest bitline and RBL's levels; the shifts
+    raise the critical cell's and the replica cells' thresholds and lower the detector's trip (V)."""
     vdd, k, share = point["vdd_v"], design.k, slope_share(point)
     cell, stages = cell_table(point), chain(design, loads)
 
@@ -384,45 +407,54 @@ def read(point, design, loads, tm, cell_shift=0.0, replica_shift=0.0, trip_shift
     i_rep = gain * (point["icell_ua"] + point["icell_trip_ua"]) / 2
     c_rbl, lag = rbl(point, design, loads, tm, unit_scale)
     c_rwl = point["crwl_ff"] + k * point["crow_cell_ff"] + loads.rwl_wire_ff
-    start, edge = path_ps(point, loads.replica_row_path)
-    rwl = travel(driver_table(point, "rwl_up", (10, 50, 80), None, 0.0), c_rwl, 0.0, vdd, start + share * edge)
+    start, edge = stage_ps(point, REPLICA_ROW)
+    rwl = travel(driver_table(point, "rwl_up", (10, 50, 80), True), c_rwl, 0.0, vdd, start + share * edge)
     rwl_half, rwl_top = time_at(rwl, vdd / 2), rwl[-1][0]
     ramp = rwl_top - rwl_half - gain * charge(rwl, cell, rwl_top) / i_rep
-    replica = 1000 * c_rbl * (vdd - point["vtrip_v"] + trip_shift) / (k * i_rep) + ramp - lag
-    trip = rwl_half + replica
+    level = trip_v(point, design) - trip_shift
+    trip = rwl_half + 1000 * c_rbl * (vdd - level) / (k * i_rep) + ramp - lag
 
-    # detector, latch node and the stages after it, each on its input's transition
+    # detector and latch node; DET to the group's header and pull-downs, each acting a share of its edge late
     slope = k * gain * point["icell_trip_ua"] / c_rbl / 1000
     detector, edge = detector_ps(point, design, capacitance(point, stages["trip"]), slope)
     latch, edge = stage_ps(point, stages["detb"], edge)
     detb = trip + detector + latch
-    det_delay, det_edge = stage_ps(point, stages["det"], edge)
-    wloff_delay, wloff_edge = stage_ps(point, stages["wloff"], edge)
-    det, wloff = detb + det_delay, detb + wloff_delay + share * wloff_edge
+    delay, det_edge = stage_ps(point, stages["det"], edge)
+    det = detb + delay
+    selected, select_edge = stage_ps(point, SELECT, det_edge)
+    (header, header_edge), (pull, pull_edge) = (stage_ps(point, stage, select_edge) for stage in (HEADER_OFF, PULL))
+    header, pull_mid = det + selected + header + share * header_edge, det + selected + pull
+    pull = pull_mid + share * pull_edge
     se = detb + path_ps(point, [stages[name] for name in ("se_a", "se_b", "se")], edge)[0]
 
-    # RBL runs on past the trip until DET has closed RWL, its cells' current falling to zero at ground
+    # RBL runs on past the trip until DET has closed RWL
     close, fall = stage_ps(point, Stage(wire_ff=c_rwl, drive_um=loads.rwl_close_n_w_um), det_edge)
     cut = det + close - fall / 2
     late = cut - trip + charge([(cut, vdd), (cut + fall, 0.0)], cell, cut + fall) / point["icell_ua"]
-    stop = point["vtrip_v"] * math.exp(-late * slope / point["vtrip_v"])
 
-    # word line up on its driver's table behind the rows' path, cut at word-line-off, down on the pull-down's
+    # word line up behind the lead and the rows' path until its header is cut, held, then down from PULL
     c_wl = point["cwl_up_ff"] + COLUMN * point["crow_cell_ff"] + loads.wl_wire_ff
-    start, edge = path_ps(point, LEAD_PAIR * design.lead_pairs + loads.row_path)
-    wave = travel(driver_table(point, "wl_up", (10, 50, 80), None, 0.0), c_wl, 0.0, vdd, start + share * edge)
-    peak = level_at(wave, wloff)
-    falling = travel(driver_table(point, "wl_down", (20, 50, 80), 0.0, None),
-                     c_wl - point["cwl_up_ff"] + point["cwl_off_ff"], peak, 0.0, wloff)
-    wave = [(time, volts) for time, volts in wave if time < wloff] + falling
+    start, edge = path_ps(point, lead_path(design.lead) + ROW_PATH)
+    wave = travel(driver_table(point, "wl_up", (10, 50, 80), True), c_wl, 0.0, vdd, start + share * edge)
+    header = min(header, pull)
+    peak = level_at(wave, header)
+    falling = travel(driver_table(point, "wl_down", (20, 50, 80), False),
+                     c_wl - point["cwl_up_ff"] + point["cwl_off_ff"], peak, 0.0, pull)
+    wave = [(time, volts) for time, volts in wave if time < header] + [(header, peak)] + falling
 
-    # bitline: the cell's charge over the pulse until SE, less its loss as the bitline falls
-    swing = charge(wave, cell_table(point, cell_shift), se) / point["cbl_ff"] / 1000
-    droop = (1 - point["icell_bl60_ua"] / point["icell_ua"]) / (0.4 * vdd)
-    return {"rwl_ps": rwl_half, "replica_ps": replica, "trip_ps": trip, "detector_ps": detector, "detb_ps": detb,
-            "det_ps": det, "wloff_ps": wloff, "se_ps": se, "wl_peak_v": peak, "rbl_stop_v": stop,
-            "wl_rise_ps": time_at(wave, vdd / 2), "wl_fall_ps": time_at(falling, vdd / 2) if peak > vdd / 2 else wloff,
-            "split_v": (1 - math.exp(-droop * swing)) / droop if droop > 0 else swing}
+    # bitline: the cell's charge over the pulse, less its loss as the bitline falls
+    table, droop = cell_table(point, cell_shift), (1 - point["icell_bl60_ua"] / point["icell_ua"]) / (0.4 * vdd)
+
+    def swing(end_ps):
+        moved = charge(wave, table, end_ps) / point["cbl_ff"] / 1000
+        return (1 - math.exp(-droop * moved)) / droop if droop > 0 else moved
+
+    return {"rwl_ps": rwl_half, "trip_ps": trip, "detector_ps": detector, "detb_ps": detb, "det_ps": det,
+            "pull_ps": pull_mid, "se_ps": se, "wl_rise_ps": time_at(wave, vdd / 2),
+            "wl_fall_ps": time_at(falling, vdd / 2) if peak > vdd / 2 else pull, "wl_peak_v": peak,
+            "split_v": swing(se), "bitline_low_v": vdd - swing(wave[-1][0]), "trip_v": level,
+            "rbl_detector_v": below_trip(point, level, slope, detector),
+            "rbl_stop_v": below_trip(point, level, slope, late)}
 
 
 def least_split(point, design, loads, tm):
@@ -442,41 +474,67 @@ def least_split(point, design, loads, tm):
 
 # sizing
 
-def se_chain(point, loads, fanout):
-    """NOR and two inverters, each stage the fanout below what it drives; a NOR2's rising output has a logical
-    effort of 5/3, and its series pfets are four times its nfets."""
-    gate_n, gate_p = point["cgate_n_ff_per_um"], point["cgate_p_ff_per_um"]
-    second = loads.se_net_ff / fanout / (gate_n + 2 * gate_p)
+def se_stages(point, loads, fanout):
+    """SE's two inverters, each the fanout below what it drives, from the SE net."""
+    gate = point["cgate_n_ff_per_um"] + 2 * point["cgate_p_ff_per_um"]
+    second = max(capacitance(point, loads.se_net) / fanout / gate, MIN_W_UM)
     first = max(second / fanout, MIN_W_UM)
-    nor = max(first * (gate_n + 2 * gate_p) * 5 / 3 / fanout / (gate_n + 4 * gate_p), MIN_W_UM)
-    return {"se_nor_n_w_um": nor, "se_nor_p_w_um": 4 * nor, "se1_n_w_um": first, "se1_p_w_um": 2 * first,
-            "se2_n_w_um": second, "se2_p_w_um": 2 * second}
+    return {"se1_n_w_um": first, "se1_p_w_um": 2 * first, "se2_n_w_um": second, "se2_p_w_um": 2 * second}
 
 
 def steps(point, design, loads, unit_scale=1.0):
-    delays = [read(point, design, loads, tm, unit_scale=unit_scale)["replica_ps"] for tm in range(4)]
+    delays = [read(point, design, loads, tm, unit_scale=unit_scale)["se_ps"] for tm in range(4)]
     return [later - earlier for earlier, later in zip(delays, delays[1:])]
 
 
-def size_loads(oppoint, design, loads, targets):
-    """The unit for the least step at ff on its aim, its switch on the lag limit there, and the base load for the
-    least TM = 00 split at tt on its aim; None when the split is past its aim with no base load."""
-    fast, typical = oppoint["ff"], oppoint["tt"]
-    unit = 20.0
-    for _ in range(2):
-        for _ in range(4):
-            design = replace(design, switch_w_um=switch_ohm_um(fast, True) * unit / targets.lag_ps / 1000,
-                             unit_w_um=unit / (loads.caps_per_unit * loads.cap_l_um * cap_per_area(fast)))
-            unit *= targets.step_aim_ps / min(steps(fast, design, loads))
-        low, high = 0.0, 400.0
-        if least_split(typical, replace(design, base_w_um=low), loads, 0) * 1000 > targets.split_aim_mv:
+def with_unit(point, design, loads, aim):
+    """The unit whose least step at point is aim, by secant on its width; None where no drawable unit is."""
+    widths = [design.unit_w_um, 1.1 * design.unit_w_um]
+    errors = [min(steps(point, replace(design, unit_w_um=width), loads)) - aim for width in widths]
+    for _ in range(8):
+        if abs(errors[-1]) < 0.05 or errors[-1] == errors[-2]:
+            break
+        widths.append(widths[-1] - errors[-1] * (widths[-1] - widths[-2]) / (errors[-1] - errors[-2]))
+        if not MIN_W_UM <= widths[-1] <= UNIT_MAX_W_UM:
             return None
-        for _ in range(40):
-            middle = (low + high) / 2
-            below = least_split(typical, replace(design, base_w_um=middle), loads, 0) * 1000 < targets.split_aim_mv
-            low, high = (middle, high) if below else (low, middle)
-        design = replace(design, base_w_um=0.0 if low < MIN_W_UM / 2 else max(low, MIN_W_UM))
-    return design
+        errors.append(min(steps(point, replace(design, unit_w_um=widths[-1]), loads)) - aim)
+    return replace(design, unit_w_um=widths[-1]) if abs(errors[-1]) < 0.5 else None
+
+
+def bisect(low, high, below):
+    for _ in range(20):
+        low, high = ((low + high) / 2, high) if below((low + high) / 2) else (low, (low + high) / 2)
+    return low
+
+
+def size_loads(oppoint, design, loads, targets):
+    """For one k: the switch between R_on C_unit of lag_limit_ps and lag_ps at ff that brings the least TM = 00
+    split at tt nearest its aim, with its unit for the least step at ff on its aim, and a base load only where
+    the wider switch leaves the split under its aim. None where the narrower one leaves it over its window."""
+    fast, typical, aim = oppoint["ff"], oppoint["tt"], targets.split_aim_mv
+
+    def sized(lag, base=0.0):
+        def unit_at(width):
+            return with_unit(fast, replace(design, switch_w_um=width, base_w_um=base), loads, targets.step_aim_ps)
+
+        # a narrower switch lags more, and takes a larger unit for the same step
+        width = bisect(MIN_W_UM, SWITCH_MAX_W_UM, lambda width: (trial := unit_at(width)) is not None
+                       and switch_lag_ps(fast, trial, loads) > lag)
+        trial = unit_at(width)
+        return trial if trial and abs(switch_lag_ps(fast, trial, loads) - lag) < 0.5 else None
+
+    def split(trial):
+        return least_split(typical, trial, loads, 0) * 1000 if trial else math.inf
+
+    narrow = sized(targets.lag_limit_ps)
+    if split(narrow) > targets.split_window_mv[1]:
+        return None
+    if split(narrow) >= aim:
+        return narrow
+    if split(sized(targets.lag_ps)) > aim:
+        return sized(bisect(targets.lag_ps, targets.lag_limit_ps, lambda lag: split(sized(lag)) > aim))
+    base = bisect(0.0, 400.0, lambda base: split(sized(targets.lag_ps, base)) < aim)
+    return sized(targets.lag_ps, 0.0 if base < MIN_W_UM / 2 else max(base, MIN_W_UM))
 
 
 def fits(oppoint, design, loads, targets):
@@ -485,130 +543,120 @@ def fits(oppoint, design, loads, targets):
                and read(point, design, loads, 0)["wl_peak_v"] > point["vdd_v"] / 2 for point in oppoint.values())
 
 
+def se_after_word_line(oppoint, design, loads):
+    return all(values["wl_fall_ps"] <= values["se_ps"] for point in oppoint.values()
+               for values in (read(point, design, loads, tm) for tm in range(4)))
+
+
+def base_count(design, loads):
+    return math.ceil(round(design.base_w_um / loads.cap_max_w_um, 6)) if design.base_w_um else 0
+
+
 def size(oppoint, design=Design(), loads=Loads(), targets=Targets()):
-    """The least lead, and for it the least k, whose loads reach the stress split's aim and fit; the SE chain at the
-    least fanout that lets the word line fall no later than SE at every corner and setting."""
-    for fanout in FANOUTS:
-        trial = replace(design, **se_chain(oppoint["tt"], loads, fanout))
-        sized = next((found for lead in LEAD_CHOICES for k in K_CHOICES
-                      if (found := size_loads(oppoint, replace(trial, k=k, lead_pairs=lead), loads, targets))
+    """The least k whose loads fit, with SE's stages at the least fanout that lets the word line fall no later
+    than SE at every corner and setting; returns the design on the drawing grid, and the fanout."""
+    typical, fanout = oppoint["tt"], FANOUTS[0]
+    for _ in range(4):
+        trial = replace(design, **se_stages(typical, loads, fanout))
+        sized = next((found for k in K_CHOICES if (found := size_loads(oppoint, replace(trial, k=k), loads, targets))
                       and fits(oppoint, found, loads, targets)), None)
         if sized is None:
-            raise OppointError("no lead and k reach the stress split's aim")
-        if all(values["wl_fall_ps"] <= values["se_ps"] for point in oppoint.values()
-               for values in (read(point, sized, loads, tm) for tm in range(4))):
+            raise OppointError("no k of 2 to 8 brings the stress split into its window")
+        least = next((choice for choice in FANOUTS if se_after_word_line(
+            oppoint, replace(sized, **se_stages(typical, loads, choice)), loads)), FANOUTS[-1])
+        if least == fanout:
             break
-    count = 0 if sized.base_w_um < MIN_W_UM else math.ceil(sized.base_w_um / loads.cap_max_w_um)
-    grid = {name: round(getattr(sized, name), 2) for name in vars(sized)}
-    return {
-        "k": sized.k, "dummy_cells": COLUMN - sized.k, "lead_pairs": sized.lead_pairs, "se_fanout": fanout,
-        "base_count": count, "base_w_um": round(sized.base_w_um / count, 2) if count else 0.0,
-        "unit_devices": loads.caps_per_unit, "unit_w_um": grid["unit_w_um"], "unit_l_um": loads.cap_l_um,
-        "cap_low_factor": targets.cap_low_factor,
-        "switch_w_um": math.ceil(round(sized.switch_w_um * 100, 6)) / 100, "switch_l_um": DEVICE_L_UM,
-        **{name: grid[name] for name in ("detector_n_w_um", "detector_p_w_um", "latch_n_w_um", "det_n_w_um",
-                                         "det_p_w_um", "wloff_n_w_um", "wloff_p_w_um")},
-        "wloff_header_p_w_um": round(loads.settled_ratio * sized.wloff_p_w_um, 2),
-        "se_stages": [
-            {"n_w_um": grid["se_nor_n_w_um"], "p_w_um": grid["se_nor_p_w_um"],
-             "header_p_w_um": round(loads.settled_ratio * sized.se_nor_p_w_um, 2)},
-            {"n_w_um": grid["se1_n_w_um"], "p_w_um": grid["se1_p_w_um"]},
-            {"n_w_um": grid["se2_n_w_um"], "p_w_um": grid["se2_p_w_um"]},
-        ],
-    }
+        fanout = least
+    count = base_count(sized, loads)
+    grid = {name: round(getattr(sized, name), 2) for name in ("unit_w_um", *se_stages(typical, loads, fanout))}
+    return replace(sized, **grid, base_w_um=count * round(sized.base_w_um / count, 2) if count else 0.0,
+                   switch_w_um=math.ceil(round(sized.switch_w_um * 100, 6)) / 100), fanout
 
 
-def design_of(sizes):
-    (nor, first, second), named = sizes["se_stages"], {name: sizes[name] for name in vars(Design()) if name in sizes}
-    return replace(Design(**named), base_w_um=sizes["base_w_um"] * sizes["base_count"], se_nor_n_w_um=nor["n_w_um"],
-                   se_nor_p_w_um=nor["p_w_um"], se1_n_w_um=first["n_w_um"], se1_p_w_um=first["p_w_um"],
-                   se2_n_w_um=second["n_w_um"], se2_p_w_um=second["p_w_um"])
+def cell_sizes(design, loads=Loads()):
+    """The devices as cells/replica.sp, cells/row_timing.sp and cells/se_driver.sp draw them (W, um)."""
+    count = base_count(design, loads)
+    inputs = ("detector_n_w_um", "detector_footer_w_um", "detector_p_w_um", "latch_n_w_um", "det_n_w_um",
+              "det_p_w_um")
+    return {"k": design.k, "dummy_cells": COLUMN - design.k, "base_count": count,
+            "base_w_um": round(design.base_w_um / count, 2) if count else 0.0, "unit_devices": loads.caps_per_unit,
+            "unit_w_um": design.unit_w_um, "unit_l_um": loads.cap_l_um, "switch_w_um": design.switch_w_um,
+            "switch_l_um": DEVICE_L_UM, "lead": design.lead, **{name: getattr(design, name) for name in inputs},
+            "se_stages": [{"n_w_um": design.se_nor_n_w_um, "p_w_um": design.se_nor_p_w_um,
+                           "header_p_w_um": loads.settled_ratio * design.se_nor_p_w_um},
+                          {"n_w_um": design.se1_n_w_um, "p_w_um": design.se1_p_w_um},
+                          {"n_w_um": design.se2_n_w_um, "p_w_um": design.se2_p_w_um}]}
 
 
 # predictions
 
-def predict(oppoint, sizes, loads=Loads(), targets=Targets()):
-    design, corners = design_of(sizes), {}
+def predict(oppoint, design, loads=Loads(), targets=Targets()):
+    """Figures at each corner; RBL's levels, the lowest bitline and the stage times are at TM = 01."""
+    table = {}
     for corner, point in oppoint.items():
         reads = [read(point, design, loads, tm) for tm in range(4)]
         first = reads[1]
-        corners[corner] = {
-            "replica_ps": [values["replica_ps"] for values in reads],
-            "step_ps": steps(point, design, loads),
-            "step_cap_low_ps": steps(point, design, loads, targets.cap_low_factor),
-            "lag_ps": switch_ohm_um(point, True) / design.switch_w_um * unit_ff(point, design, loads) / 1000,
-            "split_mv": [reads[tm]["split_v"] * 1000 for tm in (0, 1)],
-            "least_split_mv": [least_split(point, design, loads, tm) * 1000 for tm in (0, 1)],
-            "wl_peak_tm00_v": reads[0]["wl_peak_v"],
-            "trip_v": point["vtrip_v"],
-            "rbl_stop_v": [values["rbl_stop_v"] for values in reads],
-            "stage_ps": {"rwl to word line": first["wl_rise_ps"] - first["rwl_ps"], "detector": first["detector_ps"],
-                         "latch node": first["detb_ps"] - first["trip_ps"] - first["detector_ps"],
-                         "DET": first["det_ps"] - first["detb_ps"],
-                         "word-line-off": first["wloff_ps"] - first["detb_ps"],
-                         "word line to mid-rail": first["wl_fall_ps"] - first["wloff_ps"],
-                         "latch node to SE": first["se_ps"] - first["detb_ps"],
-                         "SE after the word line": min(values["se_ps"] - values["wl_fall_ps"] for values in reads)},
+        table[corner] = {
+            "least step (ps)": min(steps(point, design, loads)),
+            "least step, cap-low factor (ps)": min(steps(point, design, loads, targets.cap_low_factor)),
+            "R_on C_unit (ps)": switch_lag_ps(point, design, loads),
+            "split at TM = 00 (mV)": reads[0]["split_v"] * 1000,
+            "least of 40 at TM = 00 (mV)": least_split(point, design, loads, 0) * 1000,
+            "split at TM = 01 (mV)": first["split_v"] * 1000,
+            "least of 40 at TM = 01 (mV)": least_split(point, design, loads, 1) * 1000,
+            "word-line peak at TM = 00 (V)": reads[0]["wl_peak_v"],
+            "lowest bitline (V)": first["bitline_low_v"],
+            "detector trip (V)": first["trip_v"],
+            "RBL at the detector's output (V)": first["rbl_detector_v"],
+            "RBL's lowest (V)": first["rbl_stop_v"],
+            "RBL past the trip, worst TM (V)": max(values["trip_v"] - values["rbl_stop_v"] for values in reads),
+            "RWL to the word line rising (ps)": first["wl_rise_ps"] - first["rwl_ps"],
+            "RWL to RBL's trip (ps)": first["trip_ps"] - first["rwl_ps"],
+            "RBL's trip to the detector output (ps)": first["detector_ps"],
+            "detector output to the latch node (ps)": first["detb_ps"] - first["trip_ps"] - first["detector_ps"],
+            "latch node to DET (ps)": first["det_ps"] - first["detb_ps"],
+            "DET to PULL (ps)": first["pull_ps"] - first["det_ps"],
+            "DET to the word line falling (ps)": first["wl_fall_ps"] - first["det_ps"],
+            "latch node to SE (ps)": first["se_ps"] - first["detb_ps"],
+            "SE after the word line falls, least TM (ps)": min(values["se_ps"] - values["wl_fall_ps"]
+                                                               for values in reads),
         }
-
-    def pick(figure, how):
-        return worst({corner: figure(values) for corner, values in corners.items()}, how)
-
-    return {
-        "corners": corners,
-        "least_step": pick(lambda values: min(values["step_ps"]), min),
-        "least_split_tm01": pick(lambda values: values["least_split_mv"][1], min),
-        "rbl_past_trip": pick(lambda values: values["trip_v"] - min(values["rbl_stop_v"]), max),
-        "se_after_wl": pick(lambda values: values["stage_ps"]["SE after the word line"], min),
-    }
+    return table
 
 
-def unmet(predicted, targets=Targets()):
-    fast, typical = predicted["corners"]["ff"], predicted["corners"]["tt"]
-    (low, high), step = targets.step_window_ps, min(fast["step_ps"])
-    misses = []
+def pick(table, name, how):
+    return worst({corner: figures[name] for corner, figures in table.items()}, how)
+
+
+def unmet(table, targets=Targets()):
+    fast, typical, misses = table["ff"], table["tt"], []
+    (low, high), step = targets.step_window_ps, fast["least step (ps)"]
     if not low - 0.5 <= step <= high + 0.5:
         misses.append(f"least step at ff {step:.1f} ps, aimed at {low:g} to {high:g} ps")
-    if min(fast["step_cap_low_ps"]) < targets.step_row_ps:
-        misses.append(f"least step at ff with the cap-low factor {min(fast['step_cap_low_ps']):.1f} ps")
-    (low, high), split = targets.split_window_mv, typical["least_split_mv"][0]
+    if fast["least step, cap-low factor (ps)"] < targets.step_row_ps:
+        misses.append(f"least step at ff with the cap-low factor {fast['least step, cap-low factor (ps)']:.1f} ps")
+    if fast["R_on C_unit (ps)"] > targets.lag_limit_ps + 0.05:
+        misses.append(f"R_on C_unit at ff {fast['R_on C_unit (ps)']:.1f} ps")
+    (low, high), split = targets.split_window_mv, typical["least of 40 at TM = 00 (mV)"]
     if not low <= split <= high:
-        misses.append(f"least split at TM = 00 at tt {split:.0f} mV, outside {low:g} to {high:g} mV")
-    if fast["lag_ps"] > targets.lag_ps + 0.05:
-        misses.append(f"R_on C_unit {fast['lag_ps']:.1f} ps at ff, over {targets.lag_ps:g} ps")
-    for key, failed, text in (
-            ("least_split_tm01", lambda value: value < targets.split_row_mv, "least split at TM = 01 {:.0f} mV"),
-            ("rbl_past_trip", lambda value: value > targets.rbl_stop_v, "RBL stops {:.2f} V past the trip"),
-            ("se_after_wl", lambda value: value < 0, "SE {:.0f} ps after the word line's fall")):
-        corner, value = predicted[key]
-        if failed(value):
+        misses.append(f"least split of 40 at TM = 00 at tt {split:.0f} mV")
+    if typical["lowest bitline (V)"] < targets.bitline_low_v:
+        misses.append(f"lowest bitline at TM = 01 at tt {typical['lowest bitline (V)']:.2f} V")
+    for name, how, limit, text in (
+            ("least of 40 at TM = 01 (mV)", min, targets.split_row_mv, "least split of 40 at TM = 01 {:.0f} mV"),
+            ("RBL past the trip, worst TM (V)", max, targets.rbl_stop_v, "RBL stops {:.2f} V past the trip"),
+            ("SE after the word line falls, least TM (ps)", min, 0.0, "SE {:.0f} ps after the word line's fall")):
+        corner, value = pick(table, name, how)
+        if (value < limit) if how is min else (value > limit):
             misses.append(f"{text.format(value)} at {corner}")
     return misses
 
 
-def report(sizes, predicted, misses):
-    lines = ["sizes (um)"]
-    for name, value in sizes.items():
-        if name == "se_stages":
-            lines += [f"  se_stage{number}_{key} = {width:g}" for number, stage in enumerate(value)
-                      for key, width in stage.items()]
-        else:
-            lines.append(f"  {name} = {value:g}")
-    corners = predicted["corners"]
-    tables = (
-        ("replica from RWL at TM = 00 to 11, steps, steps with the cap-low factor, R_on C_unit (ps)",
-         lambda values: values["replica_ps"] + values["step_ps"] + values["step_cap_low_ps"] + [values["lag_ps"]]),
-        ("split at TM = 00 and 01, least of 40 at each (mV); TM = 00 word-line peak, trip, RBL stop at 00 to 11 (V)",
-         lambda values: [*values["split_mv"], *values["least_split_mv"], values["wl_peak_tm00_v"], values["trip_v"],
-                         *values["rbl_stop_v"]]),
-        ("at TM = 01 (ps): " + ", ".join(corners["tt"]["stage_ps"]), lambda values: list(values["stage_ps"].values())),
-    )
-    for title, figures in tables:
-        lines += ["", title]
-        for corner, values in corners.items():
-            lines.append(f"  {corner:4s}" + "".join(f" {figure:6.1f}" if abs(figure) >= 10 else f" {figure:6.2f}"
-                                                    for figure in figures(values)))
-    return "\n".join(lines + (["", "unmet", *(f"  {miss}" for miss in misses)] if misses else ["", "every target met"]))
+def report(title, table, misses):
+    lines = [title, f"  {'':46s}" + "".join(f"{corner:>8s}" for corner in table)]
+    lines += [f"  {name:46s}" + "".join(f"{figures[name]:8.{1 if abs(figures[name]) >= 10 else 2}f}"
+                                         for figures in table.values()) for name in table["tt"]]
+    return "\n".join(lines + ([f"  unmet: {miss}" for miss in misses] or ["  every target met"]))
 
 
 def main(argv):
@@ -617,13 +665,16 @@ def main(argv):
         return 2
     try:
         oppoint = read_oppoint(argv[1])
-        sizes = size(oppoint)
-        predicted = predict(oppoint, sizes)
+        design, fanout = size(oppoint)
+        sized = predict(oppoint, design)
+        drawn = predict(oppoint, Design(), replace(Loads(), se_net=SCHEMATIC_SE_NET))
     except OppointError as error:
         print(f"replica.py: {error}", file=sys.stderr)
         return 1
-    misses = unmet(predicted)
-    print(report(sizes, predicted, misses))
+    misses = unmet(sized)
+    print("sizes (W, um)", *(f"  {name} = {value}" for name, value in cell_sizes(design).items()),
+          f"  se_fanout = {fanout}", "", report("sized, on a 90 fF SE net", sized, misses),
+          report("drawn, on the schematic's SE net", drawn, unmet(drawn)), sep="\n")
     return 1 if misses else 0
 
 

@@ -1,4 +1,5 @@
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -28,10 +29,17 @@ def test_square_law_device_known_answer():
     assert borrowed.low_overdrive
     assert borrowed.kprime == pytest.approx(2 * 500 * 0.15 / 1.2**2, rel=1e-9)
 
-    # the detector's pfet, 2/0.15 at 120 uA/V2, starts 0.5 - 0.2 = 0.3 V over its threshold at the trip; RBL
-    # falling at 10 mV/ps charges 10 fF to 0.9 V when (0.3 + d)^3 = 0.3^3 + 6 x 0.01 x 9000 / 1600, d = 0.4143 V,
-    # after 41.43 ps
-    design = replica.Design(detector_p_w_um=2.0)
+    # a detector at the probe's 2:1 ratio (its 2 um nfet behind a 2 um footer) trips at the probe's 0.9 V; the
+    # pfet doubled moves it up by ln 2 over the summed gm/Id, 0.6931 / (160 / 10 + 640 / 200) = 36.10 mV, and
+    # halved down by as much
+    design = replica.Design(detector_n_w_um=2.0, detector_footer_w_um=2.0, detector_p_w_um=2.0)
+    assert replica.trip_v(point, design) == pytest.approx(0.9, abs=1e-9)
+    for width, shift in ((4.0, 0.03610), (1.0, -0.03610)):
+        assert replica.trip_v(point, replace(design, detector_p_w_um=width)) - 0.9 == pytest.approx(shift, abs=1e-5)
+
+    # its pfet, 2/0.15 at 120 uA/V2, starts 0.5 - 0.2 = 0.3 V over its threshold at the trip; RBL falling at
+    # 10 mV/ps charges 10 fF to 0.9 V when (0.3 + d)^3 = 0.3^3 + 6 x 0.01 x 9000 / 1600, d = 0.4143 V, after
+    # 41.43 ps
     delay, _ = replica.detector_ps(point, design, 10.0, 0.01)
     assert delay == pytest.approx(41.43, abs=0.01)
 
@@ -57,16 +65,12 @@ def test_worst_pick_both_orders():
     forward = replica.parse_oppoint(text)
     backward = replica.parse_oppoint("\n".join(reversed(text.splitlines())))
     assert list(forward) != list(backward)
-    sizes = {"k": 4, "dummy_cells": 12, "base_count": 0, "base_w_um": 0.0, "unit_devices": 2, "unit_w_um": 2.5,
-             "unit_l_um": 1.0, "switch_w_um": 10.0, "switch_l_um": 0.15, "detector_n_w_um": 2.0,
-             "detector_p_w_um": 4.0, "latch_n_w_um": 8.0, "det_n_w_um": 3.0, "det_p_w_um": 6.0,
-             "wloff_n_w_um": 1.5, "wloff_p_w_um": 12.0,
-             "se_stages": [{"n_w_um": 0.42, "p_w_um": 1.68}, {"n_w_um": 1.3, "p_w_um": 2.6},
-                           {"n_w_um": 5.2, "p_w_um": 10.4}]}
-    ahead, behind = replica.predict(forward, sizes), replica.predict(backward, sizes)
-    assert ahead["least_step"] == behind["least_step"]
-    assert ahead["least_split_tm01"] == behind["least_split_tm01"]
-    assert ahead["least_step"][0] == "ff"
+    design = replica.Design(k=4, unit_w_um=2.5, switch_w_um=10.0, se2_n_w_um=5.2, se2_p_w_um=10.4)
+    ahead, behind = replica.predict(forward, design), replica.predict(backward, design)
+    for name, how in (("least step (ps)", min), ("least of 40 at TM = 01 (mV)", min),
+                      ("RBL past the trip, worst TM (V)", max)):
+        assert replica.pick(ahead, name, how) == replica.pick(behind, name, how)
+    assert replica.pick(ahead, "least step (ps)", min)[0] == "ff"
 
 
 def test_garbled_simulator_output_fails(capsys):

@@ -41,7 +41,7 @@ def near(value, expected):
 
 @functools.lru_cache(maxsize=None)
 def sizes():
-    return replica.size(replica.read_oppoint(ROOT / "sizing" / "oppoint.txt"))
+    return replica.cell_sizes(replica.size(replica.read_oppoint(ROOT / "sizing" / "oppoint.txt"))[0])
 
 
 def matching(found, pattern):
@@ -95,14 +95,11 @@ def test_se_driver_follows_sizing():
     found = devices(ROOT / "cells" / "se_driver.sp")
     nor, first, second = target["se_stages"]
     expected = {
-        r"xdn": target["detector_n_w_um"], r"xdp": target["detector_p_w_um"],
-        r"xsn": target["latch_n_w_um"], r"xsf": target["latch_n_w_um"],
-        r"xon": target["det_n_w_um"], r"xop": target["det_p_w_um"],
-        r"xwp0": target["wloff_header_p_w_um"], r"xwp1": target["wloff_p_w_um"],
-        r"xwn0": target["wloff_n_w_um"], r"xwn1": target["wloff_n_w_um"],
-        r"xep0": nor["header_p_w_um"], r"xep1": nor["p_w_um"], r"xen0": nor["n_w_um"], r"xen1": nor["n_w_um"],
-        r"xbn1_\d+": first["n_w_um"], r"xbp1_\d+": first["p_w_um"],
-        r"xbn2_\d+": second["n_w_um"], r"xbp2_\d+": second["p_w_um"],
+        "xdn": target["detector_n_w_um"], "xdf": target["detector_footer_w_um"], "xdp": target["detector_p_w_um"],
+        "xsn": target["latch_n_w_um"], "xsf": target["latch_n_w_um"],
+        "xon": target["det_n_w_um"], "xop": target["det_p_w_um"],
+        "xep0": nor["header_p_w_um"], "xep1": nor["p_w_um"], "xen0": nor["n_w_um"], "xen1": nor["n_w_um"],
+        "xbn1": first["n_w_um"], "xbp1": first["p_w_um"], "xbn2": second["n_w_um"], "xbp2": second["p_w_um"],
     }
     misses = []
     for pattern, width in expected.items():
@@ -110,4 +107,20 @@ def test_se_driver_follows_sizing():
             misses.append(f"{pattern} is missing")
         else:
             check_sum(found, pattern, width, pattern, misses)
+    assert not misses, "\n".join(misses)
+
+
+def test_row_lead_is_the_sizing_input():
+    found = devices(ROOT / "cells" / "row_timing.sp")
+    misses = []
+    lead = sizes()["lead"]
+    if len(matching(found, r"xlead\d+n")) != len(lead):
+        misses.append(f"{len(matching(found, r'xlead[0-9]+n'))} lead inverters, sizing takes {len(lead)}")
+    for number, (n_w_um, p_w_um) in enumerate(lead, 1):
+        for kind, width in (("n", n_w_um), ("p", p_w_um)):
+            name = f"xlead{number}{kind}"
+            if name not in found:
+                misses.append(f"{name} is missing")
+            else:
+                check_sum(found, name, width, name, misses)
     assert not misses, "\n".join(misses)
