@@ -1,7 +1,7 @@
 * replica
 .subckt replica RBL RWL PREB TMS0 TMS0B TMS1 TMS1B VDDA VDD VSS
 
-* four replica cells, storage tied to hold 0
+* two replica cells, storage tied to hold 0
 xpdl0 q0 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr0 VDDA q0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpgl0 RBL RWL q0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -14,20 +14,21 @@ xpgl1 RBL RWL q1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=
 xpgr1 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul1 q1 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur1 VDDA q1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* dummy cells, word line tied low
 xpdl2 q2 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr2 VDDA q2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl2 RBL RWL q2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr2 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl2 RBL VSS q2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr2 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul2 q2 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur2 VDDA q2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpdl3 q3 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr3 VDDA q3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xpgl3 RBL RWL q3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpgr3 VDDA RWL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl3 RBL VSS q3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgr3 VDDA VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xpul3 q3 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xpur3 VDDA q3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.061 as=0.122 pd=0.71 ps=1.42
 
-* dummy cells, word line tied low
 xpdl4 q4 VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpdr4 VDDA q4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 xpgl4 RBL VSS q4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -106,21 +107,21 @@ xpre0 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 xpre1 RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * TMS0 switch, one load unit
-* each switch is drawn as four fingers with RBL on the two inner diffusions it shares
+* each switch is drawn as two fingers with RBL on the diffusion they share
 * a wider switch cuts the unit's lag but adds its junctions to the TM=00 load
-xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
+xsn0_0 RBL TMS0 load0 VSS sky130_fd_pr__nfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
+xsp0_0 RBL TMS0B load0 VDD sky130_fd_pr__pfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
 * nfet gates stay inverted from VDD down past the detector trip
-xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
-xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xcap0_0 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
+xcap0_1 VSS load0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
 
 * TMS1 switch, two load units
-xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.305 pd=1.16 ps=4.74
-xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
-xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
-xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
-xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.478 as=0.478 pd=3.88 ps=3.88
+xsn1_0 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
+xsp1_0 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
+xsn1_1 RBL TMS1 load1 VSS sky130_fd_pr__nfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
+xsp1_1 RBL TMS1B load1 VDD sky130_fd_pr__pfet_01v8 w=3.91 l=0.15 ad=0.567 as=1.134 pd=0.58 ps=5.07
+xcap1_0 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
+xcap1_1 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
+xcap1_2 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
+xcap1_3 VSS load1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad=0.197 as=0.197 pd=1.94 ps=1.94
 .ends

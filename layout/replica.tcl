@@ -1,6 +1,6 @@
 # sizes (um) and counts, as in cells/replica.sp
 set cells 16
-set k 4
+set k 2
 set pd_w 1.26
 set pd_l 0.15
 set pg_w 0.42
@@ -10,13 +10,13 @@ set pu_l 0.30
 set pre_w 2.0
 set pre_l 0.15
 set pre_count 2
-set switch_w 6.0
+set switch_w 3.91
 set switch_l 0.15
-set cap_w 1.65
+set cap_w 0.68
 set cap_l 1.0
 set unit_caps 2
 # fingers a device: the switch's odd diffusions are on RBL, its even ones on the load
-set switch_nf 4
+set switch_nf 2
 set cap_nf 1
 # switch pairs on TMS0 and TMS1, each pair with its unit of capacitors
 set pairs {1 2}

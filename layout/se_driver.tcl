@@ -29,13 +29,13 @@ set se_p_w 1.0
 set se_p_l 0.15
 set seh_p_w 2.0
 set seh_p_l 0.15
-set buf1_n_w 1.0
+set buf1_n_w 0.42
 set buf1_n_l 0.15
-set buf1_p_w 2.0
+set buf1_p_w 0.84
 set buf1_p_l 0.15
-set buf2_n_w 2.0
+set buf2_n_w 1.33
 set buf2_n_l 0.15
-set buf2_p_w 4.0
+set buf2_p_w 2.65
 set buf2_p_l 0.15
 
 # Each device takes the fewest fingers of at most finger_max, which sets the rows' height. Where that

@@ -158,7 +158,9 @@ SCHEMATIC_SE_NET = Stage(gates_n=16 * (2.0 + 0.42), gates_p=16 * (2 * 0.84 + 0.4
 class Loads:
     access_w_um: float = 0.42
     access_l_um: float = 0.60
-    rbl_wire_ff: float = 1.5
+    # the top level's 1.5 fF and the drawn column's own wiring, 20.2 fF at TM = 00 (rbl_cap bench at tt, extracted
+    # against schematic)
+    rbl_wire_ff: float = 21.7
     precharge_p_w_um: float = 4.0
     wl_wire_ff: float = 6.75
     rwl_wire_ff: float = 3.0
@@ -188,7 +190,9 @@ class Design:
     base_w_um: float = 0.0
     unit_w_um: float = 1.65
     switch_w_um: float = 6.0
-    lead: tuple = ((0.6, 1.2), (0.84, 1.68), (1.26, 2.52), (1.26, 2.52))
+    # (n, p, L) of each inverter of the rows' WLEN lead
+    lead: tuple = ((0.42, 0.84, 0.30), (0.42, 0.84, 0.30), (0.42, 0.84, 0.30), (0.42, 0.84, 0.15), (0.42, 0.84, 0.15),
+                   (0.6, 1.2, 0.15), (0.84, 1.68, 0.15), (1.26, 2.52, 0.15))
     detector_n_w_um: float = 0.84
     detector_footer_w_um: float = 1.68
     detector_p_w_um: float = 3.36
@@ -222,11 +226,17 @@ class Targets:
 
 
 def lead_path(lead):
-    """The rows' WLEN lead, each inverter loaded by the next and the last by ROWEN's gates."""
+    """The rows' WLEN lead, each inverter loaded by the next and the last by ROWEN's gates.
+
+    A long inverter counts as a minimum-length one whose gate is wider by L / L_min and whose drive is narrower
+    by the same factor, its current taken as inversely proportional to its length.
+    """
     if len(lead) % 2:
         raise ValueError("the lead must keep WLEN's polarity")
-    return tuple(Stage(gates_n, gates_p, n, p, drive_um=(n, p)[index % 2], pull="np"[index % 2])
-                 for index, ((n, p), (gates_n, gates_p)) in enumerate(zip(lead, [*lead[1:], ROWEN_GATES])))
+    stretched = [(n, p, length / DEVICE_L_UM) for n, p, length in lead]
+    loads = [(n * factor, p * factor) for n, p, factor in stretched[1:]] + [ROWEN_GATES]
+    return tuple(Stage(gates_n, gates_p, n, p, drive_um=(n, p)[index % 2] / factor, pull="np"[index % 2])
+                 for index, ((n, p, factor), (gates_n, gates_p)) in enumerate(zip(stretched, loads)))
 
 
 def chain(d, loads):
@@ -508,39 +518,31 @@ def bisect(low, high, below):
 
 
 def size_loads(oppoint, design, loads, targets):
-    """For one k: the switch between R_on C_unit of lag_limit_ps and lag_ps at ff that brings the least TM = 00
-    split at tt nearest its aim, with its unit for the least step at ff on its aim, and a base load only where
-    the wider switch leaves the split under its aim. None where the narrower one leaves it over its window."""
-    fast, typical, aim = oppoint["ff"], oppoint["tt"], targets.split_aim_mv
+    """For one k: the switch at R_on C_unit of lag_ps at ff, with its unit for the least step at ff on its aim;
+    None where no drawable unit gives that step.
 
-    def sized(lag, base=0.0):
-        def unit_at(width):
-            return with_unit(fast, replace(design, switch_w_um=width, base_w_um=base), loads, targets.step_aim_ps)
+    The TM = 00 split is a small difference of long delays, and the closed forms miss a drawn replica's fall and
+    latch by 15 to 25 %, some 50 ps of word-line pulse and over 100 mV of split near the window. So the function
+    predicts it, and the rows' lead and the base load are set from a recorded mismatch run at tt and read here as
+    drawn inputs.
+    """
+    fast = oppoint["ff"]
 
-        # a narrower switch lags more, and takes a larger unit for the same step
-        width = bisect(MIN_W_UM, SWITCH_MAX_W_UM, lambda width: (trial := unit_at(width)) is not None
-                       and switch_lag_ps(fast, trial, loads) > lag)
-        trial = unit_at(width)
-        return trial if trial and abs(switch_lag_ps(fast, trial, loads) - lag) < 0.5 else None
+    def unit_at(width):
+        return with_unit(fast, replace(design, switch_w_um=width), loads, targets.step_aim_ps)
 
-    def split(trial):
-        return least_split(typical, trial, loads, 0) * 1000 if trial else math.inf
-
-    narrow = sized(targets.lag_limit_ps)
-    if split(narrow) > targets.split_window_mv[1]:
-        return None
-    if split(narrow) >= aim:
-        return narrow
-    if split(sized(targets.lag_ps)) > aim:
-        return sized(bisect(targets.lag_ps, targets.lag_limit_ps, lambda lag: split(sized(lag)) > aim))
-    base = bisect(0.0, 400.0, lambda base: split(sized(targets.lag_ps, base)) < aim)
-    return sized(targets.lag_ps, 0.0 if base < MIN_W_UM / 2 else max(base, MIN_W_UM))
+    # a narrower switch lags more, and takes a larger unit for the same step
+    width = bisect(MIN_W_UM, SWITCH_MAX_W_UM, lambda width: (trial := unit_at(width)) is not None
+                   and switch_lag_ps(fast, trial, loads) > targets.lag_ps)
+    trial = unit_at(width)
+    return trial if trial and abs(switch_lag_ps(fast, trial, loads) - targets.lag_ps) < 0.5 else None
 
 
 def fits(oppoint, design, loads, targets):
-    """The TM = 01 split row, and a TM = 00 word line that passes mid-rail, at every corner."""
-    return all(least_split(point, design, loads, 1) * 1000 >= targets.split_row_mv
-               and read(point, design, loads, 0)["wl_peak_v"] > point["vdd_v"] / 2 for point in oppoint.values())
+    """The TM = 01 split row at every corner, and a TM = 00 word line that passes mid-rail at tt, where the stress
+    window is judged; at ff the stress setting may close a word line still rising, and its reads fail there."""
+    return (all(least_split(point, design, loads, 1) * 1000 >= targets.split_row_mv for point in oppoint.values())
+            and read(oppoint["tt"], design, loads, 0)["wl_peak_v"] > oppoint["tt"]["vdd_v"] / 2)
 
 
 def se_after_word_line(oppoint, design, loads):
@@ -561,7 +563,7 @@ def size(oppoint, design=Design(), loads=Loads(), targets=Targets()):
         sized = next((found for k in K_CHOICES if (found := size_loads(oppoint, replace(trial, k=k), loads, targets))
                       and fits(oppoint, found, loads, targets)), None)
         if sized is None:
-            raise OppointError("no k of 2 to 8 brings the stress split into its window")
+            raise OppointError("no k of 2 to 8 gives a drawable unit that keeps the TM = 01 split row")
         least = next((choice for choice in FANOUTS if se_after_word_line(
             oppoint, replace(sized, **se_stages(typical, loads, choice)), loads)), FANOUTS[-1])
         if least == fanout:

@@ -116,11 +116,13 @@ def test_row_lead_is_the_sizing_input():
     lead = sizes()["lead"]
     if len(matching(found, r"xlead\d+n")) != len(lead):
         misses.append(f"{len(matching(found, r'xlead[0-9]+n'))} lead inverters, sizing takes {len(lead)}")
-    for number, (n_w_um, p_w_um) in enumerate(lead, 1):
+    for number, (n_w_um, p_w_um, length_um) in enumerate(lead, 1):
         for kind, width in (("n", n_w_um), ("p", p_w_um)):
             name = f"xlead{number}{kind}"
             if name not in found:
                 misses.append(f"{name} is missing")
             else:
                 check_sum(found, name, width, name, misses)
+                if not near(found[name][2], length_um):
+                    misses.append(f"{name}: L = {found[name][2]} um, sizing gives {length_um} um")
     assert not misses, "\n".join(misses)
