@@ -75,15 +75,19 @@ xln7 wlen_d7 wlen_d6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xlp7 wlen_d7 wlen_d6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xln8 wlen_d8 wlen_d7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp8 wlen_d8 wlen_d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* four more, two of them 0.30 um long, as the rows' WLEN lead has over the replica row's
+* six more, three of them 0.30 um long, as the rows' WLEN lead has over the replica row's
 xln9 wlen_d9 wlen_d8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp9 wlen_d9 wlen_d8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xln10 wlen_d10 wlen_d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp10 wlen_d10 wlen_d9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xln11 wlen_d11 wlen_d10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlp11 wlen_d11 wlen_d10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xln12 wlen_late wlen_d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlp12 wlen_late wlen_d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln12 wlen_d12 wlen_d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp12 wlen_d12 wlen_d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln13 wlen_d13 wlen_d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp13 wlen_d13 wlen_d12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln14 wlen_late wlen_d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp14 wlen_late wlen_d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * WE
 xwbn wenlb WENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
