@@ -23,9 +23,9 @@ vtm stm 0 pwl(0 {vdd} 17.5n {vdd} 17.6n 0)
 vdeven sdeven 0 pwl(0 {vdd} 9.5n {vdd} 9.6n 0)
 vdodd sdodd 0 pwl(0 0 9.5n 0 9.6n {vdd})
 
-* sense amplifier outputs: row 10 reads even bits 1, row 15 reads odd bits 1
-vsfirst sfirst 0 pwl(0 0 15.9n 0 16n {vdd} 16.4n {vdd} 16.5n 0)
-vssecond ssecond 0 pwl(0 0 20.9n 0 21n {vdd} 21.4n {vdd} 21.5n 0)
+* sense amplifier outputs, high while idle and pulsed low: row 10 reads even bits 1, row 15 reads odd bits 1
+vsfirst sfirst 0 pwl(0 {vdd} 15.9n {vdd} 16n 0 16.4n 0 16.5n {vdd})
+vssecond ssecond 0 pwl(0 {vdd} 20.9n {vdd} 21n 0 21.4n 0 21.5n {vdd})
 
 * pin drivers
 xbclk sclk 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_8
@@ -112,7 +112,7 @@ xdecoder a0l a0b a1l a1b a2l a2b a3l a3b wlen wenl det wl0 wl1 wl2 wl3 wl4 wl5 w
 * replica column and SE driver, SE loaded as 16 sense amplifiers and their wire
 xreplica rbl rwl preb tms0 tms0b tms1 tms1b vdd vdd 0 replica
 xse rbl wenl preb se det vdd 0 se_driver
-cse se 0 110f
+cse se 0 120f
 cdet det 0 8f
 
 * loads: array, columns, replica switches, SE driver and wires

@@ -207,21 +207,28 @@ In idle the bitlines and the replica bitline are precharged (PREB low), every wo
 latches are transparent. CLK rising with CEN low sets the cycle latch in control, and every input latch shuts
 on CLK itself through its clock gate, so the inputs may change 0.1 ns after the edge. PREB rises, and only then
 WLEN rises. The replica row takes WLEN straight into its NAND3 and NOR2 and skips the two-stage word-line
-driver, while the rows see WLEN two inverters later, so the replica word line RWL leads the far-end word line
-by about the detector's and the SE driver's delay. Four replica cells, each storing 0, discharge RBL, and the
-TM units add load to it on reads. When RBL falls through the detector's trip in se_driver, the detector sets
-the DET latch. Its latch node raises word-line-off (WLOFF) and, through a NOR and two buffer stages, SE. WLOFF
-switches off the shared headers over the word-line drivers' pull-ups and turns on a small pull-down in each
-row, and DET closes RWL in the replica row, so RBL stops a few hundred millivolts below its trip. The sense
-amplifiers resolve, and each out_latch takes SAO or SAOB, so Q changes only on a read.
+driver, while the rows see WLEN eight inverters later, so the replica word line RWL leads the far-end word line
+by about the replica's fall at TM = 00 and the close path's delay. Two replica cells, each storing 0, discharge
+RBL, and the TM units add load to it on reads. When RBL falls through the detector's trip in se_driver, the
+detector sets the DET latch, whose latch node drives only DET's inverter and SE's NOR.
+
+DET closes the word line. In the decoder, each group of four rows has a group_off gate: a NAND of DET and the
+group's select, which is decoded from the latched upper address bits and WENL while the clock edge settles.
+The selected group's gate turns off its header over the four word-line drivers' pull-ups and, behind it, turns
+on a 3 um pull-down on each of the four word lines, so only that group's nets switch. DET also closes RWL in
+the replica row, so RBL stops about 0.3 V below the detector's trip at TM = 01. SE comes from the latch node
+through a NOR with the read condition and two buffer stages, and rises after the word line has fallen at every
+corner, so the bitline split is frozen by the close and SE samples it. Each sense amplifier takes the bitlines
+on its input gates and drives its output latch directly: SAO falls on a read of 1 and SAOB on a read of 0,
+both precharged high while SE is low, and the NAND output latch holds Q while both are high. Q changes only on
+a read.
 
 DET also ends every cycle in control: a read at once, a write after the write extension, whose word line
-closes through WLEN because WLOFF and SE act on reads only. The end clears the cycle latch and drops WLEN;
-PREB falls about one decoder delay later, lead stages included, so precharge never meets an open word line.
-PREB low clears DET, which drops SE and WLOFF, and the input latches reopen. The cycle latch clears itself from
-either power-up state, so the macro has no reset pin. Powered up set, it runs one read cycle, which at ss
-returns precharge 3.2 ns and drops SE 4.1 ns after the supply has settled (addressing bench), so the first
-clock edge must come at least 5 ns after that.
+closes through WLEN because word-line-off and SE act on reads only. The end clears the cycle latch and drops
+WLEN; PREB falls after a delay line that copies the rows' lead and the decoder, so precharge never meets an
+open word line. PREB low clears DET, which drops SE and word-line-off, and the input latches reopen. The cycle
+latch clears itself from either power-up state, so the macro has no reset pin. Powered up set, it runs one
+read cycle, so the first clock edge must come at least 5 ns after the supply has settled.
 
 | Timing at TM = 01, addressing and replica benches, SE driver and replica extracted | tt (ps) | ss (ps) | target at tt (ps) |
 |---|---|---|---|
@@ -251,23 +258,24 @@ um of route.
 
 | Cell | File | Contents | Transistors |
 |---|---|---|---|
-| bitcell | cells/bitcell.sp | 6T cell: pull-down 1.26/0.15, access 0.42/0.20, pull-up 0.42/0.25 | 6 |
+| bitcell | cells/bitcell.sp | 6T cell: pull-down 1.26/0.15, access 0.42/0.60, pull-up 0.42/0.30 | 6 |
 | array | cells/array.sp (cells/array.py) | 16 x 16 bitcells with word-line and bitline wire | 1536 |
 | column | cells/column.sp | precharge and equalize, write driver | 9 |
-| sense_amp | cells/sense_amp.sp, layout/sense_amp.tcl | latch with pfet isolation, footer on SE, SE-gated outputs | 17 |
-| row_timing | cells/row_timing.sp | WLEN lead stages to the rows, word-line-off headers, replica row closed by DET | 18 |
+| sense_amp | cells/sense_amp.sp, layout/sense_amp.tcl | latch with the bitlines on its input gates, outputs precharged high while SE is low, footer on SE | 11 |
+| row_timing | cells/row_timing.sp | eight WLEN lead stages to the rows, replica row closed by DET | 26 |
 | predecoder | cells/predecoder.sp | NAND3 of the row enable and two address bits | 6 |
-| wl_driver | cells/wl_driver.sp | NOR2 of two predecode lines, two-stage WL driver under its group's header, WLOFF pull-down | 9 |
-| decoder | cells/decoder.sp | level: row_timing, 8 predecoders, 16 wl_drivers | 210 |
+| group_off | cells/group_off.sp | a group's read select from the latched address bits and WENL, DET's NAND, the group's header and the inverter on its four pull-downs | 17 |
+| wl_driver | cells/wl_driver.sp | NOR2 of two predecode lines, two-stage WL driver under its group's header, word-line-off pull-down | 9 |
+| decoder | cells/decoder.sp | level: row_timing, 4 group_off gates, 8 predecoders, 16 wl_drivers | 286 |
 | control | cells/control.sp | clock buffer, CKB, cycle latch, PREB, WLEN, WE, LEN, write extension | 82 |
 | latch_enable | cells/latch_enable.sp | LEN buffer for the input latches | 4 |
 | in_latch | cells/in_latch.sp | clocked input latch with keeper, true and complement outputs (A, WEN) | 12 |
 | tm_select | cells/tm_select.sp | two TM latches and the read-only TM select | 36 |
 | data_latch | cells/data_latch.sp | clocked data latch, open only on writes through a series gate on the latched WEN | 14 |
 | io | cells/io.sp | level: latch_enable, 5 in_latches, tm_select, 16 data_latches | 324 |
-| out_latch | cells/out_latch.sp | NOR latch set by SAO and reset by SAOB, Q driver | 10 |
-| replica | cells/replica.sp, layout/replica.tcl | 4 replica and 12 dummy cells, RBL precharge, TM switches and load units | 110 |
-| se_driver | cells/se_driver.sp, layout/se_driver.tcl | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer | 26 |
+| out_latch | cells/out_latch.sp | NAND latch set by SAO low and cleared by SAOB low, Q driver | 10 |
+| replica | cells/replica.sp, layout/replica.tcl | 2 replica and 14 dummy cells, RBL precharge, TM switches and load units | 110 |
+| se_driver | cells/se_driver.sp, layout/se_driver.tcl | detector with its footer, DET latch and driver, SE NOR and buffer | 20 |
 | blanktrack | cells/blanktrack.sp (cells/blanktrack.py) | the top level with its wire loads | 2864 |
 
 The sense amplifier, replica column and SE driver are drawn in Magic from the kit's device generators, one
