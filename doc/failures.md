@@ -81,6 +81,33 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   1.58 SE driver and 1.35 columns (energy bench at tt). Closing the word line about 45 ps sooner saves
   less in the columns than the wider close path costs.
 
+- Attempt 5, the read path redesigned to the plan's net budget: the 0.42/0.60 cell with a 0.42/0.30
+  pull-up in the array, replica and dummies; a latch-type sense amplifier with the bitlines on its gates
+  into a NAND output latch; word-line-off through each group's gate on DET, so only the selected group's
+  header and pull-downs switch; a DET latch whose node drives only DET's inverter and SE's NOR; two replica
+  cells with 0.68/1 units and 3.91 um switches, so RBL stops about 0.3 V below the trip; SE after the word
+  line's fall. The energy bench (`make energy` at tt, sense amplifier, replica and SE driver extracted,
+  commit "Replica and SE chain at the sizing function's sizes") read 4.44 pJ, with these budget lines:
+
+  | Line | pJ | budget |
+  |---|---|---|
+  | bitlines | 0.38 | 0.35 |
+  | sense amplifiers, outputs included | 0.88 | 0.45 |
+  | SE net (228 fC) | 0.41 | 0.30 |
+  | output latches and Q | 0.38 | 0.40 |
+  | word lines and RWL | 0.26 | 0.25 |
+  | decoder, group gates and lead | 0.47 | 0.35 (with word-line-off) |
+  | replica bitline and units | 0.16 | 0.20 |
+  | detector, latch node and DET | 0.31 | 0.25 |
+  | control | 0.88 | 0.50 |
+  | input latches | 0.27 | 0.20 |
+  | other | 0.04 | 0.05 |
+
+  The bitlines, output latches, word lines and replica meet their lines. The sense amplifier keeps 1.0/0.3
+  input and cross-coupled pairs for its offset (sigma 20.8 mV from 40 samples at tt, extracted), and its two
+  full-swing outputs with their wiring cost about 55 fJ a column; control and the input latches were left at
+  their sizes.
+
 ## Offset sweep voided every sample at ss
 - Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
   ramp, and the failed measure voided the split and failure figures of each run with it.
@@ -394,3 +421,28 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   0.73 fF there against about 0.98 fF at the other corners.
 - Cause: gmin stepping for the decoder's operating point dropped the cells' nodesets.
 - Fix: the decoder is powered down while the cells are read.
+
+## Sizing function's stress split on the drawn replica
+- Symptom: at the function's sizes (k = 4, a 0.42/1 base device, 1.34/1 units, 7.72 um switches) the
+  extracted read path split 321 mV at TM = 00 at tt, nominal (mismatch bench), where the function
+  predicted 164 mV and aimed its least of 40 at 90 mV.
+- Cause: the closed forms miss the drawn replica's fall by about 15 % and the DET latch by about 25 %, and
+  place the rows' word line 35 ps early; together about 46 ps of word-line pulse, which near the window is
+  over 100 mV of split.
+- Fix: the function no longer places the stress split. It sizes the switch by the 10 ps R_on C_unit rule,
+  the unit for a 95 ps least step at ff and k as the least that keeps the TM = 01 row, and takes the rows'
+  lead and the base load as drawn inputs, set from recorded mismatch runs at tt. It then gives k = 2.
+
+## Write word line over precharge after the lead grew
+- Symptom: the macro bench counted 8 precharge-overlap errors at every corner, one for each write.
+- Cause: a write's word line closes through WLEN, and control's PREB wait copies the rows' path with a
+  delay line; the rows' lead grew from two stages to eight and the copy did not.
+- Fix: the delay line grew with the lead (fourteen stages, three of them long). It still misses at 1.45 V
+  (8 errors in the stretch row at tt), where a copy of the path tracks less well than the path itself.
+
+## Addressing bench at ss after the redesign
+- Symptom: the addressing bench counted 19 errors at ss and 1 at sf, 0 at tt, ff and fs.
+- Cause: its clock runs at 5 ns, and the read cycle is now 5.13 ns at ss and 4.25 ns at sf (the eight-stage
+  lead and the longer PREB wait), so the next edge comes before the cycle has ended.
+- Fix: none in the circuit; the macro and mismatch benches clock at 6 ns. The datasheet's cycle time is
+  the bench's read_cycle_ns.
