@@ -27,8 +27,8 @@ xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
 xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
-* offset of one more sense amplifier: its split ramps from -60 to +60 mV while SE fires once a ns
-vramp ramp 0 pwl(0 -0.06 2n -0.06 20n 0.06)
+* offset of one more sense amplifier: its split ramps from -90 to +90 mV while SE fires once a ns
+vramp ramp 0 pwl(0 -0.09 2n -0.09 38n 0.09)
 bbl_offset bl_offset_src 0 v={vdd-0.05}+v(ramp)/2
 bblb_offset blb_offset_src 0 v={vdd-0.05}-v(ramp)/2
 rbl_offset bl_offset_src bl_offset 1k
@@ -117,5 +117,5 @@ bdecision decision 0 v=v(saob_offset)-v(sao_offset)
 .meas tran first_zero when v(decision)={-vdd/2} fall=1 from=2n to=2.9n
 .meas tran first_one when v(decision)={vdd/2} rise=1 td=2n
 .meas tran firing param='floor((first_one-2n)/1n)'
-.meas tran sa_offset_mv param='1000*(-0.06 + 0.12*firing*1n/18n) + 0*first_zero'
+.meas tran sa_offset_mv param='1000*(-0.09 + 0.18*firing*1n/36n) + 0*first_zero'
 .end
