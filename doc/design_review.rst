@@ -211,3 +211,62 @@ its schematic.
      - DET also ends every cycle in control; SE and word-line-off act on reads only, and a write's word line
        closes through WLEN after the write extension.
      - function rows at every corner; the fs write corner with 40 mismatch samples (split row)
+
+Findings 24 to 28 were raised against the energy revision of the plan. The figures below come from the CI run
+of commit bae663a on a clean clone (the 40-sample mismatch runs, the macro, tm and snm benches, with the
+sense amplifier, replica and SE driver extracted), from ``make energy`` at tt on the same tree, and from the
+addressing bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - 24
+     - A 30 fF word-line-off net cannot close in 100 ps with the drawn pull-downs and headers.
+     - high
+     - Word-line-off reaches only the selected group of four rows: each group's NAND takes DET and a select
+       decoded from the latched upper address bits and WENL, and drives the 6 um header's inverter and,
+       behind it, the inverter on the four 3 um pull-downs. The far word line falls 208 ps after DET at tt
+       and 296 ps at ss, so the 100 ps target stays in signoff/pending (wl_off_delay).
+     - energy bench net table at tt (each group's select, header_off and PULL nets switch only on its own
+       reads); addressing bench, det_to_wl_fall_ps at every corner
+   * - 25
+     - The replica word line's lead buys no bitline swing; SE and the close both come from DET.
+     - high
+     - SE follows the word line's fall: the word line falls 119 to 203 ps before SE at every corner in the
+       40-sample runs. The lowest bitline at TM = 01 is 0.997 V at tt, short of 1.2 V, and stands in
+       signoff/pending (bitline_swing).
+     - mismatch bench wl_after_se_tm00_ps and wl_after_se_tm01_ps; macro bench bitline_min_v
+   * - 26
+     - The energy budget left out the word line, the SE gates and the setn fight; a 0.42/0.60 access device
+       beside a 0.42/0.25 pull-up writes worse at fs.
+     - high
+     - The cell is 0.42/0.60 access and 0.42/0.30 pull-up in the array, the replica and its dummies. The
+       energy bench prints every switching net against its budget line (4.44 pJ in all, see
+       doc/failures.md). Writes pass at fs, -20 C, 1.6 V in all 40 samples (failures 0), and read SNM is
+       443 mV worst (sf). Read energy stays in signoff/pending.
+     - ``make energy``; mismatch bench failures at fs and ss; snm bench at every corner
+   * - 27
+     - Closed-form equations cannot place the TM = 00 window.
+     - medium
+     - The sizing function carries the word line's pulse piecewise and predicts the stress split, but its
+       closed forms miss the drawn replica's fall and the latch by 15 to 25 %, over 100 mV near the window.
+       So it sizes the switch, unit and k by their own rules and reads the rows' lead as drawn, set from
+       recorded mismatch runs at tt: the least of 40 is 74 mV at tt. The TM = 00 word-line peak is 1.08 V
+       at tt, 1.01 V at ss, 0.67 V at ff, 1.06 V at sf and 1.03 V at fs (least of 40).
+     - tests/test_sizing.py and tests/test_sizing_cells.py; mismatch bench split_tm00_mv and wl_peak_tm00_v
+       at every corner
+   * - 28
+     - Precharged-high amplifier outputs into a NOR latch would hold Q at 1 between reads.
+     - medium
+     - The output latch is a NAND pair: SAO low sets Q, SAOB low clears it, both high hold. The sense_amp
+       bench shows Q held through a write's bitline swing and between reads at every corner, and the
+       non-deciding output's dip at ss, -20 C, without a wrong set.
+     - sense_amp configuration at five corners (decide, decisions and the hold figures); macro bench errors
+       0 at every corner
+

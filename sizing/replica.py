@@ -209,7 +209,6 @@ class Design:
 
 @dataclass(frozen=True)
 class Targets:
-    split_aim_mv: float = 90.0
     split_window_mv: tuple = (60.0, 120.0)
     split_row_mv: float = 120.0
     step_aim_ps: float = 95.0
@@ -217,10 +216,8 @@ class Targets:
     step_row_ps: float = 80.0
     # the cap-low corner takes 11 to 16 % off a unit at ff (design review, finding 3); the worst is held
     cap_low_factor: float = 0.84
-    # R_on C_unit at ff at the worse end of the swing: the architecture's limit, and the most allowed where the
-    # narrower switch's junctions are what bring the stress split into its window
+    # R_on C_unit at ff at the worse end of the swing, the architecture's limit
     lag_ps: float = 10.0
-    lag_limit_ps: float = 20.0
     rbl_stop_v: float = 0.3
     bitline_low_v: float = 1.2
 
@@ -637,7 +634,7 @@ def unmet(table, targets=Targets()):
         misses.append(f"least step at ff {step:.1f} ps, aimed at {low:g} to {high:g} ps")
     if fast["least step, cap-low factor (ps)"] < targets.step_row_ps:
         misses.append(f"least step at ff with the cap-low factor {fast['least step, cap-low factor (ps)']:.1f} ps")
-    if fast["R_on C_unit (ps)"] > targets.lag_limit_ps + 0.05:
+    if fast["R_on C_unit (ps)"] > targets.lag_ps + 0.05:
         misses.append(f"R_on C_unit at ff {fast['R_on C_unit (ps)']:.1f} ps")
     (low, high), split = targets.split_window_mv, typical["least of 40 at TM = 00 (mV)"]
     if not low <= split <= high:

@@ -22,54 +22,53 @@ can step sense enable and measure each die's timing margin.
 
 The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
-their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree
-(commit "Merge branch 'closing'", with an empty HOME); its 144 tests passed. Its verdicts were SIGNOFF OPEN for
-blanktrack (read_energy), SIGNOFF PASS for replica, sense_amp and se_driver, and its three planted faults in the
-macro's configuration and the one in sense_amp's were all caught. The last CI run, on commit fb787b9 (at most
-four simulations at once, doc/failures.md), gave the same figures in 2318 s of wall time and 128.4 CPU minutes
-on 8 cores; the two runs before it, eight simulations at once, took 163.1 and 162.6 CPU minutes.
+their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit bae663a
+with an empty HOME; its 189 tests passed, and its verdict for blanktrack was SIGNOFF OPEN (read_energy), with
+its three planted faults caught.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
 | read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | macro |
-| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 1.73 ns | tt | macro |
-| read access at every corner | 6.0 ns | 2.67 ns worst (tt 1.73, ff 1.28, sf 2.10, fs 2.19) | ss | macro |
-| bitline split at SE, least of 40 mismatch samples | 120 mV | 704 mV worst (tt 922, ss 905, ff 872, sf 900) | fs | mismatch |
+| read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 2.04 ns | tt | macro |
+| read access at every corner | 6.0 ns | 3.16 ns worst (tt 2.04, ff 1.49, sf 2.57, fs 2.57) | ss | macro |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 443 mV worst (tt 660, ss 603, sf 668, fs 507) | ff | mismatch |
 | read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
-| read SNM at 1.6 V | 150 mV | 366 mV worst (tt 426, ss 448, ff 418, fs 469) | sf | snm |
-| least TM step of SE | 80 ps | 88 ps worst (tt 124, ss 178, sf 140, fs 144) | ff | tm |
-| energy per 16-bit read | 3.5 pJ | 6.42 pJ, not met | tt | macro |
-| model access against transistors, TM = 01 | 15 % | 0.06 % worst (tt 0.04, ss 0.01, ff 0.01, fs 0.04) | sf | model |
+| read SNM at 1.6 V | 150 mV | 443 mV worst (tt 491, ss 499, ff 481, fs 520) | sf | snm |
+| least TM step of SE | 80 ps | 91.2 ps worst (tt 135, ss 174, sf 178, fs 132) | ff | tm |
+| energy per 16-bit read | 3.5 pJ | 4.46 pJ, not met | tt | macro |
+| model access against transistors, TM = 01 | 15 % | 1.51 % worst (tt 1.08) | ff | model |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
 | sequencer's worst slack, slow corner | 0 ns | 0.19 ns | slow | flow |
 | sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
-| reads at 1.45 V (stretch) | 0 errors | 0 | tt | macro at 1.45 V |
-| standby array leakage at 85 C (stretch) | reported | 31.6 nA | ff | leakage |
-| sense-amplifier offset sigma, untrimmed (stretch) | reported | 16.0 mV at tt (ss 16.9, ff 15.5, sf 15.0, fs 14.9) | tt | mismatch |
+| reads at 1.45 V (stretch) | 0 errors | 8 (writes' word lines over precharge) | tt | macro at 1.45 V |
+| standby array leakage at 85 C (stretch) | reported | 22.3 nA | ff | leakage |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | not found in 5 of 200 samples, beyond the bench's 60 mV ramp | | mismatch |
 
-The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's:
+The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's, with
+the word line's fall against SE at TM = 01 (negative where the word line falls first). Each range is the least
+and greatest of the 40 samples.
 
-| Corner | split_tm00_mv, least of 40 | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) |
-|---|---|---|---|
-| tt | 233 | 1163 to 1245 | 378 to 416 |
-| ss | 206 | 1701 to 1852 | 596 to 677 |
-| ff | 179 | 892 to 937 | 278 to 305 |
-| sf | 222 | 1360 to 1467 | 451 to 493 |
-| fs | 153 | 1435 to 1549 | 485 to 550 |
+| Corner | split_tm00_mv, least | TM = 00 word-line peak (V) | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) | word line's fall less SE at TM = 01 (ps) |
+|---|---|---|---|---|---|
+| tt | 74 | 1.08 to 1.37 | 1337 to 1424 | 460 to 605 | -156 to -122 |
+| ss | 50 | 1.01 to 1.27 | 1940 to 2161 | 739 to 1049 | -270 to -203 |
+| ff | -1 | 0.67 to 1.11 | 981 to 1049 | 346 to 6406 | -142 to -119 |
+| sf | 102 | 1.06 to 1.31 | 1579 to 1716 | 549 to 669 | -188 to -148 |
+| fs | 46 | 1.03 to 1.33 | 1644 to 1789 | 629 to 954 | -187 to -135 |
 
-No sample failed a read at TM = 00 at any corner. The model rows' access times were 1.680 ns on the model
-against 1.681 ns on the read path's transistors at tt (2.640 and 2.640 at ss, 1.237 and 1.237 at ff, 2.056
-and 2.057 at sf, 2.147 and 2.148 at fs). The flow's figures are those of its own run in CI, on the routed
+At ff one sample of 40 read the wrong value at TM = 00 (its word line peaked at 0.67 V before the close), which
+is what the stress setting is for; no other sample failed a read at TM = 00. The model rows' access times were
+1.998 ns on the model against 1.976 ns on the read path's transistors at tt (3.117 and 3.075 at ss, 1.449 and
+1.427 at ff, 2.521 and 2.494 at sf, 2.517 and 2.487 at fs). The flow's figures are those of its own run in CI, on the routed
 layout with the flow's extracted parasitics, and the sequencer's bench runs on the real-number model
 (doc/datasheet_logic.md).
 
-The least split at TM = 00 at tt lies above the 60 to 120 mV window that TM = 00 is meant to stress
-(signoff/pending, tm00_stress_split). The lowest bitline of any read in the macro bench is 0.37 V at tt
-(0.16 V at ss), so every read still swings a bitline by more than 1.4 V, and the columns take about a fifth of
-the read energy (signoff/pending, read_energy). The read energy splits into VDD and VDDA shares, and the
-VDDA share is under 0.001 pJ, since no cell flips on a read.
+The least split at TM = 00 at tt lies inside the 60 to 120 mV window that TM = 00 is meant to stress. The
+lowest bitline of any read in the macro bench is 0.997 V at tt, a swing of 0.80 V against the plan's 0.6 V
+(signoff/pending, bitline_swing). The read energy splits into VDD and VDDA shares, and the VDDA share is under
+0.001 pJ, since no cell flips on a read.
 
 The energy bench splits the read energy at tt by block group and by net (`make energy` on commit fb0dbd5,
 which runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the sense amplifier, replica and SE
@@ -129,11 +128,11 @@ Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 |
 |---|---|---|---|---|
-| tt | 1161 | 1305 | 1428 | 1576 |
-| ss | 1816 | 2029 | 2207 | 2422 |
-| ff | 861 | 963 | 1051 | 1158 |
-| sf | 1441 | 1606 | 1746 | 1916 |
-| fs | 1472 | 1647 | 1790 | 1961 |
+| tt | 1423 | 1571 | 1703 | 1852 |
+| ss | 2198 | 2405 | 2583 | 2788 |
+| ff | 1052 | 1155 | 1246 | 1349 |
+| sf | 1795 | 1991 | 2165 | 2362 |
+| fs | 1766 | 1922 | 2057 | 2209 |
 
 ## Setting up and running
 
