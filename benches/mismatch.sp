@@ -27,7 +27,8 @@ xdrive_a1 vio 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
 xdrive_a2 vio 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 xdrive_a3 vio 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 
-* offset of one more sense amplifier: its split ramps from -90 to +90 mV while SE fires once a ns
+* offset of one more sense amplifier: its split ramps from -90 to +90 mV while SE fires every 2 ns
+* SE stays low 1.5 ns between firings, so the amplifier's precharge clears its last decision.
 vramp ramp 0 pwl(0 -0.09 2n -0.09 38n 0.09)
 bbl_offset bl_offset_src 0 v={vdd-0.05}+v(ramp)/2
 bblb_offset blb_offset_src 0 v={vdd-0.05}-v(ramp)/2
@@ -35,7 +36,7 @@ rbl_offset bl_offset_src bl_offset 1k
 rblb_offset blb_offset_src blb_offset 1k
 cbl_offset bl_offset 0 25f
 cblb_offset blb_offset 0 25f
-vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.45n 1n)
+vse_offset se_offset_src 0 pulse(0 {vdd} 2n 50p 50p 0.45n 2n)
 xdrive_se_offset se_offset_src 0 0 vio vio se_offset sky130_fd_sc_hd__buf_2
 xoffset bl_offset blb_offset se_offset sao_offset saob_offset vdd 0 sense_amp
 xoffset_latch sao_offset saob_offset q_offset vdd 0 out_latch
@@ -116,6 +117,6 @@ bdecision decision 0 v=v(saob_offset)-v(sao_offset)
 * An offset beyond the ramp leaves these four unmeasured and the rest of the run stands.
 .meas tran first_zero when v(decision)={-vdd/2} fall=1 from=2n to=2.9n
 .meas tran first_one when v(decision)={vdd/2} rise=1 td=2n
-.meas tran firing param='floor((first_one-2n)/1n)'
-.meas tran sa_offset_mv param='1000*(-0.09 + 0.18*firing*1n/36n) + 0*first_zero'
+.meas tran firing param='floor((first_one-2n)/2n)'
+.meas tran sa_offset_mv param='1000*(-0.09 + 0.18*firing*2n/36n) + 0*first_zero'
 .end

@@ -2,7 +2,7 @@
 
 blanktrack is a 16-word by 16-bit single-port SRAM macro for SKY130, built from the kit's 1.8 V devices
 (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under logic design rules. A rising clock edge starts a
-self-timed cycle. Sense enable (SE) comes from a replica bitline whose four cells track the array's cells over
+self-timed cycle. Sense enable (SE) comes from a replica bitline whose two cells track the array's cells over
 process, supply and temperature, and the test-mode pins TM[1:0] add or remove replica load on reads, so that a
 tester can step SE and measure each die's timing margin. The test wrapper blanktrack_bist places a March C-
 sequencer beside the macro and reports what a tester needs to tell a bad cell from a die that lacks timing
@@ -11,9 +11,9 @@ margin.
 Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
 the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
 extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
-named "on this tree" was made on commit "Merge branch 'closing'", the tree of this datasheet's last figures,
-which also had the CI run that the datasheet names. Figures taken from the README name the run that made them
-there.
+named "on this tree" was made on commit bae663a, whose CI run on a clean clone gave the rows below. A few
+tables come from runs on the earlier tree of commit "Merge branch 'closing'", before the read path was
+redesigned for energy, and say so. Figures taken from the README name the run that made them there.
 
 ## Ports
 
@@ -67,17 +67,16 @@ hot as the read-stability corner and fs cold as the write corner.
 In idle the bitlines and the replica bitline are precharged, every word line is low and the input latches are
 transparent. CLK rising with CEN low starts a cycle. Every input latch shuts on CLK and stays shut until the
 cycle ends, so the inputs may change 0.1 ns after the edge, as from flip-flops on the same edge. A read (WEN
-high) raises the addressed word line, and the replica word line shortly before it, so that SE follows the far-
-end word line by the replica bitline's own delay. When the replica bitline falls through the detector's trip,
-the detector's latch closes the word line and fires SE, and each output latch takes its sense amplifier's
-decision. Q changes only on a read and holds until the next one. A write (WEN low) drives D onto the bitlines
+high) raises the replica word line and, eight inverters later, the addressed word line. When the replica
+bitline falls through the detector's trip, the detector's latch closes the word line through its group's
+gate and then fires SE, so SE samples a split that the close has frozen, and each output latch takes its sense
+amplifier's decision. Q changes only on a read and holds until the next one. A write (WEN low) drives D onto the bitlines
 and closes its word line after a write extension that follows the same replica event at the default load.
 
 TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
 macro has no reset pin, since the cycle latch clears itself from either power-up state. Powered up set, it runs
-one read cycle first, so the first clock edge must come at least 5 ns after the supply has settled: at ss that
-cycle returns precharge at 3.2 ns and drops SE at 4.1 ns (addressing bench on this tree, which starts from the
-latch set and clocks at 5 ns).
+one read cycle first, so the first clock edge must come at least 5 ns after the supply has settled (the
+power-up cycle clears 2.18 ns after the supply settles at ss in the addressing bench on this tree).
 
 ## Timing
 
@@ -85,31 +84,30 @@ latch set and clocks at 5 ns).
 
 Read access runs from CLK at the macro pin to the last Q pin crossing VDD/2, at TM = 01, with each Q loaded by a
 sky130_fd_sc_hd__inv_1 and 5 fF and the inputs driven through sky130_fd_sc_hd__buf_2 cells. The figures are the
-macro bench's TM = 01 runs of `make margin` on this tree, the worst of seven reads whose Q toggles every bit.
-They equal those of the CI run of commit "Merge branch 'closing'".
+macro bench's runs in the CI run of commit bae663a, the worst of seven reads whose Q toggles every bit.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access (ns) | 1.73 | 2.67 | 1.28 | 2.10 | 2.19 |
+| access (ns) | 2.04 | 3.16 | 1.49 | 2.57 | 2.57 |
 
-The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. Reads also pass at 1.45 V at tt, with an
-access of 2.69 ns at TM = 01 (the macro bench's 1.45 V stretch row of the CI run of commit "Merge branch
-'closing'"; the margin runs at 1.45 V with TM swept through tm0_level and tm1_level were last made on the tree
-before the closing chain's change, where every setting passed).
+The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. At 1.45 V at tt every read returns
+the right word with an access of 3.24 ns, but each write's word line is still open when precharge starts (8
+errors in the macro bench's 1.45 V stretch row, CI run of commit bae663a): control's PREB wait copies the rows'
+path with a delay line, which tracks the path less well at that supply.
 
 ### Cycle
 
 A cycle ends when the cycle latch clears. The clock period must exceed the cycle time. The macro bench runs a 6
 ns period at every corner, which is therefore the period verified on the whole macro.
 
-| Cycle, TM = 01 | tt (ns) | ss (ns) |
-|---|---|---|
-| CLK to WLEN | 0.63 | 1.02 |
-| read, CLK to the cycle latch clear | 2.94 | 4.51 |
-| write, CLK to the cycle latch clear | 2.68 | 4.15 |
+| Cycle, TM = 01 | tt (ns) | ss (ns) | ff (ns) | sf (ns) | fs (ns) |
+|---|---|---|---|---|---|
+| CLK to WLEN | 0.60 | 0.99 | 0.45 | 0.76 | 0.77 |
+| read, CLK to the cycle latch clear | 3.37 | 5.13 | 2.47 | 4.25 | 4.09 |
+| write, CLK to the cycle latch clear | 3.12 | 4.81 | 2.30 | 3.91 | 3.86 |
 
-These come from the README's timing table (`signoff sim signoff/blanktrack.toml addressing replica --corner
-tt,ss` on commit "Merge branch 'closing'").
+These come from `signoff sim signoff/blanktrack.toml addressing --corner tt,ss,ff,sf,fs` on this tree. The
+addressing bench clocks at 5 ns, so at ss, where the read cycle is 5.13 ns, it counts 19 errors, and 1 at sf.
 
 ### Setup and hold
 
@@ -131,17 +129,17 @@ on commit 123bb11. Later changes did not touch the input latches or their clocks
 ### SE steps
 
 Each TM setting switches load units onto the replica bitline and moves SE later. The table gives SE after the
-CLK pin for a read at row 15, from the tm row of the CI run of commit "Merge branch 'closing'" (tm bench on the
+CLK pin for a read at row 15, from the tm row of the CI run of commit bae663a (tm bench on the
 critical read path). The specification asks for steps of at least 80 ps, monotonic, at
 every corner.
 
 | Corner | TM = 00 (ps) | TM = 01 (ps) | TM = 10 (ps) | TM = 11 (ps) | least step (ps) |
 |---|---|---|---|---|---|
-| tt | 1161 | 1305 | 1428 | 1576 | 123.6 |
-| ss | 1816 | 2029 | 2207 | 2422 | 178.4 |
-| ff | 861 | 963 | 1051 | 1158 | 87.8 |
-| sf | 1441 | 1606 | 1746 | 1916 | 140.2 |
-| fs | 1472 | 1647 | 1790 | 1961 | 143.6 |
+| tt | 1423 | 1571 | 1703 | 1852 | 135.1 |
+| ss | 2198 | 2405 | 2583 | 2788 | 173.7 |
+| ff | 1052 | 1155 | 1246 | 1349 | 91.2 |
+| sf | 1795 | 1991 | 2165 | 2362 | 178.1 |
+| fs | 1766 | 1922 | 2057 | 2209 | 131.6 |
 
 ### Margin table
 
@@ -152,6 +150,13 @@ earliest passing setting is the earliest SE at which the corner still reads and 
 take their setting from the deck parameters tm0_level and tm1_level, which default to TM = 01, so the locked
 rows still run at the default.
 
+The table and plot below were made by `make margin` on the earlier tree of commit "Merge branch 'closing'",
+before the read path was redesigned, and were not rerun on this tree (20 macro runs, about 80 CPU minutes).
+On that tree every corner passed at every setting, TM = 00 included, because the stress split stood far above
+the sense amplifier's offset. On this tree the least of 40 mismatch samples at TM = 00 is 74 mV at tt and
+-1 mV at ff, and one of 40 samples read wrong at TM = 00 at ff (mismatch bench, CI run of commit bae663a), so
+the stress setting now reaches the failures that it is meant to provoke.
+
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | Earliest passing |
 |---|---|---|---|---|---|
 | tt | 1.58 ns, 0 errors | 1.73 ns, 0 errors | 1.84 ns, 0 errors | 1.99 ns, 0 errors | 00 |
@@ -160,13 +165,7 @@ rows still run at the default.
 | sf | 1.94 ns, 0 errors | 2.10 ns, 0 errors | 2.24 ns, 0 errors | 2.40 ns, 0 errors | 00 |
 | fs | 2.03 ns, 0 errors | 2.19 ns, 0 errors | 2.33 ns, 0 errors | 2.50 ns, 0 errors | 00 |
 
-![Read access at each TM setting and corner](margin.png)
-
-The plot shows the same runs (`make margin` on this tree, extracted sense amplifier, replica and SE driver).
-Every corner passes at every setting, TM = 00 included. The macro bench has no mismatch, and even the least
-split of 40 mismatch samples at TM = 00 lies far above the sense amplifier's offset (see the split histogram
-below), so the stress setting does not yet reach the failures that it is meant to provoke on a marginal die.
-That case stands in signoff/pending (tm00_stress_split).
+![Read access at each TM setting and corner, earlier tree](margin.png)
 
 ### Diagnosis
 
