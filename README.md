@@ -70,59 +70,48 @@ lowest bitline of any read in the macro bench is 0.997 V at tt, a swing of 0.80 
 (signoff/pending, bitline_swing). The read energy splits into VDD and VDDA shares, and the VDDA share is under
 0.001 pJ, since no cell flips on a read.
 
-The energy bench splits the read energy at tt by block group and by net (`make energy` on commit fb0dbd5,
-which runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the sense amplifier, replica and SE
-driver extracted and the other blocks from their schematics; pJ per toggling read):
+The energy bench splits the read energy at tt by block group and by net (`make energy` on commit eb15bd3,
+whose circuits are those of bae663a; it runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the
+sense amplifier, replica and SE driver extracted and the other blocks from their schematics; pJ per toggling
+read):
 
 | Block group | pJ |
 |---|---|
-| control | 0.891 |
-| io | 0.279 |
-| decoder | 0.473 |
+| control | 0.903 |
+| io | 0.287 |
+| decoder | 0.733 |
 | array (VDDA) | 0.000 |
-| 16 columns | 1.352 |
-| 16 sense amplifiers | 0.834 |
-| 16 output latches | 0.564 |
-| replica (VDD and VDDA) | 0.445 |
-| se_driver | 1.582 |
-| total | 6.419 |
+| 16 columns | 0.393 |
+| 16 sense amplifiers | 0.879 |
+| 16 output latches | 0.381 |
+| replica (VDD and VDDA) | 0.157 |
+| se_driver | 0.722 |
+| total | 4.456 |
 
-The same run puts each switching net (1 fC or more a read) into a line of the read energy budget
-(blanktrack architecture, Budgets, "Read energy"). This is the baseline before the energy redesign.
+The same run puts each switching net (1 fC or more a read) into a line of the read energy budget (blanktrack
+architecture, Budgets, "Read energy"). The nets add up to within 0.11 % of the ammeters.
 
 | Budget line | measured (pJ) | budget (pJ) |
 |---|---|---|
-| 16 bitlines, with the sense nodes that recharge through them | 1.339 | 0.35 |
-| sense amplifiers, outputs included | 0.838 | 0.45 |
-| SE net | 0.557 | 0.30 |
-| output latches and Q | 0.565 | 0.40 |
-| word-line-off net and headers | 0.362 | 0.10 |
-| word lines and replica word line | 0.227 | 0.25 |
-| decoder and predecode lines | 0.238 | 0.25 |
-| replica bitline and load units | 0.445 | 0.20 |
-| detector output, latch node, setn and DET | 0.677 | 0.25 |
-| control (PREB, LEN, CKB, WLEN, WE, delay line, cycle latch) | 0.889 | 0.50 |
-| input latches | 0.257 | 0.20 |
+| 16 bitlines | 0.381 | 0.35 |
+| sense amplifiers, outputs included | 0.880 | 0.45 |
+| SE net | 0.411 | 0.30 |
+| output latches and Q | 0.382 | 0.40 |
+| word-line-off: the groups' gates, headers and pull-down nets | 0.152 | 0.10 |
+| word lines and replica word line | 0.258 | 0.25 |
+| decoder and predecode lines, the rows' lead | 0.314 | 0.25 |
+| replica bitline and load units | 0.157 | 0.20 |
+| detector output, latch node, setn and DET | 0.312 | 0.25 |
+| control (PREB, LEN, CKB, WLEN, WE, delay line, cycle latch) | 0.901 | 0.50 |
+| input latches | 0.265 | 0.20 |
 | crowbar and contention | in the lines above | 0.05 |
-| nets under 1 fC each | 0.038 | |
-| total of the nets | 6.432 | 3.30 |
+| nets under 1 fC each | 0.039 | |
+| total of the nets | 4.452 | 3.30 |
 
-The largest nets are SE (309.5 fC a read), RBL (247.0 fC), WLOFF (201.1 fC), the DET latch node detb (185.9
-fC), PREB (134.2 fC) and CKB (72.4 fC). A word line draws 90 fC on the read that selects it, and each bitline
-between 22.0 and 24.6 fC averaged over the reads. Every net's charge and energy is listed in the run's post.log.
-The nets match the ammeters within 0.20% in all, and each block within 0.0150 pJ (se_driver, +0.95%):
-
-| Block group | nets (pJ) | ammeters (pJ) |
-|---|---|---|
-| control | 0.8906 | 0.8912 |
-| io | 0.2733 | 0.2787 |
-| decoder | 0.4725 | 0.4727 |
-| array (VDDA) | 0.0000 | 0.0000 |
-| 16 columns | 1.3517 | 1.3518 |
-| 16 sense amplifiers | 0.8376 | 0.8339 |
-| 16 output latches | 0.5649 | 0.5643 |
-| replica (VDD and VDDA) | 0.4445 | 0.4445 |
-| se_driver | 1.5966 | 1.5816 |
+The largest nets are SE (228.6 fC a read), PREB (103.9 fC), RBL (87.2 fC), CKB (72.6 fC), DET (69.9 fC) and
+the DET latch node detb (58.9 fC). The word lines draw about 112 fC a read, the selected one alone. Before the
+redesign the same bench read 6.42 pJ (doc/failures.md, "Read energy over the limit", with each attempt's
+table). Every net's charge and energy is listed in the run's post.log.
 
 Sense enable from the CLK pin for each TM setting, tm bench of the same CI run (ps):
 
