@@ -14,7 +14,7 @@ def corner_run(bench_folder, corner):
     """The two curves and the printed read SNM of one corner's run."""
     folder = run_folder(bench_folder, corner)
     curves = read_table(folder / "butterfly.dat", COLUMNS)
-    snm = figures(folder / "run.log", ["read_snm_mv"])["read_snm_mv"]
+    snm = figures(folder / "post.log", ["read_snm_mv"])["read_snm_mv"]
     return curves, snm
 
 

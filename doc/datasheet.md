@@ -194,7 +194,9 @@ and the fanout were set at tt, on the tree before the closing chain's change, so
 stage (about 27 ps there) of SE; that change brought SE 32 ps earlier at tt, and the chain was kept. The chain
 keeps its own delay at every corner, while SE follows the replica cells. The bench prints both times after the
 CLK pin, the far-end word line's fall and the critical column's split (BLB - BL) at each firing. The figures
-come from `make chain` on this tree (commit "Merge branch 'closing'").
+came from `make chain` on commit "Merge branch 'closing'", before the read path was redesigned, and the bench
+is being rebuilt on the mismatch run, so that a chain times both the word line's close and SE; the table below
+is that earlier tree's.
 
 | Corner | SE (ps) | chain (ps) | chain - SE (ps) | split at SE (mV) | split at chain (mV) | word line closed (ps) |
 |---|---|---|---|---|---|---|
@@ -217,87 +219,75 @@ every corner, so this bench does not show the split that such a chain would leav
 
 The mismatch bench holds the critical read path with the kit's mismatch models and writes and reads both values
 in the critical cell, at TM = 00 and at TM = 01. Each sample's split is the lesser of the reads of 0 and of 1,
-taken at SE. The figures come from the 40 samples at tt of the CI run of commit "Merge branch 'closing'"
-(the mismatch row of `signoff run`, fixed seeds), and the histogram from plots/split_histogram.py, which read
-that run's sample folders.
+taken at SE. The word line has fallen before SE in every sample at every corner, so the split is frozen by the
+close. The figures come from the 40 samples at tt of the CI run of commit bae663a (the mismatch row of
+`signoff run`, fixed seeds), and the histogram from plots/split_histogram.py, which read that run's sample
+folders.
 
 | Setting | Samples | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
-| TM = 01 | 40 | 922 | 1204 | 103.9 | 1418 |
-| TM = 00 | 40 | 233 | 369 | 55.5 | 494 |
+| TM = 01 | 40 | 660 | 738 | 41.1 | 859 |
+| TM = 00 | 40 | 74 | 120 | 29.4 | 205 |
 
 ![Split at SE at TM = 00 and TM = 01, 40 mismatch samples at tt](split_histogram.png)
 
 The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The same CI run
-gave 922 mV at tt, 905 at ss, 872 at ff, 900 at sf and 704 mV at fs, the worst.
-No sample failed a read or a write at either setting.
+gave 660 mV at tt, 603 at ss, 443 at ff, the worst, 668 at sf and 507 mV at fs. No sample failed a read or a
+write at TM = 01, and one sample at ff read wrong at TM = 00.
 
-The sense amplifier has no trim. One more sense amplifier in the same bench sees a split that ramps from -60 to
-+60 mV while SE fires once a ns, and the split at which it first reads 1 is its offset, resolved to 6.7 mV. In
-the CI run of commit "Merge branch 'closing'" the 40 samples give a sigma of 16.0 mV at tt, 16.9 at ss, 15.5 at ff, 15.0 at sf
-and 14.9 mV at fs. SE is low for only 0.65 ns between firings there, so the latch keeps a lean of about 11 mV
-towards its last decision, which the figure carries.
+The sense amplifier takes the bitlines on its input gates (1.0/0.3 input and cross-coupled pairs), its outputs
+are precharged high while SE is low, and it has no trim. One more sense amplifier in the same bench sees a split
+that ramps while SE fires, and the split at which it first reads 1 is its offset. In the CI run of commit
+bae663a, where that ramp ran from -60 to +60 mV with SE low for 0.55 ns between firings, the samples gave a sigma
+of 26.3 mV at tt with a mean of +10.8 mV; 5 samples of 200 found no offset within the ramp, and at ss
+the mean leaned +47 mV, which the short precharge between firings explains. The bench now fires every
+2 ns over -90 to +90 mV, so that the precharge clears each decision; its figures come with the next CI run. A
+deck that fired SE every 4 ns gave a sigma of 20.8 mV from 40 samples at tt on the extracted amplifier.
 
 ## Read stability
 
 Read SNM is taken at 1.6 V at every corner, without mismatch, from two copies of the bitcell at read bias, each
 with one storage node forced along Seevinck's rotated axes. The figures and curves come from `make plots` on
-this tree (snm bench on the bitcell's schematic). The specification asks for at least 150 mV.
+this tree (snm bench on the bitcell's schematic, access 0.42/0.60). The specification asks for at least 150 mV.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read SNM at 1.6 V (mV) | 426.2 | 447.8 | 417.7 | 365.6 | 469.3 |
+| read SNM at 1.6 V (mV) | 490.5 | 499.1 | 481.4 | 442.6 | 520.3 |
 
 ![Read butterfly curves at 1.6 V at the five corners](butterfly.png)
 
 ## Power
 
 Read energy is the supply energy over a read whose Q toggles every bit, averaged over seven such reads of the
-macro bench, VDD and VDDA together. The VDDA share is under 0.001 pJ, since no cell flips on a read. The table
-comes from the same `make margin` runs as the margin table, so each corner is at its own supply.
+macro bench, VDD and VDDA together. The VDDA share is under 0.001 pJ, since no cell flips on a read. The CI run
+of commit bae663a gave these at TM = 01, each corner at its own supply:
 
-| Corner | TM = 00 (pJ) | TM = 01 (pJ) | TM = 10 (pJ) | TM = 11 (pJ) |
-|---|---|---|---|---|
-| tt | 5.80 | 6.42 | 6.74 | 6.92 |
-| ss | 4.45 | 4.98 | 5.19 | 5.30 |
-| ff | 6.72 | 7.45 | 7.91 | 8.14 |
-| sf | 4.57 | 5.04 | 5.29 | 5.41 |
-| fs | 4.50 | 4.94 | 5.23 | 5.36 |
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| read energy (pJ) | 4.46 | 3.41 | 5.09 | 3.53 | 3.45 |
 
-The specification's limit is 3.5 pJ at tt and TM = 01, which the macro does not meet (signoff/pending,
-read_energy). Each read still swings a bitline by more than 1.4 V, and SE, word-line-off and the SE driver's
-latch node are charged every read. The energy bench splits a toggling read at tt by block group (README, the
-energy bench on this tree, 6.42 pJ in all):
+The specification's limit is 3.5 pJ at tt, which the macro does not meet (signoff/pending, read_energy). The
+energy bench splits a toggling read at tt by net into the lines of the plan's budget (README, `make energy` on
+this tree, 4.456 pJ in all). The sense amplifiers (0.88 pJ against 0.45) and control (0.90 against 0.50) hold
+most of what is left above the budget.
 
-| Block group | pJ |
-|---|---|
-| control | 0.891 |
-| io | 0.279 |
-| decoder | 0.473 |
-| array (VDDA) | 0.000 |
-| 16 columns | 1.352 |
-| 16 sense amplifiers | 0.834 |
-| 16 output latches | 0.564 |
-| replica (VDD and VDDA) | 0.445 |
-| se_driver | 1.582 |
-
-Standby array leakage at ff and 85 C is 31.6 nA, the array and 16 columns in a transient at 1.95 V (CI run of
-commit "Merge branch 'closing'").
+Standby array leakage at ff and 85 C is 22.3 nA, the array and 16 columns in a transient at 1.95 V (CI run of
+commit bae663a).
 
 ## Drawn blocks
 
 The sense amplifier, the replica column and the SE driver are drawn in Magic from the kit's device generators,
 one Tcl script each under layout/, and `make layout` builds their GDS. Each has its own configuration of kind
 analog (signoff/sense_amp.toml, replica.toml and se_driver.toml), with DRC, LVS, capacitance extraction and a
-row on the block alone, and the macro's configuration simulates their extracted netlists. The CI run of
-commit "Merge branch 'closing'" ended SIGNOFF PASS for sense_amp, replica and se_driver. The plots come from
-`make layout-plot` on that commit.
+row on the block alone, and the macro's configuration simulates their extracted netlists. Every drawn block
+passes DRC and LVS in the CI run of commit bae663a; the replica's and the SE driver's own timing guards are
+missed there and stand in signoff/pending. The plots come from `make layout-plot` on this tree.
 
 | Block | Size (um) | Contents |
 |---|---|---|
-| sense_amp | 6.00 x 12.43 | latch pairs on one diffusion with a dummy at each end, pfet isolation, footer on SE, SE-gated outputs |
-| replica | 19.87 x 64.00 | 4 replica and 12 dummy cells at the array's 3.0 by 4.0 um pitch, RBL precharge, TM switches and load units |
-| se_driver | 34.73 x 9.88 | detector with its footer, DET latch and driver, word-line-off NOR, SE NOR and buffer |
+| sense_amp | 6.00 x 7.31 | input and cross-coupled pairs on one diffusion with a dummy at each end, precharge pfets on the outputs and sense nodes, footer on SE |
+| replica | 16.03 x 64.00 | 2 replica and 14 dummy cells at the array's 3.0 by 4.0 um pitch, RBL precharge, TM switches and load units |
+| se_driver | 15.66 x 9.01 | detector with its footer, DET latch and driver, SE NOR and buffer |
 
 ![sense_amp layout](sense_amp_layout.png)
 
@@ -310,7 +300,8 @@ commit "Merge branch 'closing'" ended SIGNOFF PASS for sense_amp, replica and se
 model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split, which the
 sequencer's bench runs around. Its access is clk_wl_ns + wl_se_tmN_ns + se_q_ns, and its split is cell_ua x
 wl_se_tmN_ns / bitline_ff. The table gives its parameters from model/params_CORNER.txt, written by `make
-model-params` on commit 4092ddb. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
+model-params` on commit 4092ddb, before the read path was redesigned; they were not rebuilt on this tree, and
+the sequencer's bench runs on them. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
 runs at each corner, with the sense amplifier, replica and SE driver extracted and the other blocks on their
 schematics. It types in offset_sigma_mv, cycle_ns and the input timing from the runs that
 benches/model_typed.toml names, and the input timing equals the setup and hold table above.
@@ -328,11 +319,9 @@ benches/model_typed.toml names, and the input timing equals the setup and hold t
 | offset_sigma_mv | 16.0 | 16.9 | 15.5 | 15.0 | 14.9 |
 | cycle_ns | 2.943 | 4.509 | 2.190 | 3.596 | 3.663 |
 
-The model's access at TM = 01 agrees with a read of the critical path on transistors within 0.06 % at every
-corner (model row of the CI run of commit "Merge branch 'closing'"), against the specification's 15 %. Against the whole macro's
-access in the access table above, the model reads 1.1 to 3.4 % early (1.680 against 1.726 ns at tt). The macro
-bench takes the last of 16 Q bits over seven reads, and the model's transistor read times one bit of the
-critical path.
+The model row of the CI run of commit bae663a rebuilds the timed parameters at each corner from block runs of
+this tree; its access at TM = 01 then agrees with a read of the critical path on transistors within 1.51 % at
+every corner (1.998 against 1.976 ns at tt), against the specification's 15 %.
 
 ## Views
 
@@ -347,18 +336,18 @@ critical path.
 
 ## Open items
 
-The rows below are not met and stand in signoff/pending with their reasons: the read energy (6.41 pJ against 3.5
-pJ), the least split at TM = 00 (382 mV at tt against the 60 to 120 mV window that the stress setting aims at),
-the detector-to-DET and word-line-off delays against their targets, and the replica block's own fall guard at ss
-and 85 C.
+The rows below are not met and stand in signoff/pending with their reasons: the read energy (4.46 pJ against 3.5
+pJ), the replica block's own fall guard at ss and 85 C and the SE driver's own guard at ss, the bitline swing at
+TM = 01 (0.80 V against the plan's 0.6 V), the SE net (about 125 fF against 90 fF), and the plan's targets for
+the detector-to-DET, word-line-off and SE delays.
 
 ## Figures
 
 | Figure | Run | Netlist |
 |---|---|---|
-| margin.png | `make margin` on this tree (macro bench, 20 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
-| replica_chain.png | `make chain` on this tree (chain bench, 5 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
-| split_histogram.png | plots/split_histogram.py on the CI run's 40 mismatch samples at tt, named above | schematic, with the sense amplifier, replica and SE driver extracted |
+| margin.png | `make margin` on commit "Merge branch 'closing'", before the redesign (macro bench, 20 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
+| replica_chain.png | `make chain` on commit "Merge branch 'closing'", before the redesign (chain bench, 5 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
+| split_histogram.png | plots/split_histogram.py on the 40 mismatch samples at tt of the CI run of commit bae663a | schematic, with the sense amplifier, replica and SE driver extracted |
 | butterfly.png | `make plots` on this tree (snm bench at 1.6 V, 5 runs) | schematic of the bitcell |
 | sense_amp_layout.png, replica_layout.png, se_driver_layout.png | `make layout-plot` on this tree | drawn layout |
 
