@@ -140,7 +140,7 @@ MARGIN := build/margin
 CHAIN := build/chain
 PLOTS := build/plots
 
-.PHONY: margin margin-table chain plots
+.PHONY: margin margin-table chain chain-table plots
 
 # the macro at each TM setting and corner, four runs a corner
 # Each corner runs at its own supply, given with --at, so that the macro's 1.45 V stretch row, which the
@@ -170,18 +170,22 @@ margin: layout
 margin-table:
 	$(PYTHON_PLOT) plots/margin.py $(MARGIN)/logs $(MARGIN)/table.md doc/margin.png
 
-# the replica's SE against a fixed inverter chain at every corner
+# the replica against a fixed inverter chain from the replica word line, each timing its own copy of the
+# read path, 40 mismatch samples at every corner (about 200 CPU minutes)
+# Two runs at a time, since each holds both paths and the machine's other work shares the cores.
 chain: layout
 	rm -rf $(CHAIN)
-	mkdir -p $(CHAIN)/logs
-	-$(SIGNOFF) sim signoff/blanktrack.toml chain --corner tt,ss,ff,sf,fs -j $(SIM_JOBS) --out $(CHAIN)/sim \
+	mkdir -p $(CHAIN)
+	-/usr/bin/time -f '%U s user, %S s system' -o $(CHAIN)/cpu.txt \
+		$(SIGNOFF) sim signoff/blanktrack.toml chain --corner tt,ss,ff,sf,fs --samples 40 -j 2 --out $(CHAIN)/sim \
 		> $(CHAIN)/sim.log 2>&1
 	-@grep -v '^Not a sign-off' $(CHAIN)/sim.log
-	@for corner in $(CORNERS); do \
-		cp $(CHAIN)/sim/spec/chain/$$corner/run.log $(CHAIN)/logs/chain.$$corner.run.log 2>/dev/null || \
-			echo "no run log for $$corner"; \
-	done
-	$(PYTHON_PLOT) plots/replica_chain.py $(CHAIN)/logs $(CHAIN)/table.md doc/replica_chain.png
+	@cat $(CHAIN)/cpu.txt
+	$(MAKE) chain-table
+
+# the table and plot again from the samples of the last make chain
+chain-table:
+	$(PYTHON_PLOT) plots/replica_chain.py $(CHAIN)/sim/spec/chain $(CHAIN)/table.md doc/replica_chain.png
 
 # read butterfly at 1.6 V at every corner, and the split histogram of the 40 mismatch samples at tt
 # The histogram reads an existing mismatch run (about 20 CPU minutes), which MISMATCH_RUN names;
