@@ -1,81 +1,154 @@
-"""Table and plot of the chain bench: the replica's SE against a fixed inverter chain at each corner."""
+"""Table and plot of the chain bench: the least split of the mismatch samples at each corner, with the
+replica timing one copy of the read path and a fixed inverter chain the other."""
 
 import argparse
+import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runs import CORNERS, RunError, figures, markdown  # noqa: E402
+from runs import CORNERS, RunError, figures, markdown, run_folder  # noqa: E402
 
-FIGURES = ["se_ps", "chain_ps", "split_replica_mv", "split_chain_mv", "wl_close_ps", "failures"]
-
-
-def log_name(corner):
-    return f"chain.{corner}.run.log"
-
-
-def results(folder):
-    return {corner: figures(Path(folder) / log_name(corner), FIGURES) for corner in CORNERS}
+PATHS = {"replica": "replica", "chain": "inverter chain"}
+FIGURES = [f"{name}_{path}{unit}" for path in PATHS
+           for name, unit in (("split", "_mv"), ("se", "_ps"), ("wl_after_se", "_ps"), ("failures", ""))]
+LIMIT_MV = 120
+SPREAD_LIMIT = 2.0
 
 
-def table(found):
-    header = ["Corner", "SE (ps)", "chain (ps)", "chain - SE (ps)", "split at SE (mV)", "split at chain (mV)",
-              "word line closed (ps)", "failures"]
+def samples(bench_folder, corner, count):
+    """The chain bench's figures of each of count samples at a corner, from their run logs."""
+    found = []
+    for number in range(1, count + 1):
+        found.append(figures(run_folder(bench_folder, f"{corner}_sample_{number}") / "run.log", FIGURES))
+    return found
+
+
+def least(runs, path):
+    """The least split of a path over the samples, and the sample (from 1) that gives it."""
+    splits = [run[f"split_{path}_mv"] for run in runs]
+    value = min(splits)
+    return value, splits.index(value) + 1
+
+
+def summary(by_corner):
+    """For each corner and path: least split and its sample, mean SE, latest word-line fall and failures."""
+    result = {}
+    for corner, runs in by_corner.items():
+        result[corner] = {}
+        for path in PATHS:
+            split, sample = least(runs, path)
+            result[corner][path] = {
+                "split_mv": split,
+                "sample": sample,
+                "se_ps": statistics.mean(run[f"se_{path}_ps"] for run in runs),
+                "wl_after_se_ps": max(run[f"wl_after_se_{path}_ps"] for run in runs),
+                "failures": sum(run[f"failures_{path}"] for run in runs),
+            }
+    return result
+
+
+def spread(result, path):
+    """Greatest over least of a path's least splits across the corners."""
+    splits = [result[corner][path]["split_mv"] for corner in result]
+    if min(splits) <= 0:
+        return float("inf")
+    return max(splits) / min(splits)
+
+
+def table(result, count):
+    header = ["Corner"]
+    for path, name in PATHS.items():
+        header += [f"least split, {name} (mV)", f"SE, {name} (ps)"]
+    header += ["chain SE - replica SE (ps)", "latest word-line fall after SE (ps)", "failures (replica, chain)"]
     rows = []
-    for corner in CORNERS:
-        run = found[corner]
-        rows.append([corner, f"{run['se_ps']:.0f}", f"{run['chain_ps']:.0f}", f"{run['chain_ps'] - run['se_ps']:+.0f}",
-                     f"{run['split_replica_mv']:.0f}", f"{run['split_chain_mv']:.0f}", f"{run['wl_close_ps']:.0f}",
-                     f"{run['failures']:.0f}"])
-    return markdown(header, rows)
+    for corner, paths in result.items():
+        row = [corner]
+        for path in PATHS:
+            row += [f"{paths[path]['split_mv']:.0f} (sample {paths[path]['sample']})", f"{paths[path]['se_ps']:.0f}"]
+        row += [f"{paths['chain']['se_ps'] - paths['replica']['se_ps']:+.0f}",
+                f"{max(paths[path]['wl_after_se_ps'] for path in PATHS):+.0f}",
+                f"{paths['replica']['failures']:.0f}, {paths['chain']['failures']:.0f}"]
+        rows.append(row)
+    text = markdown(header, rows)
+    spreads = ", ".join(f"{name} {spread(result, path):.2f}" for path, name in PATHS.items())
+    return text + f"\nSE is the mean over {count} samples, from the CLK pin on the TM = 01 read of 0. " \
+                  f"Greatest over least of the least splits across the corners: {spreads}.\n"
 
 
-def plot(found, path):
+def verdicts(result):
+    lines = []
+    for path, name in PATHS.items():
+        ratio = spread(result, path)
+        within = "within" if ratio <= SPREAD_LIMIT else "not within"
+        lines.append(f"{name}: least splits from {min(result[corner][path]['split_mv'] for corner in result):.0f} "
+                     f"to {max(result[corner][path]['split_mv'] for corner in result):.0f} mV, "
+                     f"a ratio of {ratio:.2f}, {within} a factor of {SPREAD_LIMIT:g}")
+    return lines
+
+
+def plot(by_corner, result, path):
     import chart
 
-    figure = chart.Chart(760, 330)
-    positions = list(range(len(CORNERS)))
-    x_range = (-0.6, len(CORNERS) - 0.4)
+    figure = chart.Chart(840, 340)
+    positions = list(range(len(result)))
+    corners = list(result)
+    x_range = (-0.6, len(corners) - 0.4)
+    offsets = {"replica": -0.17, "chain": 0.17}
+    colours = {"replica": chart.COLOURS[0], "chain": chart.COLOURS[1]}
 
-    chain = [found[corner]["chain_ps"] - found[corner]["se_ps"] for corner in CORNERS]
-    closed = [found[corner]["wl_close_ps"] - found[corner]["se_ps"] for corner in CORNERS]
-    low, high = chart.span(chain + closed + [0.0], margin=0.1)
-    timing = figure.panel((80, 60, 360, 290), x_range, (low, high + 0.45 * (high - low)), "corner",
-                          "time from SE (ps)", "Chain and word line against SE", x_ticks=positions,
-                          x_tick_labels=CORNERS)
-    for index in positions:
-        timing.bar(index - 0.35, index, chain[index], chart.COLOURS[1])
-        timing.bar(index, index + 0.35, closed[index], chart.COLOURS[2])
-    timing.hline(0.0, chart.COLOURS[0], dashed=False)
-    timing.legend([("replica SE", chart.COLOURS[0], "line"), ("inverter chain", chart.COLOURS[1], "box"),
-                   ("far-end word line closed", chart.COLOURS[2], "box")])
+    splits = [run[f"split_{name}_mv"] for runs in by_corner.values() for run in runs for name in PATHS]
+    low, high = chart.span(splits + [LIMIT_MV, 0.0], margin=0.05, floor=0.0)
+    top = high + 0.3 * (high - low)
+    panel = figure.panel((100, 60, 430, 290), x_range, (low, top), "corner", "split at SE (mV)",
+                         f"Split at TM = 01, {len(by_corner[corners[0]])} samples a corner",
+                         x_ticks=positions, x_tick_labels=corners)
+    for index, corner in enumerate(corners):
+        for name in PATHS:
+            x = index + offsets[name]
+            for run in by_corner[corner]:
+                panel.marker(x, run[f"split_{name}_mv"], colours[name], size=2.0, hollow=True)
+            panel.line([x - 0.13, x + 0.13], [result[corner][name]["split_mv"]] * 2, colours[name], width=2.5)
+    panel.hline(LIMIT_MV)
+    panel.note(0.98, (LIMIT_MV - low) / (top - low) + 0.01, f"{LIMIT_MV} mV", halign="right", valign="bottom")
+    panel.legend([(f"{PATHS[name]}, a bar at the least", colours[name], "cross") for name in PATHS])
 
-    splits = [found[corner][name] for corner in CORNERS for name in ("split_replica_mv", "split_chain_mv")]
-    panel = figure.panel((450, 60, 730, 290), x_range, chart.span(splits + [0.0], margin=0.1, floor=0.0),
-                         "corner", "split, BLB - BL (mV)", "Split at each firing", x_ticks=positions,
-                         x_tick_labels=CORNERS)
-    for index, corner in enumerate(CORNERS):
-        panel.bar(index - 0.35, index, found[corner]["split_replica_mv"], chart.COLOURS[0])
-        panel.bar(index, index + 0.35, found[corner]["split_chain_mv"], chart.COLOURS[1])
-    figure.save(path, "generated by plots/replica_chain.py from the make chain runs of the chain bench")
+    lead = [run["se_chain_ps"] - run["se_replica_ps"] for runs in by_corner.values() for run in runs]
+    low, high = chart.span(lead + [0.0], margin=0.1)
+    timing = figure.panel((530, 60, 810, 290), x_range, (low, high + 0.3 * (high - low)), "corner",
+                          "chain SE - replica SE (ps)", "Chain against the replica", x_ticks=positions,
+                          x_tick_labels=corners)
+    for index, corner in enumerate(corners):
+        for run in by_corner[corner]:
+            timing.marker(index, run["se_chain_ps"] - run["se_replica_ps"], colours["chain"], size=2.0, hollow=True)
+    timing.hline(0.0, colours["replica"], dashed=False)
+    timing.legend([("replica SE", colours["replica"], "line"), ("chain SE, each sample", colours["chain"], "cross")])
+    figure.save(path, "generated by plots/replica_chain.py from the make chain samples of the chain bench")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("logs")
+    parser.add_argument("bench_folder", help="the chain bench's folder of a signoff sim run, holding one folder a sample")
     parser.add_argument("table")
     parser.add_argument("png")
-    args = parser.parse_args()
+    parser.add_argument("--samples", type=int, default=40)
+    args = parser.parse_args(argv)
 
     try:
-        found = results(args.logs)
+        by_corner = {corner: samples(args.bench_folder, corner, args.samples) for corner in CORNERS}
     except RunError as error:
         print(f"replica_chain: {error}", file=sys.stderr)
         return 1
-    text = table(found)
+    result = summary(by_corner)
+    for corner in CORNERS:
+        print(f"{corner}: least split of {args.samples} samples at TM = 01, "
+              f"replica {result[corner]['replica']['split_mv']:.1f} mV, chain {result[corner]['chain']['split_mv']:.1f} mV")
+    for line in verdicts(result):
+        print(line)
+    text = table(result, args.samples)
     Path(args.table).write_text(text)
     print(text, end="")
-    plot(found, args.png)
+    plot(by_corner, result, args.png)
     return 0
 
 

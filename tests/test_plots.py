@@ -14,8 +14,8 @@ import split_histogram  # noqa: E402
 
 
 def test_figures_from_measure_lines_with_trigger_and_target():
-    found = runs.figures(CASES / "chain_run.log", ["se_ps", "chain_ps", "split_chain_mv"])
-    assert found == {"se_ps": 1339.63, "chain_ps": 1421.10, "split_chain_mv": 1469.62}
+    found = runs.figures(CASES / "chain_run.log", ["se_replica_ps", "se_chain_ps", "split_chain_mv"])
+    assert found == {"se_replica_ps": 1572.14, "se_chain_ps": 1566.29, "split_chain_mv": 811.65}
 
 
 def test_figures_leave_out_a_missing_optional_name():
@@ -26,13 +26,13 @@ def test_figures_leave_out_a_missing_optional_name():
 @pytest.mark.parametrize("name, message", [
     ("macro_post_garbled.log", "errors reads 'none'"),
     ("macro_post_twice.log", "errors is given twice"),
-    ("chain_failed_measure.log", "chain_ps reads 'failed'"),
+    ("chain_failed_measure.log", "split_chain_mv reads 'failed'"),
     ("run_missing.log", "gives no errors"),
     ("no_such.log", "cannot read"),
 ])
 def test_garbled_or_missing_figures_fail(name, message):
     with pytest.raises(runs.RunError, match=message):
-        runs.figures(CASES / name, ["errors", "chain_ps"] if name.startswith("chain") else ["errors"])
+        runs.figures(CASES / name, ["errors", "split_chain_mv"] if name.startswith("chain") else ["errors"])
 
 
 def test_butterfly_table_columns():
@@ -103,14 +103,91 @@ def test_margin_result_from_a_missing_log_fails(tmp_path):
         margin.result(tmp_path, "tt", "00")
 
 
-def test_chain_results_need_every_corner(tmp_path):
-    for corner in runs.CORNERS[:-1]:
-        shutil.copy(CASES / "chain_run.log", tmp_path / replica_chain.log_name(corner))
+# (replica, chain) splits in mV of three samples at each corner; each path's least comes first at some
+# corners and last or in the middle at others
+CHAIN_SPLITS = {
+    "tt": [(700, 710), (650, 720), (690, 705)],
+    "ss": [(600, 400), (640, 500), (620, 450)],
+    "ff": [(720, 1300), (710, 1250), (730, 1200)],
+    "sf": [(700, 650), (680, 640), (660, 660)],
+    "fs": [(560, 700), (590, 690), (570, 720)],
+}
+
+
+def chain_logs(folder, splits=CHAIN_SPLITS):
+    for corner, pairs in splits.items():
+        for number, (replica, chain) in enumerate(pairs, start=1):
+            run = folder / f"{corner}_sample_{number}"
+            run.mkdir()
+            failures = 1 if (corner, number) == ("ss", 2) else 0
+            values = {
+                "split_replica_mv": replica, "split_chain_mv": chain,
+                "se_replica_ps": 1480 + 10 * number, "se_chain_ps": 1510 + 10 * number,
+                "wl_after_se_replica_ps": (-140, -130, -150)[number - 1],
+                "wl_after_se_chain_ps": (-125, -120, -135)[number - 1],
+                "failures_replica": 0, "failures_chain": failures,
+            }
+            (run / "run.log").write_text("".join(f"{name:<20}= {value:.5e}\n" for name, value in values.items()))
+
+
+def chain_result(folder, count=3):
+    return replica_chain.summary({corner: replica_chain.samples(folder, corner, count) for corner in runs.CORNERS})
+
+
+def test_chain_least_split_of_each_path_and_its_sample(tmp_path):
+    chain_logs(tmp_path)
+    result = chain_result(tmp_path)
+    picks = {corner: (paths["replica"]["split_mv"], paths["replica"]["sample"],
+                      paths["chain"]["split_mv"], paths["chain"]["sample"]) for corner, paths in result.items()}
+    assert picks == {
+        "tt": (650, 2, 705, 3),
+        "ss": (600, 1, 400, 1),
+        "ff": (710, 2, 1200, 3),
+        "sf": (660, 3, 640, 2),
+        "fs": (560, 1, 690, 2),
+    }
+    lines = replica_chain.table(result, 3).splitlines()
+    assert lines[2] == "| tt | 650 (sample 2) | 1500 | 705 (sample 3) | 1530 | +30 | -120 | 0, 0 |"
+    assert lines[3] == "| ss | 600 (sample 1) | 1500 | 400 (sample 1) | 1530 | +30 | -120 | 0, 1 |"
+
+
+def test_chain_spread_across_corners():
+    result = {corner: {"replica": {"split_mv": replica}, "chain": {"split_mv": chain}}
+              for corner, (replica, chain) in zip(runs.CORNERS, [(650, 705), (600, 400), (710, 1200), (660, 640), (560, 690)])}
+    assert replica_chain.spread(result, "replica") == pytest.approx(710 / 560)
+    assert replica_chain.spread(result, "chain") == pytest.approx(3.0)
+    replica, chain = replica_chain.verdicts(result)
+    assert replica.endswith("a ratio of 1.27, within a factor of 2")
+    assert chain.endswith("a ratio of 3.00, not within a factor of 2")
+    result["ss"]["replica"]["split_mv"] = 1300
+    assert replica_chain.spread(result, "replica") == pytest.approx(1300 / 560)
+    result["fs"]["chain"]["split_mv"] = -5
+    assert replica_chain.spread(result, "chain") == float("inf")
+
+
+def test_chain_samples_missing_or_garbled_fail(tmp_path):
+    chain_logs(tmp_path)
+    with pytest.raises(runs.RunError, match="0 run folders for tt_sample_4"):
+        replica_chain.samples(tmp_path, "tt", 4)
+    (tmp_path / "ff_sample_2" / "run.log").unlink()
     with pytest.raises(runs.RunError, match="cannot read"):
-        replica_chain.results(tmp_path)
-    shutil.copy(CASES / "chain_run.log", tmp_path / replica_chain.log_name(runs.CORNERS[-1]))
-    lines = replica_chain.table(replica_chain.results(tmp_path)).splitlines()
-    assert lines[2] == "| tt | 1340 | 1421 | +81 | 1457 | 1470 | 1236 | 0 |"
+        replica_chain.samples(tmp_path, "ff", 3)
+    log = tmp_path / "sf_sample_3" / "run.log"
+    log.write_text(log.read_text().replace("split_chain_mv      = 6.60000e+02", "split_chain_mv      = failed"))
+    with pytest.raises(runs.RunError, match="split_chain_mv reads 'failed'"):
+        replica_chain.samples(tmp_path, "sf", 3)
+    log = tmp_path / "fs_sample_1" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("wl_after_se_chain")))
+    with pytest.raises(runs.RunError, match="gives no wl_after_se_chain_ps"):
+        replica_chain.samples(tmp_path, "fs", 3)
+
+
+def test_chain_main_fails_on_a_missing_corner(tmp_path, capsys):
+    chain_logs(tmp_path, {corner: pairs for corner, pairs in CHAIN_SPLITS.items() if corner != "fs"})
+    assert replica_chain.main([str(tmp_path), str(tmp_path / "table.md"), str(tmp_path / "chain.png"),
+                                    "--samples", "3"]) == 1
+    assert "0 run folders for fs_sample_1" in capsys.readouterr().err
+    assert not (tmp_path / "table.md").exists()
 
 
 def test_split_samples_need_every_sample(tmp_path):
