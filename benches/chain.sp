@@ -137,8 +137,8 @@ xchain chain_clk chain_cen chain_wen chain_a0 chain_a1 chain_a2 chain_a3 chain_t
 .meas tran se_chain trig v(chain_clk) val={vdd/2} rise=3 targ v(xchain.se) val={vdd/2} rise=2
 .meas tran se_replica_ps param='1e12*se_replica'
 .meas tran se_chain_ps param='1e12*se_chain'
-.meas tran rbl_replica trig v(rwl) val={vdd/2} rise=3 targ v(rbl) val={vdd/2} fall=3
-.meas tran rbl_chain trig v(xchain.rwl) val={vdd/2} rise=3 targ v(xchain.rbl) val={vdd/2} fall=3
+.meas tran rbl_replica trig v(rwl) val={vdd/2} rise=1 td=17n targ v(rbl) val={vdd/2} fall=1 td=17n
+.meas tran rbl_chain trig v(xchain.rwl) val={vdd/2} rise=1 td=17n targ v(xchain.rbl) val={vdd/2} fall=1 td=17n
 .meas tran rbl_replica_ps param='1e12*rbl_replica'
 .meas tran rbl_chain_ps param='1e12*rbl_chain'
 

@@ -116,7 +116,7 @@ def plot(by_corner, result, path):
     lead = [run["se_chain_ps"] - run["se_replica_ps"] for runs in by_corner.values() for run in runs]
     low, high = chart.span(lead + [0.0], margin=0.1)
     timing = figure.panel((530, 60, 810, 290), x_range, (low, high + 0.3 * (high - low)), "corner",
-                          "chain SE - replica SE (ps)", "Chain against the replica", x_ticks=positions,
+                          "chain - replica (ps)", "Chain SE against the replica's", x_ticks=positions,
                           x_tick_labels=corners)
     for index, corner in enumerate(corners):
         for run in by_corner[corner]:
