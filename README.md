@@ -155,7 +155,7 @@ make layout      # the drawn blocks' GDS under build/layout, and make layout-plo
 make sizing-point # the read path's operating point, sizing/oppoint.txt, for sizing/replica.py
 make crossings   # each block's shortest bench at ss and ff, 85 C, 1.6 V (about 6 minutes on two cores)
 make margin      # the macro at each TM setting and corner, the margin table and doc/margin.png (20 runs, four at a time)
-make chain       # the replica's SE against a fixed inverter chain at every corner, doc/replica_chain.png (under a minute)
+make chain       # the replica against a fixed inverter chain, 40 mismatch samples at every corner, doc/replica_chain.png (216 CPU minutes, two runs at a time)
 make mismatch-tt # the 40 mismatch samples at tt that make plots reads (about 20 CPU minutes)
 make plots       # read butterfly curves at 1.6 V and the split histogram at tt, doc/butterfly.png and doc/split_histogram.png
 make model-params # the model's parameter table model/params_CORNER.txt at each corner (about 3.5 CPU minutes)
@@ -306,7 +306,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | oppoint | the read path at its operating point: read stack, replica cell, detector, a switch pair, decoder drive, capacitance probes | the figures of sizing/oppoint.txt | none (`make sizing-point`, 5 runs) | about 10 s |
 | sense_amp, se_driver, rbl_fall | each drawn block alone, in its own configuration, extracted | decide_ps, se_ps, fall_ps_tm01 and step_min_ps, and their error counts | 3 corners at -20, 27 and 85 C each | under 1 min |
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
-| chain | the critical read path of the mismatch bench and an inverter chain of 31 sky130_fd_sc_hd__inv_1 from WLEN, one read of 0 at TM = 01 (7 ns) | se_ps, chain_ps, split_replica_mv, split_chain_mv, wl_close_ps, failures | none (`make chain`, 5 runs) | about 15 s |
+| chain | two copies of the critical read path of benches/read_path.inc on one stimulus, each with its own pin drivers: one timed by the replica as in the mismatch bench, one by 19 sky130_fd_sc_hd__inv_1 from its own replica word line into the SE driver's detector in place of the replica column; the mismatch bench's six cycles (41.2 ns), with trtol = 1 | split_replica_mv, split_chain_mv (TM = 01), se_replica_ps, se_chain_ps, rbl_replica_ps, rbl_chain_ps, wl_after_se_replica_ps, wl_after_se_chain_ps, bitline_min_replica_v, bitline_min_chain_v, failures_replica, failures_chain | none (`make chain`, 40 samples at 5 corners) | about 65 s |
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
 | model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
@@ -322,6 +322,14 @@ keeps the gates that the whole macro hangs on it (doc/failures.md, "CI over its 
 The macro and mismatch benches limit the time step to 50 ps. With a 10 ps limit they took about three times
 as long: the macro at tt read 1.480 ns against 1.511 ns with 50 ps and the same errors and read energy
 (5.302 and 5.304 pJ), and the mismatch bench at ss without mismatch split 1587.8 mV against 1586.3 mV.
+
+The chain bench keeps the 50 ps limit and sets ngspice's trtol to 1, because its inverter chain's edges were
+resolved poorly at the default of 7 (SE 89 ps late against a 5 ps limit at tt). On the tree of commit "Chain
+bench on the mismatch run" the mismatch bench at tt without mismatch splits 727.6 mV at TM = 01 and 98.9 mV at
+TM = 00 as committed, 803.0 and 187.1 mV with a 10 ps limit, and 797.9 and 179.7 mV with trtol = 1. The chain
+bench's own table, from `make chain` on that commit (40 fixed-seed samples at each of the five corners, the
+sense amplifier, replica and SE driver from their extracted layouts, 12,944 CPU seconds), is in
+doc/datasheet.md, "Replica against a fixed inverter chain", and make chain writes it to build/chain/table.md.
 
 The macro bench writes and reads rows 0, 5, 10 and 15 with every bit both ways, from inputs driven through
 sky130_fd_sc_hd__buf_2 cells, with each Q loaded by a sky130_fd_sc_hd__inv_1 and 5 fF. The inputs take the next

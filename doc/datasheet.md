@@ -188,31 +188,46 @@ its bench results on the model are described in doc/datasheet_logic.md.
 
 ## Replica against a fixed inverter chain
 
-The chain bench holds the critical read path (row 15, column 15, the replica and the timing, built from the
-macro's leaf cells) and one read of 0 at TM = 01. Beside it, a chain of 31 sky130_fd_sc_hd__inv_1 cells runs
-from WLEN, the control's word-line enable, with two more inverters as fanout on its last node. The stage count
-and the fanout were set at tt, on the tree before the closing chain's change, so that the chain fired within a
-stage (about 27 ps there) of SE; that change brought SE 32 ps earlier at tt, and the chain was kept. The chain
-keeps its own delay at every corner, while SE follows the replica cells. The bench prints both times after the
-CLK pin, the far-end word line's fall and the critical column's split (BLB - BL) at each firing. The figures
-come from `make chain` on this tree (commit "Merge branch 'closing'").
+The chain bench (benches/chain.sp) sets the replica against the fixed delay that it replaces. It holds two copies
+of the mismatch bench's critical read path, driven from one stimulus through their own pin drivers, and runs the
+mismatch bench's six cycles on both. The first copy is benches/read_path.inc exactly as the mismatch bench holds
+it, timed by the replica. In the second, a chain of 19 sky130_fd_sc_hd__inv_1 cells from that copy's replica word
+line drives the SE driver's detector in place of the replica column. The chain's DET then closes the critical row
+through its group's gate (header cut first, then the rows' pull-downs) and its SE fires the critical column's
+sense amplifier, through the same latch, DET driver and SE stages as the replica's. Both copies carry the same
+loads, and each device draws its own mismatch in every sample. The chain's length was set at tt without mismatch,
+where its SE fires 6 ps before the replica's at TM = 01 (1566 against 1572 ps after the CLK pin, `signoff sim` of
+the chain bench with `--samples 0` on the same commit).
 
-| Corner | SE (ps) | chain (ps) | chain - SE (ps) | split at SE (mV) | split at chain (mV) | word line closed (ps) |
-|---|---|---|---|---|---|---|
-| tt | 1308 | 1337 | +29 | 1284 | 1291 | 1197 |
-| ss | 2032 | 2146 | +113 | 1324 | 1332 | 1865 |
-| ff | 966 | 1027 | +61 | 1354 | 1368 | 873 |
-| sf | 1610 | 1677 | +68 | 1241 | 1249 | 1468 |
-| fs | 1650 | 1654 | +4 | 1101 | 1102 | 1523 |
+Each copy's split is the lesser of its TM = 01 reads of 0 and 1, taken at its own SE. The table comes from `make
+chain` on commit "Chain bench on the mismatch run": 40 fixed-seed samples at each of the five corners, 200 runs of
+the bench, which took 216 CPU minutes (12,944 s) two at a time. SE is the mean over the 40 samples, after the CLK
+pin on the TM = 01 read of 0.
 
-![SE against the inverter chain at each corner](replica_chain.png)
+| Corner | least split, replica (mV) | least split, chain (mV) | SE, replica (ps) | SE, chain (ps) | chain SE - replica SE (ps) |
+|---|---|---|---|---|---|
+| tt | 672 | 703 | 1572 | 1569 | -4 |
+| ss | 587 | 814 | 2408 | 2473 | +65 |
+| ff | 572 | 969 | 1156 | 1206 | +50 |
+| sf | 667 | 614 | 1995 | 1964 | -31 |
+| fs | 519 | 569 | 1924 | 1937 | +13 |
 
-Less the 29 ps it lags at tt, the chain fires 84 ps after SE at ss and 25 ps before it at fs, about half and a
-sixth of a TM step at those corners. The split at the two firings differs by no more than 14 mV, because the
-replica's word-line-off closes the word line 93 to 167 ps before SE at every corner, and the bitlines hold
-their split from then on, whichever of the two fires first. A chain would have to time the word line's close as
-well as SE to replace the replica, and at TM = 01 the bitline has fallen to between 0.31 and 0.64 V by then at
-every corner, so this bench does not show the split that such a chain would leave. Every read returned 0.
+![Split of every sample at each corner, and the chain's SE against the replica's](replica_chain.png)
+
+Across the corners the replica's least split runs from 519 to 672 mV, a ratio of 1.29, and the chain's from 569 to
+969 mV, a ratio of 1.70. Both stay within a factor of two, so this run does not show the chain leaving that range.
+The chain fires late at the cold corners (65 ps at ss, 50 ps at ff, 13 ps at fs) and early at sf (31 ps), where
+its least split is 53 mV under the replica's. At ff the late chain leaves 397 mV more least split than the
+replica. In every sample of both copies the far-end word line falls at least 117 ps before SE, so each split is
+frozen by the close, which the chain times as it times SE. No read or write failed in either copy. At TM = 01 both
+copies' least splits are over four times the specification's 120 mV, and the chain's errors of -31 to +65 ps move
+its least split by -8 to +69% against the replica's. No run compares the two at TM = 00.
+
+The bench runs ngspice with trtol = 1. With the default of 7 and the 50 ps step limit, a 15-stage trial chain's SE
+moved by 89 ps and the splits by up to 160 mV against a 5 ps limit at tt. With trtol = 1 that trial at tt, and the
+final chain at ss and ff, came within 9 ps and 19 mV of the 5 ps limit without mismatch. The mismatch bench keeps
+the default setting, and at tt without mismatch it splits 727.6 mV at TM = 01, where a copy of it with trtol = 1
+splits 797.9 mV and the replica copy here 797.2 mV.
 
 ## Bitline split and sense amplifier
 
@@ -358,7 +373,7 @@ and 85 C.
 | Figure | Run | Netlist |
 |---|---|---|
 | margin.png | `make margin` on this tree (macro bench, 20 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
-| replica_chain.png | `make chain` on this tree (chain bench, 5 runs) | schematic, with the sense amplifier, replica and SE driver extracted |
+| replica_chain.png | `make chain` on commit "Chain bench on the mismatch run" (chain bench, 40 samples at 5 corners) | schematic, with the sense amplifier, replica and SE driver extracted |
 | split_histogram.png | plots/split_histogram.py on the CI run's 40 mismatch samples at tt, named above | schematic, with the sense amplifier, replica and SE driver extracted |
 | butterfly.png | `make plots` on this tree (snm bench at 1.6 V, 5 runs) | schematic of the bitcell |
 | sense_amp_layout.png, replica_layout.png, se_driver_layout.png | `make layout-plot` on this tree | drawn layout |
