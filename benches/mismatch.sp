@@ -93,10 +93,10 @@ bdecision decision 0 v=v(saob_offset)-v(sao_offset)
 .meas tran se_width_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(se) val={vdd/2} fall=4
 .meas tran se_width_tm00_ps param='1e12*min(se_width_tm00_0, se_width_tm00_1)'
 .meas tran se_width_tm01_ps param='1e12*min(se_width_tm01_0, se_width_tm01_1)'
-.meas tran sense_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(sao15) val={vdd/2} fall=1
-.meas tran sense_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(sao15) val={vdd/2} fall=2
-.meas tran sense_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(saob15) val={vdd/2} fall=1
-.meas tran sense_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(saob15) val={vdd/2} fall=2
+.meas tran sense_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(saob15) val={vdd/2} fall=1
+.meas tran sense_tm01_0 trig v(se) val={vdd/2} rise=2 targ v(saob15) val={vdd/2} fall=2
+.meas tran sense_tm00_1 trig v(se) val={vdd/2} rise=3 targ v(sao15) val={vdd/2} fall=1
+.meas tran sense_tm01_1 trig v(se) val={vdd/2} rise=4 targ v(sao15) val={vdd/2} fall=2
 .meas tran sense_tm00_ps param='1e12*max(sense_tm00_0, sense_tm00_1)'
 .meas tran sense_tm01_ps param='1e12*max(sense_tm01_0, sense_tm01_1)'
 .meas tran latch_tm00_0 trig v(se) val={vdd/2} rise=1 targ v(q15) val={vdd/2} fall=1

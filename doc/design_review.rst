@@ -257,7 +257,9 @@ addressing bench at every corner.
      - The sizing function carries the word line's pulse piecewise and predicts the stress split, but its
        closed forms miss the drawn replica's fall and the latch by 15 to 25 %, over 100 mV near the window.
        So it sizes the switch, unit and k by their own rules and reads the rows' lead as drawn, set from
-       recorded mismatch runs at tt: the least of 40 is 74 mV at tt. The TM = 00 word-line peak is 1.08 V
+       recorded mismatch runs at tt: the least of 40 is 74 mV at tt at the bench's 50 ps step, but a copy with a
+       10 ps step limit splits 187 mV without mismatch against 98.9 mV, so the window stays in signoff/pending
+       (tm00_stress_split). The TM = 00 word-line peak is 1.08 V
        at tt, 1.01 V at ss, 0.67 V at ff, 1.06 V at sf and 1.03 V at fs (least of 40).
      - tests/test_sizing.py and tests/test_sizing_cells.py; mismatch bench split_tm00_mv and wl_peak_tm00_v
        at every corner

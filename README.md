@@ -65,7 +65,9 @@ is what the stress setting is for; no other sample failed a read at TM = 00. The
 layout with the flow's extracted parasitics, and the sequencer's bench runs on the real-number model
 (doc/datasheet_logic.md).
 
-The least split at TM = 00 at tt lies inside the 60 to 120 mV window that TM = 00 is meant to stress. The
+The least split at TM = 00 at tt reads 74 mV, inside the 60 to 120 mV window that TM = 00 is meant to stress,
+but only at the mismatch bench's 50 ps step: a copy with a 10 ps step limit splits 187 mV at TM = 00 at tt
+without mismatch against the bench's 98.9 mV (signoff/pending, tm00_stress_split). The
 lowest bitline of any read in the macro bench is 0.997 V at tt, a swing of 0.80 V against the plan's 0.6 V
 (signoff/pending, bitline_swing). The read energy splits into VDD and VDDA shares, and the VDDA share is under
 0.001 pJ, since no cell flips on a read.

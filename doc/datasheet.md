@@ -153,7 +153,8 @@ rows still run at the default.
 The table and plot below were made by `make margin` on the earlier tree of commit "Merge branch 'closing'",
 before the read path was redesigned, and were not rerun on this tree (20 macro runs, about 80 CPU minutes).
 On that tree every corner passed at every setting, TM = 00 included, because the stress split stood far above
-the sense amplifier's offset. On this tree the least of 40 mismatch samples at TM = 00 is 74 mV at tt and
+the sense amplifier's offset. On this tree, at the mismatch bench's 50 ps step, the least of 40 mismatch samples
+at TM = 00 is 74 mV at tt and
 -1 mV at ff, and one of 40 samples read wrong at TM = 00 at ff (mismatch bench, CI run of commit bae663a), so
 the stress setting now reaches the failures that it is meant to provoke.
 

@@ -446,3 +446,23 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   lead and the longer PREB wait), so the next edge comes before the cycle has ended.
 - Fix: none in the circuit; the macro and mismatch benches clock at 6 ns. The datasheet's cycle time is
   the bench's read_cycle_ns.
+
+## Chain bench's fast edges
+- Symptom: with ngspice's default trtol of 7 and the 50 ps step limit, a trial chain's SE came 89 ps late and
+  the splits moved by up to 160 mV against a 5 ps limit.
+- Cause: the inverter chain's fast edges are tracked too loosely at that setting.
+- Fix: the chain bench runs with trtol = 1, within 9 ps and 19 mV of the 5 ps limit at tt, ss and ff. Its RBL
+  measure also counts from the read's own edges, since one fs sample started with RBL at 0.80 V and slipped
+  an edge.
+
+## Stress split set on a coarse step
+- Symptom: without mismatch at tt the mismatch bench splits 98.9 mV at TM = 00 and 727.6 mV at TM = 01, where a
+  copy with a 10 ps step limit splits 187.1 and 803.0 mV, and one with trtol = 1 179.7 and 797.9 mV.
+- Cause: the bench steps at up to 50 ps, and the stress setting's word-line pulse lasts about 100 ps.
+- Fix: none yet. The rows' lead was set on the bench as it is, so the window is met only at its step; the
+  step and the lead are to be set again together (signoff/pending, tm00_stress_split).
+
+## Sense times of the mismatch bench after the polarity change
+- Symptom: sense_tm00_ps read 18256 ps at tt.
+- Cause: after SAO came to fall on a read of 1, the measures still took SAO on the reads of 0.
+- Fix: the reads of 0 time SAOB's fall and the reads of 1 SAO's. No row reads these figures.
