@@ -108,6 +108,17 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   full-swing outputs with their wiring cost about 55 fJ a column; control and the input latches were left at
   their sizes.
 
+- Attempt 6, the sense amplifier alone (a trial branch, not in the tree): a redrawing with the two outputs
+  meeting in the middle and SE on one metal1 line, and a 0.5 um footer, cut its SE load from 6.89 to 5.91 fF a
+  column and its energy from 60.0 to 57.6 fJ (sense_amp bench at tt, extracted), and the read from 4.437 to
+  4.358 pJ (`make energy` at tt), with every sense_amp row met at five corners and the offset sigma at 20.8 mV
+  (40 samples at tt). Screened on edited copies of the extracted netlist: without the inner precharge pair, or
+  with one equalizing pfet in its place, the amplifier kept its last decision through a whole offset ramp; a
+  0.42 um footer decided in 442 ps at ss and 85 C against the 400 ps row; output latch inputs removed failed
+  to set at ss and sf; 1.2/0.25 latch nfets cost more in junctions than they saved. With every wire removed
+  the bench still reads 46.9 fJ, most of it the channel charge of the 0.3 um2 pairs that hold the offset,
+  so the 28 fJ a column that the budget allows is out of reach at this offset.
+
 ## Offset sweep voided every sample at ss
 - Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
   ramp, and the failed measure voided the split and failure figures of each run with it.
