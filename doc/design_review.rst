@@ -213,7 +213,7 @@ its schematic.
      - function rows at every corner; the fs write corner with 40 mismatch samples (split row)
 
 Findings 24 to 28 were raised against the energy revision of the plan. The figures below come from the CI run
-of commit bae663a on a clean clone (the 40-sample mismatch runs, the macro, tm and snm benches, with the
+of commit b46385a on a clean clone (the 40-sample mismatch runs, the macro, tm and snm benches, with the
 sense amplifier, replica and SE driver extracted), from ``make energy`` at tt on the same tree, and from the
 addressing bench at every corner.
 
@@ -238,7 +238,7 @@ addressing bench at every corner.
    * - 25
      - The replica word line's lead buys no bitline swing; SE and the close both come from DET.
      - high
-     - SE follows the word line's fall: the word line falls 119 to 203 ps before SE at every corner in the
+     - SE follows the word line's fall: the word line falls 120 to 272 ps before SE at every corner in the
        40-sample runs. The lowest bitline at TM = 01 is 0.997 V at tt, short of 1.2 V, and stands in
        signoff/pending (bitline_swing).
      - mismatch bench wl_after_se_tm00_ps and wl_after_se_tm01_ps; macro bench bitline_min_v
@@ -257,10 +257,10 @@ addressing bench at every corner.
      - The sizing function carries the word line's pulse piecewise and predicts the stress split, but its
        closed forms miss the drawn replica's fall and the latch by 15 to 25 %, over 100 mV near the window.
        So it sizes the switch, unit and k by their own rules and reads the rows' lead as drawn, set from
-       recorded mismatch runs at tt: the least of 40 is 74 mV at tt at the bench's 50 ps step, but a copy with a
+       recorded mismatch runs at tt: the least of 40 is 66 mV at tt at the bench's 50 ps step, but a copy with a
        10 ps step limit splits 187 mV without mismatch against 98.9 mV, so the window stays in signoff/pending
-       (tm00_stress_split). The TM = 00 word-line peak is 1.08 V
-       at tt, 1.01 V at ss, 0.67 V at ff, 1.06 V at sf and 1.03 V at fs (least of 40).
+       (tm00_stress_split). The TM = 00 word-line peak is 1.05 V
+       at tt, 0.98 V at ss, 0.76 V at ff, 1.07 V at sf and 1.04 V at fs (least of 40).
      - tests/test_sizing.py and tests/test_sizing_cells.py; mismatch bench split_tm00_mv and wl_peak_tm00_v
        at every corner
    * - 28

@@ -22,7 +22,7 @@ can step sense enable and measure each die's timing margin.
 
 The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
-their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit bae663a
+their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit b46385a
 with an empty HOME; its 189 tests passed, and its verdict for blanktrack was SIGNOFF OPEN (read_energy), with
 its three planted faults caught.
 
@@ -31,7 +31,7 @@ its three planted faults caught.
 | read and write bit errors, whole macro | 0 | 0 at every corner | tt, ss, ff, sf, fs | macro |
 | read access, CLK pin to last Q pin, TM = 01 | 3.0 ns at tt | 2.04 ns | tt | macro |
 | read access at every corner | 6.0 ns | 3.16 ns worst (tt 2.04, ff 1.49, sf 2.57, fs 2.57) | ss | macro |
-| bitline split at SE, least of 40 mismatch samples | 120 mV | 443 mV worst (tt 660, ss 603, sf 668, fs 507) | ff | mismatch |
+| bitline split at SE, least of 40 mismatch samples | 120 mV | 451 mV worst (tt 658, ss 613, sf 671, fs 506) | ff | mismatch |
 | read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
 | read SNM at 1.6 V | 150 mV | 443 mV worst (tt 491, ss 499, ff 481, fs 520) | sf | snm |
 | least TM step of SE | 80 ps | 91.2 ps worst (tt 135, ss 174, sf 178, fs 132) | ff | tm |
@@ -44,7 +44,7 @@ its three planted faults caught.
 | sequencer's worst slack, fast corner | 0 ns | 0.20 ns | fast | flow |
 | reads at 1.45 V (stretch) | 0 errors | 8 (writes' word lines over precharge) | tt | macro at 1.45 V |
 | standby array leakage at 85 C (stretch) | reported | 22.3 nA | ff | leakage |
-| sense-amplifier offset sigma, untrimmed (stretch) | reported | not found in 5 of 200 samples, beyond the bench's 60 mV ramp | | mismatch |
+| sense-amplifier offset sigma, untrimmed (stretch) | reported | 26.1 mV at tt (ss 23.2, ff 23.8, sf 25.8, fs 24.6) | tt | mismatch |
 
 The mismatch bench also reads at TM = 00, the stress setting, and prints its figures beside the row's, with
 the word line's fall against SE at TM = 01 (negative where the word line falls first). Each range is the least
@@ -52,20 +52,20 @@ and greatest of the 40 samples.
 
 | Corner | split_tm00_mv, least | TM = 00 word-line peak (V) | SE width at TM = 00 (ps) | output latch set at TM = 00 (ps) | word line's fall less SE at TM = 01 (ps) |
 |---|---|---|---|---|---|
-| tt | 74 | 1.08 to 1.37 | 1337 to 1424 | 460 to 605 | -156 to -122 |
-| ss | 50 | 1.01 to 1.27 | 1940 to 2161 | 739 to 1049 | -270 to -203 |
-| ff | -1 | 0.67 to 1.11 | 981 to 1049 | 346 to 6406 | -142 to -119 |
-| sf | 102 | 1.06 to 1.31 | 1579 to 1716 | 549 to 669 | -188 to -148 |
-| fs | 46 | 1.03 to 1.33 | 1644 to 1789 | 629 to 954 | -187 to -135 |
+| tt | 66 | 1.05 to 1.36 | 1349 to 1434 | 458 to 584 | -159 to -122 |
+| ss | 43 | 0.98 to 1.26 | 1972 to 2162 | 742 to 1179 | -272 to -207 |
+| ff | 4 | 0.76 to 1.13 | 978 to 1054 | 338 to 6430 | -143 to -120 |
+| sf | 101 | 1.07 to 1.27 | 1595 to 1725 | 560 to 669 | -189 to -146 |
+| fs | 43 | 1.04 to 1.36 | 1637 to 1802 | 624 to 793 | -188 to -133 |
 
-At ff one sample of 40 read the wrong value at TM = 00 (its word line peaked at 0.67 V before the close), which
-is what the stress setting is for; no other sample failed a read at TM = 00. The model rows' access times were
+At ff 8 samples of 40 read the wrong value at TM = 00 (the least word-line peak there is 0.76 V before the close),
+which is what the stress setting is for; no sample failed a read at TM = 00 at the other corners. The model rows' access times were
 1.998 ns on the model against 1.976 ns on the read path's transistors at tt (3.117 and 3.075 at ss, 1.449 and
 1.427 at ff, 2.521 and 2.494 at sf, 2.517 and 2.487 at fs). The flow's figures are those of its own run in CI, on the routed
 layout with the flow's extracted parasitics, and the sequencer's bench runs on the real-number model
 (doc/datasheet_logic.md).
 
-The least split at TM = 00 at tt reads 74 mV, inside the 60 to 120 mV window that TM = 00 is meant to stress,
+The least split at TM = 00 at tt reads 66 mV, inside the 60 to 120 mV window that TM = 00 is meant to stress,
 but only at the mismatch bench's 50 ps step: a copy with a 10 ps step limit splits 187 mV at TM = 00 at tt
 without mismatch against the bench's 98.9 mV (signoff/pending, tm00_stress_split). The
 lowest bitline of any read in the macro bench is 0.997 V at tt, a swing of 0.80 V against the plan's 0.6 V
@@ -73,7 +73,7 @@ lowest bitline of any read in the macro bench is 0.997 V at tt, a swing of 0.80 
 0.001 pJ, since no cell flips on a read.
 
 The energy bench splits the read energy at tt by block group and by net (`make energy` on commit eb15bd3,
-whose circuits are those of bae663a; it runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the
+whose circuits are those of b46385a; it runs `signoff sim signoff/blanktrack.toml energy --corner tt` with the
 sense amplifier, replica and SE driver extracted and the other blocks from their schematics; pJ per toggling
 read):
 

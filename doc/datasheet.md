@@ -11,7 +11,7 @@ margin.
 Every figure below comes from ngspice through `signoff sim` or `signoff run` unless it says that it comes from
 the model. In those runs the sense amplifier, the replica column and the SE driver are simulated from their
 extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. A run
-named "on this tree" was made on commit bae663a, whose CI run on a clean clone gave the rows below. A few
+named "on this tree" was made on commit b46385a, whose CI run on a clean clone gave the rows below. A few
 tables come from runs on the earlier tree of commit "Merge branch 'closing'", before the read path was
 redesigned for energy, and say so. Figures taken from the README name the run that made them there.
 
@@ -84,7 +84,7 @@ power-up cycle clears 2.18 ns after the supply settles at ss in the addressing b
 
 Read access runs from CLK at the macro pin to the last Q pin crossing VDD/2, at TM = 01, with each Q loaded by a
 sky130_fd_sc_hd__inv_1 and 5 fF and the inputs driven through sky130_fd_sc_hd__buf_2 cells. The figures are the
-macro bench's runs in the CI run of commit bae663a, the worst of seven reads whose Q toggles every bit.
+macro bench's runs in the CI run of commit b46385a, the worst of seven reads whose Q toggles every bit.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ macro bench's runs in the CI run of commit bae663a, the worst of seven reads who
 
 The specification's limits are 3.0 ns at tt and 6.0 ns at every corner. At 1.45 V at tt every read returns
 the right word with an access of 3.24 ns, but each write's word line is still open when precharge starts (8
-errors in the macro bench's 1.45 V stretch row, CI run of commit bae663a): control's PREB wait copies the rows'
+errors in the macro bench's 1.45 V stretch row, CI run of commit b46385a): control's PREB wait copies the rows'
 path with a delay line, which tracks the path less well at that supply.
 
 ### Cycle
@@ -129,7 +129,7 @@ on commit 123bb11. Later changes did not touch the input latches or their clocks
 ### SE steps
 
 Each TM setting switches load units onto the replica bitline and moves SE later. The table gives SE after the
-CLK pin for a read at row 15, from the tm row of the CI run of commit bae663a (tm bench on the
+CLK pin for a read at row 15, from the tm row of the CI run of commit b46385a (tm bench on the
 critical read path). The specification asks for steps of at least 80 ps, monotonic, at
 every corner.
 
@@ -154,8 +154,8 @@ The table and plot below were made by `make margin` on the earlier tree of commi
 before the read path was redesigned, and were not rerun on this tree (20 macro runs, about 80 CPU minutes).
 On that tree every corner passed at every setting, TM = 00 included, because the stress split stood far above
 the sense amplifier's offset. On this tree, at the mismatch bench's 50 ps step, the least of 40 mismatch samples
-at TM = 00 is 74 mV at tt and
--1 mV at ff, and one of 40 samples read wrong at TM = 00 at ff (mismatch bench, CI run of commit bae663a), so
+at TM = 00 is 66 mV at tt and
+4 mV at ff, and 8 of 40 samples read wrong at TM = 00 at ff (mismatch bench, CI run of commit b46385a), so
 the stress setting now reaches the failures that it is meant to provoke.
 
 | Corner | TM = 00 | TM = 01 | TM = 10 | TM = 11 | Earliest passing |
@@ -234,29 +234,28 @@ splits 797.9 mV and the replica copy here 797.2 mV.
 The mismatch bench holds the critical read path with the kit's mismatch models and writes and reads both values
 in the critical cell, at TM = 00 and at TM = 01. Each sample's split is the lesser of the reads of 0 and of 1,
 taken at SE. The word line has fallen before SE in every sample at every corner, so the split is frozen by the
-close. The figures come from the 40 samples at tt of the CI run of commit bae663a (the mismatch row of
+close. The figures come from the 40 samples at tt of the CI run of commit b46385a (the mismatch row of
 `signoff run`, fixed seeds), and the histogram from plots/split_histogram.py, which read that run's sample
 folders.
 
 | Setting | Samples | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
-| TM = 01 | 40 | 660 | 738 | 41.1 | 859 |
-| TM = 00 | 40 | 74 | 120 | 29.4 | 205 |
+| TM = 01 | 40 | 658 | 734 | 38.3 | 852 |
+| TM = 00 | 40 | 66 | 120 | 30.2 | 196 |
 
 ![Split at SE at TM = 00 and TM = 01, 40 mismatch samples at tt](split_histogram.png)
 
 The specification asks for at least 120 mV at TM = 01, the least of 40 samples at every corner. The same CI run
-gave 660 mV at tt, 603 at ss, 443 at ff, the worst, 668 at sf and 507 mV at fs. No sample failed a read or a
-write at TM = 01, and one sample at ff read wrong at TM = 00.
+gave 658 mV at tt, 613 at ss, 451 at ff, the worst, 671 at sf and 506 mV at fs. No sample failed a read or a
+write at TM = 01, and 8 samples of 40 at ff read wrong at TM = 00.
 
 The sense amplifier takes the bitlines on its input gates (1.0/0.3 input and cross-coupled pairs), its outputs
 are precharged high while SE is low, and it has no trim. One more sense amplifier in the same bench sees a split
-that ramps while SE fires, and the split at which it first reads 1 is its offset. In the CI run of commit
-bae663a, where that ramp ran from -60 to +60 mV with SE low for 0.55 ns between firings, the samples gave a sigma
-of 26.3 mV at tt with a mean of +10.8 mV; 5 samples of 200 found no offset within the ramp, and at ss
-the mean leaned +47 mV, which the short precharge between firings explains. The bench now fires every
-2 ns over -90 to +90 mV, so that the precharge clears each decision; its figures come with the next CI run. A
-deck that fired SE every 4 ns gave a sigma of 20.8 mV from 40 samples at tt on the extracted amplifier.
+that ramps from -90 to +90 mV while SE fires every 2 ns, and the split at which it first reads 1 is its offset,
+resolved to 10 mV. In the CI run of commit b46385a the 40 samples give a sigma of 26.1 mV at tt, 23.2 at ss,
+23.8 at ff, 25.8 at sf and 24.6 mV at fs, with means of +9.8 to +28.5 mV. A deck that fired SE every 4 ns gave
+a sigma of 20.8 mV from 40 samples at tt on the extracted amplifier, so part of the bench's figure is its own
+lean.
 
 ## Read stability
 
@@ -274,7 +273,7 @@ this tree (snm bench on the bitcell's schematic, access 0.42/0.60). The specific
 
 Read energy is the supply energy over a read whose Q toggles every bit, averaged over seven such reads of the
 macro bench, VDD and VDDA together. The VDDA share is under 0.001 pJ, since no cell flips on a read. The CI run
-of commit bae663a gave these at TM = 01, each corner at its own supply:
+of commit b46385a gave these at TM = 01, each corner at its own supply:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -286,7 +285,7 @@ this tree, 4.456 pJ in all). The sense amplifiers (0.88 pJ against 0.45) and con
 most of what is left above the budget.
 
 Standby array leakage at ff and 85 C is 22.3 nA, the array and 16 columns in a transient at 1.95 V (CI run of
-commit bae663a).
+commit b46385a).
 
 ## Drawn blocks
 
@@ -294,7 +293,7 @@ The sense amplifier, the replica column and the SE driver are drawn in Magic fro
 one Tcl script each under layout/, and `make layout` builds their GDS. Each has its own configuration of kind
 analog (signoff/sense_amp.toml, replica.toml and se_driver.toml), with DRC, LVS, capacitance extraction and a
 row on the block alone, and the macro's configuration simulates their extracted netlists. Every drawn block
-passes DRC and LVS in the CI run of commit bae663a; the replica's and the SE driver's own timing guards are
+passes DRC and LVS in the CI run of commit b46385a; the replica's and the SE driver's own timing guards are
 missed there and stand in signoff/pending. The plots come from `make layout-plot` on this tree.
 
 | Block | Size (um) | Contents |
@@ -333,7 +332,7 @@ benches/model_typed.toml names, and the input timing equals the setup and hold t
 | offset_sigma_mv | 16.0 | 16.9 | 15.5 | 15.0 | 14.9 |
 | cycle_ns | 2.943 | 4.509 | 2.190 | 3.596 | 3.663 |
 
-The model row of the CI run of commit bae663a rebuilds the timed parameters at each corner from block runs of
+The model row of the CI run of commit b46385a rebuilds the timed parameters at each corner from block runs of
 this tree; its access at TM = 01 then agrees with a read of the critical path on transistors within 1.51 % at
 every corner (1.998 against 1.976 ns at tt), against the specification's 15 %.
 

@@ -201,18 +201,18 @@ SE's fanout lands at 16. The inputs above are returned unchanged.
 ## Predictions beside the CI run
 
 Each cell gives the function's prediction for the drawn sizes (schematic operating point, SE on a 90 fF net),
-then the figure of the CI run of commit bae663a on a clean clone, with the sense amplifier, replica and SE
+then the figure of the CI run of commit b46385a on a clean clone, with the sense amplifier, replica and SE
 driver extracted. The macro bench gives the lowest bitline; the mismatch bench the splits (least of 40
 samples), the word-line peak (least of 40) and the word line's fall against SE; the tm bench the steps.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | least TM step (ps) | 142.1 / 135.1 | 208.8 / 173.7 | 95.3 / 91.2 | 190.2 / 178.1 | 169.2 / 131.6 |
-| split at TM = 00, least of 40 (mV) | 105.9 / 74.1 | 11.7 / 49.5 | 3.6 / -0.7 | 148.7 / 101.5 | 67.1 / 45.6 |
-| split at TM = 01, least of 40 (mV) | 689.6 / 660.0 | 465.7 / 603.3 | 438.4 / 443.1 | 725.7 / 667.9 | 559.9 / 506.5 |
-| word line's peak at TM = 00 (V) | 1.36 / 1.08 | 1.00 / 1.01 | 0.76 / 0.67 | 1.30 / 1.06 | 1.30 / 1.03 |
+| split at TM = 00, least of 40 (mV) | 105.9 / 65.7 | 11.7 / 43.4 | 3.6 / 4.3 | 148.7 / 100.7 | 67.1 / 43.3 |
+| split at TM = 01, least of 40 (mV) | 689.6 / 657.6 | 465.7 / 612.7 | 438.4 / 450.5 | 725.7 / 671.0 | 559.9 / 505.6 |
+| word line's peak at TM = 00 (V) | 1.36 / 1.05 | 1.00 / 0.98 | 0.76 / 0.76 | 1.30 / 1.07 | 1.30 / 1.04 |
 | lowest bitline at TM = 01 (V) | 0.90 / 0.997 | 0.88 | 1.34 | 0.68 | 0.84 |
-| SE after the word line's fall, least over the samples (ps) | 9.3 / 122 | 47.1 / 203 | 17.0 / 119 | 22.9 / 148 | 7.9 / 135 |
+| SE after the word line's fall, least over the samples (ps) | 9.3 / 122 | 47.1 / 207 | 17.0 / 120 | 22.9 / 146 | 7.9 / 133 |
 
 The function's SE sits on 90 fF; the drawn SE net carries about 125 fF (signoff/pending, se_net), which is
 most of the gap in the last line. The function also prints the stage times from RWL to SE at each corner,
