@@ -24,7 +24,9 @@ The sense amplifier, replica column and SE driver run from their extracted layou
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
 their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit b46385a
 with an empty HOME; its 189 tests passed, and its verdict for blanktrack was SIGNOFF OPEN (read_energy), with
-its three planted faults caught.
+its three planted faults caught. The replica and se_driver configurations ended SIGNOFF OPEN on their own
+timing guards (signoff/pending), and sense_amp SIGNOFF PASS with its layout fault caught. The run took 1980 s
+of wall time and 95.8 CPU minutes on 8 cores, with other simulations of this session beside it.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
@@ -309,7 +311,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted, on one
-ngspice thread each. CI runs the row benches in parallel, 148.7 CPU minutes in all in its last run, against the
+ngspice thread each. CI runs the row benches in parallel, 95.8 CPU minutes in all in the run of commit b46385a, against the
 160 that a 2-core machine allows in its 120 minutes; the 200 mismatch samples take about half of it.
 
 The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
