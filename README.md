@@ -224,18 +224,18 @@ read cycle, so the first clock edge must come at least 5 ns after the supply has
 
 | Timing at TM = 01, addressing and replica benches, SE driver and replica extracted | tt (ps) | ss (ps) | target at tt (ps) |
 |---|---|---|---|
-| CLK to WLEN | 626 | 1022 | 300 |
-| RWL ahead of the far-end word line | 242 | 366 | detector plus SE delay |
-| DET after the detector's output (replica bench) | 90 | 141 | about 60 |
-| SE after DET (addressing bench) | 183 | 274 | about 60 |
-| far-end word line falling after DET | 102 | 141 | 100 |
-| read cycle, CLK to the cycle latch clear | 2943 | 4509 | |
-| write cycle | 2681 | 4154 | |
+| CLK to WLEN | 605 | 986 | 300 |
+| RWL ahead of the far-end word line | 501 | 758 | replica fall at TM = 00 plus the close |
+| DET after the detector's output (replica bench) | 119 | 188 | about 60 |
+| far-end word line falling after DET | 208 | 296 | 100 |
+| SE after DET | 357 | 565 | after the word line's fall |
+| read cycle, CLK to the cycle latch clear | 3369 | 5129 | |
+| write cycle | 3120 | 4810 | |
 
-These come from `signoff sim signoff/blanktrack.toml addressing replica --corner tt,ss` on this tree. The
-targets are the plan's; those missed stand in signoff/pending (det_delay, se_delay, wl_off_delay), with the
-attempts in doc/failures.md ("Closing chain slower than planned"). CLK to WLEN waits for PREB to rise and is
-noted only, since access has room.
+These come from `signoff sim signoff/blanktrack.toml addressing replica --corner tt,ss` on commit bae663a,
+whose circuits are those of b46385a. The targets are the plan's; those missed stand in signoff/pending
+(det_delay, se_delay, wl_off_delay). SE is held until after the word line has fallen, which the access row
+allows. CLK to WLEN waits for PREB to rise and is noted only, since access has room.
 
 TM acts on reads only. TMS0 = TM0 or a write, TMS1 = TM1 and a read, so a write always sees the default
 TM = 01 load and a TM setting never shortens a write.
