@@ -20,7 +20,7 @@ xdpb select group VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 
 * header off, and the rows' pull-downs behind it
 * The header's inverter drives 6 um against the pull-downs' 12 um with a pfet twice as wide, so the
-* rows' pull-up is cut before their pull-downs turn on.
+* header's gate rises about 30 ps ahead of the pull-downs' at tt and the rows' pull-up is cut first.
 xhn header_off select VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp header_off select VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhead WLVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
