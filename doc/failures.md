@@ -119,6 +119,14 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
   the bench still reads 46.9 fJ, most of it the channel charge of the 0.3 um2 pairs that hold the offset,
   so the 28 fJ a column that the budget allows is out of reach at this offset.
 
+- Attempt 7, control and the input latches alone (a trial branch on the tree before the sense amplifier and
+  replica changes, not in this tree): minimum devices on the clock buffer, cycle latch, PREB, LEN and WLEN
+  gates, the data latches on their own write-only clock, and PREB held by itself behind a two-stage
+  long-device WLEN delay. The energy bench at tt on that branch read control 0.52 pJ against 0.84 and the
+  input latches 0.21 against 0.27, 5.12 pJ in all against 5.52 on its base. Its timing and the macro at the
+  other corners were run on that branch only; the change waits to be brought onto the redesigned read path,
+  where the same saving would leave about 4.1 pJ.
+
 ## Offset sweep voided every sample at ss
 - Symptom: all 40 mismatch samples at ss gave no figures. The offset sense amplifier never read 1 on its
   ramp, and the failed measure voided the split and failure figures of each run with it.
