@@ -122,8 +122,9 @@ Each note gives the symptom, the cause and the fix, in the order the failures we
 - Attempt 7, control and the input latches alone (a trial branch on the tree before the sense amplifier and
   replica changes, not in this tree): minimum devices on the clock buffer, cycle latch, PREB, LEN and WLEN
   gates, the data latches on their own write-only clock, and PREB held by itself behind a two-stage
-  long-device WLEN delay. The energy bench at tt on that branch read control 0.52 pJ against 0.84 and the
-  input latches 0.21 against 0.27, 5.12 pJ in all against 5.52 on its base. Its timing and the macro at the
+  long-device WLEN delay. The energy bench at tt on that branch's final commit read control 0.533 pJ against
+  0.838 and the input latches 0.216 against 0.265, 5.157 pJ in all against 5.521 on its base; its macro bench
+  read 0 errors at every corner and at 1.45 V at tt, with hold at most 0.062 ns. Its timing and the macro at the
   other corners were run on that branch only; the change waits to be brought onto the redesigned read path,
   where the same saving would leave about 4.1 pJ.
 
