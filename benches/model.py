@@ -16,6 +16,7 @@ from model_measure import MeasureError  # noqa: E402
 
 TYPED = HERE / "model_typed.toml"
 MODEL = ROOT / "model" / "blanktrack.sv"
+SHIPPED_TABLES = ROOT / "model"
 TESTBENCH = HERE / "model_read_tb.sv"
 READ_PATH = HERE / "read_path.inc"
 PARAMETERS = "params.txt"
@@ -175,8 +176,8 @@ def typed(corner, path=TYPED):
     return {name: float(values[name]) for name in TYPED_NAMES}, sources
 
 
-def icarus(settings, parameters):
-    """CLK to the last Q bit of the model's reads at TM = 01."""
+def build_model(settings):
+    """The model and its read bench, compiled once in the run folder."""
     folder = Path(settings["SIGNOFF_DIR"])
     for path in (MODEL, TESTBENCH):
         if not path.exists():
@@ -184,20 +185,31 @@ def icarus(settings, parameters):
     try:
         build = subprocess.run(["iverilog", "-g2012", "-o", "model_read.vvp", str(MODEL), str(TESTBENCH)],
                                cwd=folder, capture_output=True, text=True)
-        (folder / "iverilog.log").write_text(build.stdout + build.stderr)
-        if build.returncode != 0:
-            raise MeasureError(f"iverilog exited with {build.returncode}: {(build.stdout + build.stderr).strip()}")
+    except OSError as error:
+        raise MeasureError(f"cannot run Icarus: {error}") from error
+    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog exited with {build.returncode}: {(build.stdout + build.stderr).strip()}")
+
+
+def icarus(settings, parameters, name="vvp"):
+    """CLK to the last Q bit of the model's reads at TM = 01 on one parameter table."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    if not Path(parameters).exists():
+        raise MeasureError(f"{parameters} is missing")
+    try:
         run = subprocess.run(["vvp", "-n", "model_read.vvp", f"+blanktrack_params={parameters}"],
                              cwd=folder, capture_output=True, text=True)
     except OSError as error:
         raise MeasureError(f"cannot run Icarus: {error}") from error
     log = run.stdout + run.stderr
-    (folder / "vvp.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if run.returncode != 0 or re.search(r"^(FATAL|ERROR|WARNING):", log, re.MULTILINE):
-        raise MeasureError(f"the model's read failed (vvp exit {run.returncode}), see vvp.log")
+        raise MeasureError(f"the model's read on {parameters} failed (vvp exit {run.returncode}), see {name}.log")
     figures = measure.read_figures(log, ["model_access_ns", "model_read_errors"])
     if figures["model_read_errors"] != 0:
-        raise MeasureError(f"the model read {figures['model_read_errors']:g} wrong words, see vvp.log")
+        raise MeasureError(f"the model read {figures['model_read_errors']:g} wrong words on {parameters}, "
+                           f"see {name}.log")
     return figures["model_access_ns"]
 
 
@@ -226,6 +238,10 @@ def transistor_read(settings):
     }
 
 
+def error_pct(model_ns, spice_ns):
+    return 100 * abs(model_ns - spice_ns) / spice_ns
+
+
 def main():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
@@ -248,7 +264,10 @@ def main():
     ]
     measure.write_parameters(folder / PARAMETERS, parameters, comments)
 
+    build_model(settings)
     model_ns = icarus(settings, folder / PARAMETERS)
+    # the table that ships with the model, judged against the same transistor read
+    shipped_ns = icarus(settings, SHIPPED_TABLES / f"params_{corner}.txt", "shipped")
     spice_ns, segments = transistor_read(settings)
     figures.update(segments)
     for name in TIMED:
@@ -256,8 +275,10 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model_access_ns = {model_ns:.4f}")
+    print(f"shipped_access_ns = {shipped_ns:.4f}")
     print(f"spice_access_ns = {spice_ns:.4f}")
-    print(f"access_error_pct = {100 * abs(model_ns - spice_ns) / spice_ns:.2f}")
+    print(f"access_error_pct = {error_pct(model_ns, spice_ns):.2f}")
+    print(f"shipped_error_pct = {error_pct(shipped_ns, spice_ns):.2f}")
 
 
 if __name__ == "__main__":

@@ -178,3 +178,23 @@ def test_typed_parameters_of_every_corner():
         model.typed("tt", CASES / "model_typed_missing.toml")
     with pytest.raises(MeasureError, match="names no run for cycle"):
         model.typed("tt", CASES / "model_typed_unnamed.toml")
+
+
+def test_model_read_on_a_shipped_table_and_its_garbled_forms(tmp_path):
+    settings = {"SIGNOFF_DIR": str(tmp_path)}
+    model.build_model(settings)
+    table = model.SHIPPED_TABLES / "params_tt.txt"
+    values = measure.read_parameters(table)
+    expected = values["clk_wl_ns"] + values["wl_se_tm1_ns"] + values["se_q_ns"]
+    assert model.icarus(settings, table, "shipped") == pytest.approx(expected, abs=1e-3)
+    assert (tmp_path / "shipped.log").exists()
+    with pytest.raises(MeasureError, match="is missing"):
+        model.icarus(settings, model.SHIPPED_TABLES / "params_nocorner.txt")
+    with pytest.raises(MeasureError, match="failed"):
+        model.icarus(settings, CASES / "model_params_garbled.txt")
+
+
+def test_access_error_against_the_transistors():
+    assert model.error_pct(1.2, 1.0) == pytest.approx(20.0)
+    assert model.error_pct(1.0, 1.2) == pytest.approx(100 / 6)
+    assert model.error_pct(0.8, 1.0) == pytest.approx(20.0)
