@@ -272,3 +272,8 @@ addressing bench at every corner.
      - sense_amp configuration at five corners (decide, decisions and the hold figures); macro bench errors
        0 at every corner
 
+   * - 29
+     - The shipped model tables predated the read path's redesign and read access 13 to 18 % fast.
+     - high
+     - Tables rebuilt by ``make model-params``; the model bench also reads on the shipped tables.
+     - model bench rows model_agreement and model_shipped_agreement at every corner

@@ -308,7 +308,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | rbl_cap | the replica column, RBL capacitance at each TM setting | c_ff_tm00 to c_ff_tm11 | none | under 10 s |
 | chain | two copies of the critical read path of benches/read_path.inc on one stimulus, each with its own pin drivers: one timed by the replica as in the mismatch bench, one by 19 sky130_fd_sc_hd__inv_1 from its own replica word line into the SE driver's detector in place of the replica column; the mismatch bench's six cycles (41.2 ns), with trtol = 1 | split_replica_mv, split_chain_mv (TM = 01), se_replica_ps, se_chain_ps, rbl_replica_ps, rbl_chain_ps, wl_after_se_replica_ps, wl_after_se_chain_ps, bitline_min_replica_v, bitline_min_chain_v, failures_replica, failures_chain | none (`make chain`, 40 samples at 5 corners) | about 65 s |
 | bist | blanktrack_bist around the model in Icarus: the reset test, then March C- at each TM setting with stuck cells, a weak column and a weak cell injected, and the diagnosis rule (benches/bist.py) | failures, reset_unknowns | 1 | about 2 s |
-| model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, spice_access_ns, access_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
+| model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus on the rebuilt and the shipped table, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, shipped_access_ns, spice_access_ns, access_error_pct, shipped_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted, on one
 ngspice thread each. CI runs the row benches in parallel, 95.8 CPU minutes in all in the run of commit b46385a, against the
@@ -388,7 +388,9 @@ model/blanktrack.sv is the real-number model of the macro that the sequencer's b
 access time is clk_wl_ns + wl_se_tmN_ns + se_q_ns and its split cell_ua x wl_se_tmN_ns / bitline_ff. The model
 bench makes the timed parameters from two block decks at the corner and types in the rest, writes the table,
 reads row 15 with the model in Icarus at the macro bench's 6 ns period and TM = 01, and reads the critical cell
-once on transistors. `make model-params` runs it at each corner in turn and copies each table to
+once on transistors. The model reads once on the table that the bench wrote and once on the shipped
+model/params_CORNER.txt, and both accesses are held to the specification's 15 % (rows model_agreement and
+model_shipped_agreement). `make model-params` runs the bench at each corner in turn and copies each table to
 model/params_CORNER.txt, with the command and commit that made it on its first line.
 
 | Parameter | Block | Taken as |
@@ -400,24 +402,25 @@ model/params_CORNER.txt, with the command and commit that made it on its first l
 | offset_sigma_mv, cycle_ns, setup and hold | benches/model_typed.toml, which names the run of each | typed, not rerun in CI |
 
 The transistor read reads the critical cell holding 0 on benches/read_path.inc from a clear cycle latch and
-times CLK to Q15 falling. A read of 0 passes one more stage of the output latch than a read of 1, so it is the
-later bit of a word that flips every bit (se_q_read0_ns against se_q_read1_ns below).
+times CLK to Q15 falling. A read of 1 is the later bit of a word that flips every bit (se_q_read1_ns against
+se_q_read0_ns below), and se_q_ns takes it.
 
 | Corner | clk_wl_ns | wl_se_tm0..3_ns | se_q_ns (0, 1) | cell_ua | bitline_ff | model_access_ns | spice_access_ns | error % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.873 | 0.321, 0.461, 0.581, 0.727 | 0.379 (0.379, 0.295) | 74.5 | 22.3 | 1.712 | 1.7125 | 0.03 |
-| ss | 1.361 | 0.513, 0.717, 0.889, 1.101 | 0.617 (0.617, 0.485) | 45.5 | 21.6 | 2.696 | 2.6958 | 0.01 |
-| ff | 0.652 | 0.233, 0.332, 0.418, 0.522 | 0.276 (0.276, 0.215) | 108.3 | 21.6 | 1.260 | 1.2598 | 0.02 |
-| sf | 1.084 | 0.397, 0.557, 0.694, 0.862 | 0.455 (0.455, 0.348) | 54.2 | 21.1 | 2.096 | 2.0970 | 0.05 |
-| fs | 1.103 | 0.413, 0.583, 0.724, 0.894 | 0.505 (0.505, 0.399) | 53.4 | 22.9 | 2.192 | 2.1915 | 0.02 |
+| tt | 1.125 | 0.294, 0.442, 0.574, 0.723 | 0.432 (0.408, 0.432) | 32.2 | 17.8 | 1.998 | 1.9763 | 1.10 |
+| ss | 1.740 | 0.453, 0.659, 0.838, 1.042 | 0.718 (0.674, 0.718) | 20.1 | 18.5 | 3.117 | 3.0748 | 1.37 |
+| ff | 0.838 | 0.209, 0.314, 0.405, 0.508 | 0.297 (0.275, 0.297) | 39.1 | 17.0 | 1.449 | 1.4274 | 1.51 |
+| sf | 1.412 | 0.378, 0.573, 0.747, 0.945 | 0.536 (0.506, 0.536) | 24.1 | 17.2 | 2.521 | 2.4941 | 1.08 |
+| fs | 1.401 | 0.361, 0.515, 0.651, 0.803 | 0.601 (0.569, 0.601) | 23.1 | 18.8 | 2.517 | 2.4870 | 1.21 |
 
-These come from `make model-params` on commit 29cfb40, with the sense amplifier, replica and SE driver
-extracted and the other blocks from their schematics. The blocks cut the read at WL15, which on the critical
-read path carries a capacitor for fifteen of its cells and crosses VDD/2 13 to 32 ps later than in the block,
-whose row has all sixteen. SE follows the replica row rather than WL15, so the sum moves by 1 ps at most. Because
-cell_ua and bitline_ff come from the same window, the split equation gives the block's own bitline swing at TM
-= 01 (1.36 to 1.66 V). The equation is linear, so at TM = 10 and 11 it runs past VDD; only small splits, where
-the offset decides a read, depend on it.
+These come from `make model-params` on commit aeffa62, with the sense amplifier, replica and SE driver
+extracted and the other blocks from their schematics, and the shipped tables are those runs' tables. WL15 on
+the critical read path crosses VDD/2 within 1.1 ps of the block's, and its CLK to SE is 2 to 5 ps longer than
+the blocks' sum. The model reads 1.1 to 1.5 % slow because se_q_ns takes the read of 1, 22 to 44 ps behind
+the read of 0 that the transistor read times. Because cell_ua and bitline_ff come from the same window, the
+split equation gives the block's own bitline swing at TM = 01 (0.64 to 0.80 V). The equation is linear in
+wl_se_tmN_ns and its current is taken at TM = 01; only small splits, where the offset decides a read, depend
+on it.
 
 ## Sign-off
 

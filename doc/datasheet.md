@@ -313,28 +313,29 @@ missed there and stand in signoff/pending. The plots come from `make layout-plot
 model/blanktrack.sv is a real-number SystemVerilog model of the macro's access time and bitline split, which the
 sequencer's bench runs around. Its access is clk_wl_ns + wl_se_tmN_ns + se_q_ns, and its split is cell_ua x
 wl_se_tmN_ns / bitline_ff. The table gives its parameters from model/params_CORNER.txt, written by `make
-model-params` on commit 4092ddb, before the read path was redesigned; they were not rebuilt on this tree, and
-the sequencer's bench runs on them. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
+model-params` on commit aeffa62. The model bench takes the timed parameters (clk_wl_ns to bitline_ff) from block
 runs at each corner, with the sense amplifier, replica and SE driver extracted and the other blocks on their
 schematics. It types in offset_sigma_mv, cycle_ns and the input timing from the runs that
-benches/model_typed.toml names, and the input timing equals the setup and hold table above.
+benches/model_typed.toml names. The offset is the mismatch bench's sigma in the CI run of commit b46385a, cycle_ns
+is the read cycle of the cycle table above, and the input timing equals the setup and hold table above.
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| clk_wl_ns | 0.874 | 1.363 | 0.652 | 1.086 | 1.105 |
-| wl_se_tm0_ns | 0.287 | 0.451 | 0.204 | 0.354 | 0.366 |
-| wl_se_tm1_ns | 0.427 | 0.659 | 0.308 | 0.515 | 0.537 |
-| wl_se_tm2_ns | 0.551 | 0.837 | 0.400 | 0.656 | 0.681 |
-| wl_se_tm3_ns | 0.698 | 1.052 | 0.502 | 0.825 | 0.851 |
-| se_q_ns | 0.379 | 0.617 | 0.276 | 0.455 | 0.505 |
-| cell_ua | 74.1 | 47.1 | 106.3 | 54.9 | 53.0 |
-| bitline_ff | 22.54 | 21.68 | 21.87 | 21.23 | 23.19 |
-| offset_sigma_mv | 16.0 | 16.9 | 15.5 | 15.0 | 14.9 |
-| cycle_ns | 2.943 | 4.509 | 2.190 | 3.596 | 3.663 |
+| clk_wl_ns | 1.125 | 1.740 | 0.838 | 1.412 | 1.401 |
+| wl_se_tm0_ns | 0.294 | 0.453 | 0.209 | 0.378 | 0.361 |
+| wl_se_tm1_ns | 0.442 | 0.659 | 0.314 | 0.573 | 0.515 |
+| wl_se_tm2_ns | 0.574 | 0.838 | 0.405 | 0.747 | 0.651 |
+| wl_se_tm3_ns | 0.723 | 1.042 | 0.508 | 0.945 | 0.803 |
+| se_q_ns | 0.432 | 0.718 | 0.297 | 0.536 | 0.601 |
+| cell_ua | 32.2 | 20.1 | 39.1 | 24.1 | 23.1 |
+| bitline_ff | 17.81 | 18.51 | 17.02 | 17.15 | 18.75 |
+| offset_sigma_mv | 26.1 | 23.2 | 23.8 | 25.8 | 24.6 |
+| cycle_ns | 3.369 | 5.129 | 2.469 | 4.253 | 4.093 |
 
-The model row of the CI run of commit b46385a rebuilds the timed parameters at each corner from block runs of
-this tree; its access at TM = 01 then agrees with a read of the critical path on transistors within 1.51 % at
-every corner (1.998 against 1.976 ns at tt), against the specification's 15 %.
+In the same runs the model's access at TM = 01 on these tables agrees with a read of the critical path on
+transistors within 1.51 % at every corner (1.998 against 1.976 ns at tt), against the specification's 15 %.
+Against the macro bench's access in the Access table above the model reads 1.4 % (ss) to 2.8 % (ff) fast.
+The model bench holds both the table it rebuilds in its run folder and the shipped table to that 15 %.
 
 ## Views
 

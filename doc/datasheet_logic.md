@@ -68,14 +68,15 @@ lacks margin.
 
 ## Bench results
 
-The self-checking bench (benches/bist_tb.sv) runs blanktrack_bist around the real-number model of the macro
-in Icarus 13, at the macro bench's 6 ns clock period, on the model's first typical table
-(model/params_tt.txt). It injects each fault through the model's injection tasks, runs March C- at all four
-TM settings, checks FAILCOUNT, FAILBITS, FAILA and FAIL against the fault's expected values and applies the
-diagnosis rule above. The weak column and the weak cell sit in the column whose sense amplifier draws the
-largest offset (column 1, -36.2 mV). The bench sets their read current between the settings' thresholds, so
-that the column fails at 16 cells at TM = 00, 10 at 01, 4 at 10 and none at 11, and the weak cell at TM = 00
-and 01 alone. The offset favours 0 there, so each failing cell fails its two r1 reads.
+The self-checking bench (benches/bist_tb.sv) runs blanktrack_bist around the real-number model of the macro in
+Icarus 13, at the macro bench's 6 ns clock period, on the model's typical table (model/params_tt.txt, from
+`make model-params` on commit aeffa62). It injects each fault through the model's injection tasks, runs
+March C- at all four TM settings, checks FAILCOUNT, FAILBITS, FAILA and FAIL against the fault's expected
+values and applies the diagnosis rule above. The weak column and the weak cell sit in the column whose sense
+amplifier draws the largest offset (column 1, -61.8 mV, against full splits of 533, 799, 1038 and 1309 mV at
+TM = 00 to 11). The bench sets their read current between the settings' thresholds, so that the column fails at
+16 cells at TM = 00, 10 at 01, 4 at 10 and none at 11, and the weak cell at TM = 00 and 01 alone. The offset
+favours 0 there, so each failing cell fails its two r1 reads.
 
 | Case | FAILCOUNT at TM = 00, 01, 10, 11 | FAILBITS | FAILA | Diagnosis |
 |---|---|---|---|---|
@@ -88,7 +89,7 @@ and 01 alone. The offset favours 0 there, so each failing cell fails its two r1 
 Every run also checks that DONE rises at the 162nd edge, that the macro saw the 160 cycles in March C-
 order, and that Q and the results stay known. A reset in the middle of a failing run clears the results at
 once, without a clock edge, and idles the macro. Through the pins the bench checks a write and read, Q moving
-exactly the model's access time after CLK (1.750 ns at TM = 01), Q held through a write and an idle cycle,
+exactly the model's access time after CLK (1.998 ns at TM = 01), Q held through a write and an idle cycle,
 and Q unknown after a setup violation on A, a hold violation on CEN and a cycle shorter than the model's
 least period. The bench made 176 checks and none failed.
 
@@ -98,7 +99,7 @@ the macro's and has no reset. It holds the output latch's power-up level until t
 model starts it at 0.
 
 These figures come from the model, not from transistors, in the run `signoff sim signoff/blanktrack.toml
-bist --corner tt --out build/runs/bist` on this tree (failures = 0, reset_unknowns = 0). The planted fault
+bist --corner tt --out build/runs/bist` on commit c6440a8 (failures = 0, reset_unknowns = 0). The planted fault
 tests/faults/march_down_elements.patch, applied to a copy of the tree, gives failures = 23 in the same run.
 
 ## Implementation
