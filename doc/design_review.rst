@@ -277,3 +277,8 @@ addressing bench at every corner.
      - high
      - Tables rebuilt by ``make model-params``; the model bench also reads on the shipped tables.
      - model bench rows model_agreement and model_shipped_agreement at every corner
+   * - 30
+     - CLK driven by the sky130_fd_sc_hd__buf_2 named for the other pins closes the input latches late.
+     - medium
+     - The datasheet and README name sky130_fd_sc_hd__clkbuf_8 on CLK and the kit's SPICE netlists of both drivers.
+     - ``make setup-hold``, with clkbuf_8 on CLK

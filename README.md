@@ -175,13 +175,15 @@ tables under build/ and their plots under doc/, and doc/datasheet.md records the
 | VSS | ground | every nfet body |
 
 Every input latch shuts on CLK through its clock gate and stays shut until the cycle ends, so the inputs may
-change 0.1 ns after the edge, as from flip-flops on the same edge. CEN is sampled by the cycle latch itself.
+change 0.1 ns after the edge, as from flip-flops on the same edge, when CLK is driven by
+sky130_fd_sc_hd__clkbuf_8 (datasheet, "Setup and hold"). CEN is sampled by the cycle latch itself.
 The clock period must exceed the cycle time below.
 
 The setup_hold bench measured the input timing below (`make setup-hold`, on the tree of the replica layout's
 merge, with the sense amplifier, replica and SE driver extracted; later changes did not touch the input
 latches or their clocks). Times are in ns from the clock edge, taken between the source edges of the pin
-drivers, and resolved to 15.6 ps. Setup counts before the edge and hold after it, so a negative figure means
+drivers (sky130_fd_sc_hd__clkbuf_8 on CLK and sky130_fd_sc_hd__buf_2 on the other inputs, from the kit's SPICE
+netlists), and resolved to 15.6 ps. Setup counts before the edge and hold after it, so a negative figure means
 that the input may still change after, or stop changing before, the edge. Hold stays under 0.1 ns at every
 corner.
 

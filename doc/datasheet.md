@@ -66,12 +66,13 @@ hot as the read-stability corner and fs cold as the write corner.
 
 In idle the bitlines and the replica bitline are precharged, every word line is low and the input latches are
 transparent. CLK rising with CEN low starts a cycle. Every input latch shuts on CLK and stays shut until the
-cycle ends, so the inputs may change 0.1 ns after the edge, as from flip-flops on the same edge. A read (WEN
-high) raises the replica word line and, eight inverters later, the addressed word line. When the replica
-bitline falls through the detector's trip, the detector's latch closes the word line through its group's
-gate and then fires SE, so SE samples a split that the close has frozen, and each output latch takes its sense
-amplifier's decision. Q changes only on a read and holds until the next one. A write (WEN low) drives D onto the bitlines
-and closes its word line after a write extension that follows the same replica event at the default load.
+cycle ends, so the inputs may change 0.1 ns after the edge, as from flip-flops on the same edge, when CLK is
+driven by sky130_fd_sc_hd__clkbuf_8 ("Setup and hold"). A read (WEN high) raises the replica word line and,
+eight inverters later, the addressed word line. When the replica bitline falls through the detector's trip, the
+detector's latch closes the word line through its group's gate and then fires SE, so SE samples a split that
+the close has frozen, and each output latch takes its sense amplifier's decision. Q changes only on a read and
+holds until the next one. A write (WEN low) drives D onto the bitlines and closes its word line after a write
+extension that follows the same replica event at the default load.
 
 TM acts on reads only, so a write always sees the TM = 01 load and a TM setting never shortens a write. The
 macro has no reset pin, since the cycle latch clears itself from either power-up state. Powered up set, it runs
@@ -114,7 +115,10 @@ addressing bench clocks at 5 ns, so at ss, where the read cycle is 5.13 ns, it c
 Times are in ns from the clock edge, taken between the source edges of the pin drivers and resolved to 15.6 ps.
 Setup counts before the edge and hold after it, so a negative figure means that the input may still change
 after, or stop changing before, the edge. The table is the README's input timing table, from `make setup-hold`
-on commit 123bb11. Later changes did not touch the input latches or their clocks.
+on commit 123bb11. Later changes did not touch the input latches or their clocks. The pin drivers are
+sky130_fd_sc_hd__clkbuf_8 on CLK and sky130_fd_sc_hd__buf_2 on every other input, simulated from the kit's
+SPICE netlists. The table and the 0.1 ns allowance after the edge hold with that clock driver. With a
+sky130_fd_sc_hd__buf_2 on CLK the latches close late and take inputs that change 0.1 ns after the edge.
 
 | Input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
 |---|---|---|---|---|---|---|---|---|---|---|
