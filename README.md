@@ -22,11 +22,12 @@ can step sense enable and measure each die's timing margin.
 
 The sense amplifier, replica column and SE driver run from their extracted layouts in every row, and the other
 blocks from their schematics with estimated wire loads. Rows that are not met stand in signoff/pending with
-their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit b46385a
-with an empty HOME; its 189 tests passed, and its verdict for blanktrack was SIGNOFF OPEN (read_energy), with
+their reason. The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit da5261d
+with an empty HOME; its 194 tests passed, and its verdict for blanktrack was SIGNOFF OPEN (read_energy), with
 its three planted faults caught. The replica and se_driver configurations ended SIGNOFF OPEN on their own
-timing guards (signoff/pending), and sense_amp SIGNOFF PASS with its layout fault caught. The run took 1980 s
-of wall time and 95.8 CPU minutes on 8 cores, with other simulations of this session beside it.
+timing guards (signoff/pending), and sense_amp SIGNOFF PASS with its layout fault caught. The run took 3006 s
+of wall time and 147.5 CPU minutes on 8 cores, with no other simulation beside it. Its circuits are those of
+commit b46385a.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
@@ -36,9 +37,10 @@ of wall time and 95.8 CPU minutes on 8 cores, with other simulations of this ses
 | bitline split at SE, least of 40 mismatch samples | 120 mV | 451 mV worst (tt 658, ss 613, sf 671, fs 506) | ff | mismatch |
 | read and write failures, 40 mismatch samples at 1.6 V | 0 | 0 | ss | mismatch |
 | read SNM at 1.6 V | 150 mV | 443 mV worst (tt 491, ss 499, ff 481, fs 520) | sf | snm |
-| least TM step of SE | 80 ps | 91.2 ps worst (tt 135, ss 174, sf 178, fs 132) | ff | tm |
+| least TM step of SE | 80 ps | 91.2 ps worst (tt 132, ss 178, sf 174, fs 135) | ff | tm |
 | energy per 16-bit read | 3.5 pJ | 4.46 pJ, not met | tt | macro |
-| model access against transistors, TM = 01 | 15 % | 1.51 % worst (tt 1.08) | ff | model |
+| model access against transistors, TM = 01 | 15 % | 1.51 % worst (tt 1.10, ss 1.37, sf 1.08, fs 1.21) | ff | model |
+| model access on the shipped model/params_CORNER.txt, TM = 01 | 15 % | 1.51 % worst (tt 1.10, ss 1.37, sf 1.08, fs 1.21) | ff | model |
 | sequencer's self-checking bench, on the model | 0 failed checks | 0 | tt | bist |
 | sequencer's reset test in Icarus | 0 unknown outputs | 0 | tt | bist |
 | sequencer's routing and DRC | 0 violations | 0 | | flow |
@@ -313,7 +315,7 @@ signoff/blanktrack.limits.toml; the others are design benches run with `signoff 
 | model | a command bench (benches/model.py): the clock-to-word-line and word-line-to-Q blocks at the corner, the model's reads in Icarus on the rebuilt and the shipped table, and one read of benches/read_path.inc on transistors | the model's parameters, se_q_read0_ns, se_q_read1_ns, split_tm01_mv, spice_clk_wl_ns, spice_wl_se_ns, spice_se_q_ns, model_access_ns, shipped_access_ns, spice_access_ns, access_error_pct, shipped_error_pct | 5 | 31 s (tt) to 45 s (ss, ff) |
 
 The CPU times come from `signoff sim` runs on this 8-core machine, with the drawn blocks extracted, on one
-ngspice thread each. CI runs the row benches in parallel, 95.8 CPU minutes in all in the run of commit b46385a, against the
+ngspice thread each. CI runs the row benches in parallel, 147.5 CPU minutes in all in the run of commit da5261d, against the
 160 that a 2-core machine allows in its 120 minutes; the 200 mismatch samples take about half of it.
 
 The mismatch and tm benches run on the critical read path rather than the whole macro, because ngspice's
