@@ -16,7 +16,7 @@ from model_measure import MeasureError  # noqa: E402
 
 TYPED = HERE / "model_typed.toml"
 MODEL = ROOT / "model" / "blanktrack.sv"
-SHIPPED_TABLES = ROOT / "model"
+SHIPPED_TABLES = MODEL.parent
 TESTBENCH = HERE / "model_read_tb.sv"
 READ_PATH = HERE / "read_path.inc"
 PARAMETERS = "params.txt"
